@@ -1,0 +1,7 @@
+start-up from enable with the trim search
+.param t_en=0.5u t_stop=12.5u
+vvdd vdd 0 pwl(0 0 0.2u {vdd})
+vvin vin 0 pwl(0 0 0.2u {vin})
+.include startup_fixture.inc
+.include startup_measure.inc
+.end

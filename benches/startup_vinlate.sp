@@ -1,0 +1,7 @@
+start-up with vin arriving 1.5 us after enable, on a 10 us ramp
+.param t_en=0.5u t_stop=18u
+vvdd vdd 0 pwl(0 0 0.2u {vdd})
+vvin vin 0 pwl(0 0 2u 0 12u {vin})
+.include startup_fixture.inc
+.include startup_measure.inc
+.end

@@ -1,0 +1,235 @@
+#!/usr/bin/env python3
+"""Generate cells/ldo_trimdiv.spice, the 32-tap rppd trim divider and its switch tree.
+
+The loop holds the selected tap at VREF, so VOUT(k) = VREF / f(k). The taps are
+sized for equal VOUT steps, and the code counts up as VOUT goes up (a lower tap).
+"""
+
+import math
+import sys
+from pathlib import Path
+
+BITS = 5
+CODES = 2 ** BITS
+
+VREF = 0.80
+VOUT_MID = 1.200
+STEP = 2.5e-3
+MID_CODE = 16
+TOTAL = 120e3
+
+# rppd as the kit's subcircuit and r3_cmc card model it: the subcircuit passes
+# w + 6 nm, the card adds xw = 6 nm, and each head adds rz = 35e-6 / w ohm
+RSH_TYP = 260.0
+WIDTH_OFFSET = 0.012e-6
+RZ_SPEC = 35e-6
+
+WIDTH = 2e-6
+UNIT_LENGTH_MAX = 50e-6
+LENGTH_MIN = 0.5e-6
+GRID = 5e-9
+
+L_SWITCH = 0.13e-6
+W_SWITCH_N = (0.5e-6, 0.5e-6, 0.5e-6, 0.5e-6, 0.5e-6)
+W_SWITCH_P = (1e-6, 1.4e-6, 2e-6, 2.8e-6, 4e-6)
+TAP_WIRE = 2e-15
+W_INV_N = 1e-6
+W_INV_P = 2e-6
+DIFF_EXT = 0.34e-6
+
+OUTPUT = Path(__file__).resolve().parent / "ldo_trimdiv.spice"
+
+
+def head_resistance(width):
+    if width <= 0:
+        raise ValueError(f"rppd width must be positive, got {width}")
+    return RZ_SPEC / width
+
+
+def rppd_resistance(length, width, rsh=RSH_TYP):
+    if length <= 0 or width <= 0:
+        raise ValueError(f"rppd needs positive l and w, got l={length} w={width}")
+    return rsh * length / (width + WIDTH_OFFSET) + 2 * head_resistance(width)
+
+
+def rppd_length(resistance, width, rsh=RSH_TYP):
+    body = resistance - 2 * head_resistance(width)
+    if body <= 0:
+        raise ValueError(f"{resistance:.1f} ohm is below the heads of a {width * 1e6:g} um rppd")
+    return body * (width + WIDTH_OFFSET) / rsh
+
+
+def snap(length):
+    return round(length / GRID) * GRID
+
+
+def target_fractions(vref=VREF, vout_mid=VOUT_MID, step=STEP, codes=CODES, mid_code=MID_CODE):
+    if codes != CODES:
+        raise ValueError(f"the {BITS}-bit tree needs {CODES} taps, got {codes}")
+    if step <= 0 or vref <= 0 or vout_mid <= vref:
+        raise ValueError("need step > 0 and vout_mid > vref > 0")
+    if not 0 <= mid_code < codes:
+        raise ValueError(f"mid code {mid_code} outside 0..{codes - 1}")
+    fractions = []
+    for code in range(codes):
+        vout = vout_mid + (code - mid_code) * step
+        if vout <= vref:
+            raise ValueError(f"code {code} asks for VOUT {vout:.4f} V, not above VREF")
+        fractions.append(vref / vout)
+    return fractions
+
+
+def design(width=WIDTH, total=TOTAL, unit_length_max=UNIT_LENGTH_MAX, rsh=RSH_TYP, **law):
+    """Return the string from vss up as (name, unit lengths) groups, the tap fractions
+    and the string resistance.
+
+    Lengths are snapped to the grid. The last unit of a run and every segment
+    absorb the rounding below them, so tap errors stay within half a grid step
+    instead of adding up.
+    """
+    if width <= 0 or total <= 0 or unit_length_max <= 0:
+        raise ValueError("width, total and unit length must be positive")
+    fractions = target_fractions(**law)
+    unit_max = rppd_resistance(unit_length_max, width, rsh)
+
+    def run(resistance):
+        count = max(1, math.ceil(resistance / unit_max))
+        length = snap(rppd_length(resistance / count, width, rsh))
+        rest = resistance - (count - 1) * rppd_resistance(length, width, rsh)
+        lengths = [length] * (count - 1) + [snap(rppd_length(rest, width, rsh))]
+        if min(lengths) < LENGTH_MIN:
+            raise ValueError(f"rppd length {min(lengths) * 1e6:.3f} um is below {LENGTH_MIN * 1e6} um")
+        return lengths
+
+    def resistance(lengths):
+        return sum(rppd_resistance(length, width, rsh) for length in lengths)
+
+    groups = []
+    taps = [0.0] * CODES
+
+    # bottom run up to the lowest tap (the highest code)
+    lengths = run(fractions[-1] * total)
+    groups.append(("bottom", lengths))
+    below = resistance(lengths)
+    taps[CODES - 1] = below
+
+    for code in range(CODES - 2, -1, -1):
+        lengths = run(fractions[code] * total - below)
+        groups.append((f"seg{code}", lengths))
+        below += resistance(lengths)
+        taps[code] = below
+
+    lengths = run(total - below)
+    groups.append(("top", lengths))
+    string = below + resistance(lengths)
+
+    return groups, [tap / string for tap in taps], string
+
+
+def mos(name, drain, gate, source, bulk, model, width, length=L_SWITCH):
+    area = width * DIFF_EXT
+    perimeter = 2 * (width + DIFF_EXT)
+    return (f"{name} {drain} {gate} {source} {bulk} {model} w={width * 1e6:g}u l={length * 1e6:g}u "
+            f"ng=1 as={area * 1e12:.4g}p ad={area * 1e12:.4g}p "
+            f"ps={perimeter * 1e6:.4g}u pd={perimeter * 1e6:.4g}u")
+
+
+def tree_node(level, index):
+    """Input nets of tree level 0..4; level 0 inputs are the taps, level 5 is vfb."""
+    if level == 0:
+        return f"tap{index}"
+    if level == BITS:
+        return "vfb"
+    return f"sel{level}_{index}"
+
+
+def netlist(width=WIDTH, total=TOTAL):
+    groups, fractions, string = design(width, total)
+    lines = [
+        "* generated by cells/gen_trimdiv.py; edit the script, not this file",
+        ".subckt ldo_trimdiv vout vfb vss vdd t0 t1 t2 t3 t4",
+        f"* rppd string, {string / 1e3:.1f} kohm, w = {width * 1e6:g}u",
+        "* the heads are a fifth of each segment and the lengths allow for them. the step",
+        "* still moves by about 1% at the corners, where rsh and the heads part",
+    ]
+
+    node = "vss"
+    for name, lengths in groups:
+        count = len(lengths)
+        for unit, length in enumerate(lengths):
+            if name == "bottom":
+                upper = f"bottom{unit + 1}" if unit < count - 1 else f"tap{CODES - 1}"
+                label = f"xrb{unit + 1}"
+            elif name == "top":
+                upper = f"top{unit + 1}" if unit < count - 1 else "vout"
+                label = f"xrt{unit + 1}"
+            else:
+                upper = f"tap{name[3:]}"
+                label = f"xrs{name[3:]}"
+            lines.append(f"{label} {upper} {node} vss rppd w={width * 1e6:g}u l={length * 1e6:.3f}u")
+            node = upper
+
+    lines += [
+        "",
+        "* tap wiring to the tree",
+    ]
+    lines += [f"cw_tap{code} tap{code} vss {TAP_WIRE * 1e15:g}f" for code in range(CODES)]
+
+    lines += [
+        "",
+        "* code buffers",
+        "* the logic sees one inverter gate per bit",
+    ]
+    for bit in range(BITS):
+        lines.append(mos(f"xmni{bit}", f"t{bit}_b", f"t{bit}", "vss", "vss", "sg13_lv_nmos", W_INV_N))
+        lines.append(mos(f"xmpi{bit}", f"t{bit}_b", f"t{bit}", "vdd", "vdd", "sg13_lv_pmos", W_INV_P))
+        lines.append(mos(f"xmnb{bit}", f"t{bit}_buf", f"t{bit}_b", "vss", "vss", "sg13_lv_nmos", W_INV_N))
+        lines.append(mos(f"xmpb{bit}", f"t{bit}_buf", f"t{bit}_b", "vdd", "vdd", "sg13_lv_pmos", W_INV_P))
+
+    lines += [
+        "",
+        "* select line wiring",
+    ]
+    for bit in range(BITS):
+        pairs = CODES >> (bit + 1)
+        load = 1 + 0.3 * pairs
+        lines.append(f"cw_t{bit}_b t{bit}_b vss {load:.2g}f")
+        lines.append(f"cw_t{bit}_buf t{bit}_buf vss {load:.2g}f")
+
+    lines += [
+        "",
+        "* transmission gate tree, t0 at the taps",
+        "* only the pmos passes the 0.8 v tap at ss_cold. every on switch loads the string,",
+        "* so widths grow towards vfb, where the series resistance drives the amplifier gates",
+        "* the nmos passes low taps while vout ramps up",
+    ]
+    for bit in range(BITS):
+        for index in range(CODES >> (bit + 1)):
+            out = tree_node(bit + 1, index)
+            for side, (gate_n, gate_p) in enumerate(((f"t{bit}_b", f"t{bit}_buf"),
+                                                     (f"t{bit}_buf", f"t{bit}_b"))):
+                source = tree_node(bit, 2 * index + side)
+                lines.append(mos(f"xmn{bit}_{index}_{side}", out, gate_n, source, "vss",
+                                 "sg13_lv_nmos", W_SWITCH_N[bit]))
+                lines.append(mos(f"xmp{bit}_{index}_{side}", out, gate_p, source, "vdd",
+                                 "sg13_lv_pmos", W_SWITCH_P[bit]))
+
+    lines += [
+        "",
+        "* route to the amplifier inputs",
+        "cw_vfb vfb vss 10f",
+        ".ends ldo_trimdiv",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    output = Path(argv[1]) if len(argv) > 1 else OUTPUT
+    output.write_text(netlist())
+    _, fractions, string = design()
+    print(f"{output}: {string / 1e3:.2f} kohm, VOUT {VREF / fractions[0]:.4f} to "
+          f"{VREF / fractions[-1]:.4f} V, code {MID_CODE} at {VREF / fractions[MID_CODE]:.5f} V")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

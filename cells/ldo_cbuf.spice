@@ -1,0 +1,17 @@
+.subckt ldo_cbuf vdd vout d vss nbias pbias
+* miller capacitor, about 0.45 pF
+xcm vout x cap_cmim w=17.3u l=17.3u
+
+* current buffer, 100 uA
+* short for its pole gm/cm above 5 f_c at full load
+xmcg d vcg x vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+* twenty bias units, matched to the a1 sink
+xmb x nbias vss vss sg13_lv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+
+* buffer gate bias
+* replica at one twentieth, 5 uA over 50 kOhm sets x near 0.25 V
+xmbp vcg pbias vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmbr vcg vcg r vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrb r vss vss rppd w=0.5u l=96u
+xcb vcg vss cap_cmim w=10u l=10u
+.ends ldo_cbuf

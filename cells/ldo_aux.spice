@@ -13,7 +13,7 @@ xm4 vint da vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.
 xci vint vss cap_cmim w=36u l=36u
 
 * correction sink, 10 uA nominal
-* 45 kOhm of degeneration sets gm near 20 uS and puts vint mid-range near 0.87 V
+* 25 kOhm of degeneration lowers gm and keeps vint inside the range of the pair
 xmo a1 vint so vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xro so vss vss rppd w=0.5u l=48u
 

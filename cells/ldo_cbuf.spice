@@ -2,7 +2,7 @@
 * miller capacitor, about 0.45 pF
 xcm vout x cap_cmim w=17.3u l=17.3u
 
-* current buffer, 100 uA
+* current buffer, 130 uA
 * short for its pole gm/cm above 5 f_c at full load
 xmcg d vcg x vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 * twenty bias units, matched to the a1 sink

@@ -30,7 +30,30 @@ divider at start-up. Thin-oxide circuits run from a separate 1.2 V bias rail (VD
 
 ## Results
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| droop, 0.5 to 5 mA in 1 ns, 200 pF | at most 150 mV | 248.8 mV | ff_hot | missed (188.1 mV at tt) |
+| overshoot, 5 to 0.5 mA in 1 ns | at most 150 mV | 215.0 mV | ff_hot | missed (181.9 mV at tt) |
+| phase margin, 0.1 to 5 mA | at least 45 deg | 81.3 deg at tt | tt, 5 mA | not measured at ss_cold and ff_hot |
+| enable to VOUT within 1.20 V +-20 mV | at most 10 us | 3.86 us | tt | met |
+| VOUT error after trim, 8 mismatch samples | at most 20 mV | 6.2 mV | tt sample 6 | met |
+| VOUT error before trim, 8 samples (printed) | none | -13.5 to -0.5 mV | tt | printed |
+| load regulation, 0.1 to 5 mA | at most 8 mV | 58.5 mV | ss_cold | missed (5.7 mV at tt) |
+| VOUT at 1 mA, code 16, typical | 1.19 to 1.21 V | 1.1961 V | tt | met |
+| VOUT at 1 mA, code 16, every corner | 1.17 to 1.23 V | 1.1827 V | ss_cold | met |
+| VIN rejection, 100 kHz, 5 mA | at least 30 dB | 51.5 dB at tt | tt | not measured at ss_cold |
+| quiescent current at 0.1 mA | at most 0.8 mA | 0.729 mA | tt | met |
+| VOUT shift at VIN = 1.6 V, 5 mA (stretch) | at most 20 mV | 19.1 mV | ss_cold | met |
+| bias start-up | at most 2 us | 0.222 us | ff_hot | met |
+| comparator offset, 8 samples | -4.5 to 4.5 mV | 3.26 mV | tt sample 2 | met |
+| peak VOUT at start-up | at most 1.32 V | 1.84 V | ff_hot | missed (1.31 V at tt) |
+| trim error with VIN arriving last | at most 20 mV | 2.2 mV | ss_cold | met |
+| peak VOUT with VIN arriving last | at most 1.32 V | 1.57 V | ff_hot | missed (1.30 V at tt) |
+
+Every figure is from the schematic (no layout is drawn yet), from `signoff run signoff/ldo.toml` on
+commit df9abfe at the corners tt, ss_cold (1.08 V, -40 C, VIN 2.7 V) and ff_hot (1.32 V, 85 C,
+VIN 3.6 V). The model, logic and flow rows are not built yet. `signoff/pending` lists every open
+item with its figure, and the run's own table is left in `build/signoff/ldo/spec/table.md`.
 
 ## Use
 

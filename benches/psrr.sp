@@ -1,17 +1,25 @@
 vin rejection at 100 kHz and 5 mA
-* the operating point of the whole circuit converges only with a looser relative tolerance
-.option reltol=1e-3
 .include static_fixture.inc
-vvdd vdd 0 {vdd}
-ven en_src 0 {vdd}
-vvin vin 0 dc {vin} ac 1
-iload vout 0 5m
+.include power_up.inc
+* 50 mV of ripple on vin from 10 us, once the regulator and its integrator have settled
+vvin vin_dc 0 pwl(0 0 0.2u {vin})
+vripple vin vin_dc sin(0 50m 100k 10u)
+iload vout 0 pwl(0 0 3u 0 3.5u 5m)
 
 .control
 save v(vout)
-ac lin 1 100k 100k
-let gain = abs(v(vout))
-let rejection = -20 * log10(gain)
+tran 5n 30u 0 10n uic
+linearize v(vout)
+
+* the 100 kHz part of vout over two whole periods
+let window = time ge 10u
+let level = mean(v(vout) * window) / mean(window)
+let ripple = (v(vout) - level) * window
+let phase = 2 * pi * 100k * (time - 10u)
+let in_phase = 2 * mean(ripple * sin(phase)) / mean(window)
+let quadrature = 2 * mean(ripple * cos(phase)) / mean(window)
+let amplitude = sqrt(in_phase^2 + quadrature^2)
+let rejection = 20 * log10(50m / amplitude)
 echo "psrr_db = $&rejection"
 .endc
 .end

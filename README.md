@@ -41,7 +41,7 @@ divider at start-up. Thin-oxide circuits run from a separate 1.2 V bias rail (VD
 | load regulation, 0.1 to 5 mA | at most 8 mV | 58.5 mV | ss_cold | missed (5.7 mV at tt) |
 | VOUT at 1 mA, code 16, typical | 1.19 to 1.21 V | 1.1961 V | tt | met |
 | VOUT at 1 mA, code 16, every corner | 1.17 to 1.23 V | 1.1827 V | ss_cold | met |
-| VIN rejection, 100 kHz, 5 mA | at least 30 dB | 51.5 dB at tt | tt | not measured at ss_cold |
+| VIN rejection, 100 kHz, 5 mA | at least 30 dB | 49.2 dB | ss_cold | met (64.1 dB at tt) |
 | quiescent current at 0.1 mA | at most 0.8 mA | 0.729 mA | tt | met |
 | VOUT shift at VIN = 1.6 V, 5 mA (stretch) | at most 20 mV | 19.1 mV | ss_cold | met |
 | bias start-up | at most 2 us | 0.222 us | ff_hot | met |
@@ -51,7 +51,8 @@ divider at start-up. Thin-oxide circuits run from a separate 1.2 V bias rail (VD
 | peak VOUT with VIN arriving last | at most 1.32 V | 1.57 V | ff_hot | missed (1.30 V at tt) |
 
 Every figure is from the schematic (no layout is drawn yet), from `signoff run signoff/ldo.toml` on
-commit df9abfe at the corners tt, ss_cold (1.08 V, -40 C, VIN 2.7 V) and ff_hot (1.32 V, 85 C,
+commit df9abfe, except VIN rejection, which is from `signoff sim signoff/ldo.toml psrr` with the
+transient bench of the following commit, at the corners tt, ss_cold (1.08 V, -40 C, VIN 2.7 V) and ff_hot (1.32 V, 85 C,
 VIN 3.6 V). The model, logic and flow rows are not built yet. `signoff/pending` lists every open
 item with its figure, and the run's own table is left in `build/signoff/ldo/spec/table.md`.
 

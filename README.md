@@ -34,7 +34,7 @@ divider at start-up. Thin-oxide circuits run from a separate 1.2 V bias rail (VD
 |---|---|---|---|---|
 | droop, 0.5 to 5 mA in 1 ns, 200 pF | at most 150 mV | 248.8 mV | ff_hot | missed (188.1 mV at tt) |
 | overshoot, 5 to 0.5 mA in 1 ns | at most 150 mV | 215.0 mV | ff_hot | missed (181.9 mV at tt) |
-| phase margin, 0.1 to 5 mA | at least 45 deg | 81.3 deg at tt | tt, 5 mA | not measured at ss_cold and ff_hot |
+| phase margin, 0.1 to 5 mA | at least 45 deg | 53.0 deg | ff_hot, 0.1 mA | met (81.3 deg at tt) |
 | enable to VOUT within 1.20 V +-20 mV | at most 10 us | 3.86 us | tt | met |
 | VOUT error after trim, 8 mismatch samples | at most 20 mV | 6.2 mV | tt sample 6 | met |
 | VOUT error before trim, 8 samples (printed) | none | -13.5 to -0.5 mV | tt | printed |
@@ -51,8 +51,8 @@ divider at start-up. Thin-oxide circuits run from a separate 1.2 V bias rail (VD
 | peak VOUT with VIN arriving last | at most 1.32 V | 1.57 V | ff_hot | missed (1.30 V at tt) |
 
 Every figure is from the schematic (no layout is drawn yet), from `signoff run signoff/ldo.toml` on
-commit df9abfe, except VIN rejection, which is from `signoff sim signoff/ldo.toml psrr` with the
-transient bench of the following commit, at the corners tt, ss_cold (1.08 V, -40 C, VIN 2.7 V) and ff_hot (1.32 V, 85 C,
+commit df9abfe, except VIN rejection and phase margin, which are from `signoff sim signoff/ldo.toml
+psrr loop_gain` with the benches as they are committed now, at the corners tt, ss_cold (1.08 V, -40 C, VIN 2.7 V) and ff_hot (1.32 V, 85 C,
 VIN 3.6 V). The model, logic and flow rows are not built yet. `signoff/pending` lists every open
 item with its figure, and the run's own table is left in `build/signoff/ldo/spec/table.md`.
 

@@ -50,11 +50,11 @@ divider at start-up. Thin-oxide circuits run from a separate 1.2 V bias rail (VD
 | trim error with VIN arriving last | at most 20 mV | 2.2 mV | ss_cold | met |
 | peak VOUT with VIN arriving last | at most 1.32 V | 1.57 V | ff_hot | missed (1.30 V at tt) |
 
-Every figure is from the schematic (no layout is drawn yet), from `signoff run signoff/ldo.toml` on
-commit df9abfe, except VIN rejection and phase margin, which are from `signoff sim signoff/ldo.toml
-psrr loop_gain` with the benches as they are committed now, at the corners tt, ss_cold (1.08 V, -40 C, VIN 2.7 V) and ff_hot (1.32 V, 85 C,
-VIN 3.6 V). The model, logic and flow rows are not built yet. `signoff/pending` lists every open
-item with its figure, and the run's own table is left in `build/signoff/ldo/spec/table.md`.
+Every figure is from the schematic (no layout is drawn yet), from the `signoff run signoff/ldo.toml`
+that `.ci/run` made on a fresh clone of commit c7403be, at the corners tt, ss_cold (1.08 V, -40 C,
+VIN 2.7 V) and ff_hot (1.32 V, 85 C, VIN 3.6 V). The model, logic and flow rows are not built yet.
+`signoff/pending` lists every open item with its figure, and each run leaves its own table in
+`build/signoff/ldo/spec/table.md`.
 
 ## Use
 

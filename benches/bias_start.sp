@@ -14,7 +14,7 @@ rena ena_src ena 500
 renb vddb enb 500
 
 * case a, enable edge
-xbiasa vdda 0 ena vin_oka en_inta nbiasa pbiasa ldo_bias
+xbiasa vdda 0 ena vin_oka en_inta runa nbiasa pbiasa ldo_bias
 xvina vina vdda 0 vin_oka ldo_vindet
 xlna vdda nbiasa 0 0 sg13_lv_nmos w=58u l=2u ng=29 as=11.32p ad=11.32p ps=71.32u pd=71.32u
 xuna duna nbiasa 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -27,7 +27,7 @@ xea1 vdda en_inta ea 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 xea2 0 en_inta ea vdda sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * case b, vdd ramp with en high
-xbiasb vddb 0 enb vin_okb en_intb nbiasb pbiasb ldo_bias
+xbiasb vddb 0 enb vin_okb en_intb runb nbiasb pbiasb ldo_bias
 xvinb vinb vddb 0 vin_okb ldo_vindet
 xlnb vddb nbiasb 0 0 sg13_lv_nmos w=58u l=2u ng=29 as=11.32p ad=11.32p ps=71.32u pd=71.32u
 xunb dunb nbiasb 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -1,6 +1,6 @@
 * whole regulator at code 16 with the comparator idle and 200 pF of core decoupling
 .include ../cells/ldo_top.spice
-xdut vin vdd 0 vout vref en clk t0 t1 t2 t3 t4 cmp_en cmp en_int ldo_top
+xdut vin vdd 0 vout vref en clk t0 t1 t2 t3 t4 cmp_en cmp en_int run ldo_top
 vref vref_src 0 0.8
 rref vref_src vref 1k
 ren en_src en 1k

@@ -1,12 +1,13 @@
 .subckt ldo_cbuf vdd vout d vss nbias pbias
-* miller capacitor, about 0.45 pF
-xcm vout x cap_cmim w=17.3u l=17.3u
+* miller capacitor, about 0.7 pF
+* twice the capacitance at a1, which holds the gate of mg
+xcm vout x cap_cmim w=21.6u l=21.6u
 
 * current buffer, 130 uA
 * short for its pole gm/cm above 5 f_c at full load
 xmcg d vcg x vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 * twenty bias units, matched to the a1 sink
-xmb x nbias vss vss sg13_lv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xmb x nbias vss vss sg13_lv_nmos w=56u l=2u ng=28 as=11.24p ad=10.64p ps=71.24u pd=66.64u
 
 * buffer gate bias
 * replica at one twentieth, 5 uA over 50 kOhm sets x near 0.25 V

@@ -1,27 +1,55 @@
-.subckt ldo_gain a1 lsh mgg g vin vss vdd nbias en_int
-* level shift, 5 uA through rppd
-* the drop follows 1/(mu r) of the constant-gm current, larger when hot, as the headroom needs
-xrsh a1 lsh vss rppd w=0.5u l=88u
-xmsh lsh nbias vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.subckt ldo_gain a1 lsh mgg g vin vss vdd nbias pbias en_int run
+* level shift, about 3 uA through 52 kOhm at tt
+* the current is vdd less two short gate-source drops over 31 kOhm, so the shift grows as the
+* thresholds fall and vdd rises, as the window at a1 does
+xrsh a1 lsh vss rppd w=0.5u l=100u
+xrr vdd nt vss rppd w=0.5u l=60u
+xmrt nt nt nm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmrb nm nm vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* copied at half through a pmos mirror onto a long diode
+xmrc pc nm vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmrp pc pc vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmrq nl pc vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmrl nl nl vss vss sg13_lv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+* cascoded sink in weak inversion
+* the cascode's gate sits about 0.12 V above the sink's, from a diode at 8 times the density,
+* so the pair stays saturated with mg's gate at 0.29 V at ff_hot
+xmss ss nl vss vss sg13_lv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xmsk lsh nk ss vss sg13_lv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xmrr nk pc vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmrk nk nk vss vss sg13_lv_nmos w=5u l=4u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 * bypass, twenty times the gate of mg
 xcsh a1 lsh cap_cmim w=37u l=37u
 
 * gain stage
 * lsh and mgg are joined by the parent and opened only by the loop-gain testbench
 * short and in weak inversion at light load, for gm per unit of gate capacitance
-xmg smc mgg vss vss sg13_lv_nmos w=64u l=0.13u ng=8 as=14.08p ad=12.16p ps=85.6u pd=67.04u
+xmg smc mgg vss vss sg13_lv_nmos w=64u l=0.13u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
 * thick-oxide cascode takes the voltage of g
 xmc g vcas smc vss sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
 * cascode gate stack from vin
 xmsr sr nbias vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmsc sp vdd sr vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsc2 sp vdd sr vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmsp sp sp vin vin sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmsm vcas sp vin vin sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmd1 vcas vcas sd vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmd2 sd sd vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * holds the cascode gate against the swing of g
 xccas vcas vss cap_cmim w=15u l=15u
+
+* start-up clamp on mg's gate, a few mA of pass current until run
+* a one-finger replica of mg at 5 uA sets q, and the clamp's gate sits one pmos drop below it
+xmcs qs pbias vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmce q run qs vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmcr q q vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmcf q p p vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmck p nbias pk vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmcn pk runb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmco p runb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmcl lsh p vss vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmci runb run vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmcj runb run vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * hold-down while disabled
 xmhi enb en_int vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

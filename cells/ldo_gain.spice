@@ -38,16 +38,20 @@ xmd2 sd sd vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 * holds the cascode gate against the swing of g
 xccas vcas vss cap_cmim w=15u l=15u
 
-* start-up clamp on mg's gate, a few mA of pass current until run
-* a one-finger replica of mg at 5 uA sets q, and the clamp's gate sits one pmos drop below it
-xmcs qs pbias vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* start-up clamp on mg's gate, about 5 mA of pass current until run
+* the clamp matches its reference device, so it draws under 1 uA from a1 through the shift
+* while mg sits 0.1 V below the limit, and its release at run leaves a1 undisturbed
+* a one-finger replica of mg at four units sets q, and the clamp's gate sits one pmos drop below it
+* its sources copy a local diode and run on after the release, so that pbias and nbias see no step
+xmpl plocal plocal vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmnl plocal nbias vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmcs qs plocal vdd vdd sg13_lv_pmos w=20u l=2u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
 xmce q run qs vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmcr q q vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmcf q p p vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmck p nbias pk vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmcn pk runb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmck p nbias vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmco p runb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmcl lsh p vss vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmcl lsh p vss vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmci runb run vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmcj runb run vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 

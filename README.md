@@ -76,6 +76,7 @@ netlist is what `cells/gen_trimdiv.py` writes.
 | cells/ | one analog block per SPICE file; `ldo_loop.spice` and `ldo_top.spice` only instantiate blocks |
 | rtl/ | the trim search, `ldo_trim.sv` |
 | benches/ | ngspice testbenches, the d_cosim wrapper and the loop-margin script |
+| layout/ | `check_rules.py`, which measures the kit's LU.b and wide-metal spacing rules on a drawn cell |
 | signoff/ | `ldo.toml`, the locked `ldo.limits.toml`, and `pending` |
 | tests/ | pytest for the scripts, and the planted faults |
 | doc/ | design review and design notes |

@@ -1,17 +1,24 @@
 PYTHON ?= python3
 IVERILOG ?= iverilog
 SIGNOFF ?= signoff
+KLAYOUT ?= klayout
 
 TRIM_VVP = build/ldo_trim.vvp
 TRIM_SOURCES = rtl/ldo_trim.sv benches/ldo_trim_cosim.sv
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build trimdiv test signoff pytest clean
+# the kit's PCell library and technology load from here
+KLAYOUT_KIT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+GDS_DIR = build/gds
+PNG_CELL ?= ldo_loop
+PNG ?= doc/plots/ldo_loop_layout.png
+
+.PHONY: all build trimdiv layout layout-png test signoff pytest clean
 
 all: build
 	$(SIGNOFF) sim signoff/ldo.toml startup load_step --corner tt --samples 0
 
-build: $(TRIM_VVP) trimdiv
+build: $(TRIM_VVP) trimdiv layout
 
 # ivlng cosimulates the first top-level module it finds, so name it
 $(TRIM_VVP): $(TRIM_SOURCES)
@@ -24,6 +31,17 @@ trimdiv:
 	$(PYTHON) cells/gen_trimdiv.py build/ldo_trimdiv.spice
 	cmp build/ldo_trimdiv.spice cells/ldo_trimdiv.spice
 
+# the script writes every block's GDS beside the top cell's
+layout: $(GDS_DIR)/ldo_loop.gds
+
+$(GDS_DIR)/ldo_loop.gds: layout/ldo_loop.py
+	@mkdir -p $(GDS_DIR)
+	KLAYOUT_PATH=$(KLAYOUT_KIT) $(KLAYOUT) -zz -rd out=$(GDS_DIR) -r layout/ldo_loop.py
+
+layout-png: layout
+	KLAYOUT_PATH=$(KLAYOUT_KIT) $(KLAYOUT) -zz -rd gds=$(GDS_DIR)/$(PNG_CELL).gds -rd cell=$(PNG_CELL) \
+		-rd png=$(PNG) -r layout/render_png.py
+
 test: build signoff pytest
 
 signoff: build
@@ -33,4 +51,4 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 clean:
-	rm -rf build/signoff build/ldo_trim.vvp build/ldo_trimdiv.spice
+	rm -rf build/signoff build/ldo_trim.vvp build/ldo_trimdiv.spice $(GDS_DIR)

@@ -1,0 +1,770 @@
+import math
+import os
+
+import pya
+
+LIBRARY = "SG13_dev"
+GRID = 0.005
+
+LAYER = {
+    "activ": (1, 0),
+    "poly": (5, 0),
+    "cont": (6, 0),
+    "metal1": (8, 0),
+    "metal2": (10, 0),
+    "psd": (14, 0),
+    "via1": (19, 0),
+    "via2": (29, 0),
+    "metal3": (30, 0),
+    "nwell": (31, 0),
+    "thickox": (44, 0),
+    "via3": (49, 0),
+    "metal4": (50, 0),
+    "via4": (66, 0),
+    "metal5": (67, 0),
+    "topvia1": (125, 0),
+    "topmetal1": (126, 0),
+}
+METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1"]
+CUTS = ["via1", "via2", "via3", "via4", "topvia1"]
+
+# cut size, space, space inside an array of more than three by three, enclosure below and above
+CUT_RULE = {
+    "cont": (0.16, 0.18, 0.20, 0.07, 0.05),
+    "via1": (0.19, 0.22, 0.29, 0.05, 0.05),
+    "via2": (0.19, 0.22, 0.29, 0.05, 0.05),
+    "via3": (0.19, 0.22, 0.29, 0.05, 0.05),
+    "via4": (0.19, 0.22, 0.29, 0.05, 0.05),
+    "topvia1": (0.42, 0.42, 0.42, 0.10, 0.42),
+}
+
+# wide lines keep this from everything on their layer
+WIDE_SPACE = 0.6
+# thick-oxide wells of different nets
+WELL_SPACE = 1.8
+# nwell and thick oxide beyond a tie or a thick-oxide device
+WELL_MARGIN = 0.62
+TOPMETAL_WIDTH = 2.0
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def nm(value):
+    return int(round(snap(value) * 1000))
+
+
+def microns(value):
+    return f"{snap(value):.3f}u"
+
+
+class Box:
+    def __init__(self, left, bottom, right, top):
+        self.left, self.bottom, self.right, self.top = left, bottom, right, top
+
+    def grown(self, dx, dy=None):
+        dy = dx if dy is None else dy
+        return Box(self.left - dx, self.bottom - dy, self.right + dx, self.top + dy)
+
+    def joined(self, other):
+        return Box(min(self.left, other.left), min(self.bottom, other.bottom),
+                   max(self.right, other.right), max(self.top, other.top))
+
+    @property
+    def width(self):
+        return self.right - self.left
+
+    @property
+    def height(self):
+        return self.top - self.bottom
+
+    @property
+    def x(self):
+        return (self.left + self.right) / 2
+
+    @property
+    def y(self):
+        return (self.bottom + self.top) / 2
+
+
+def around(x, y, width, height):
+    return Box(x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+class Device:
+    def __init__(self, cell, trans, instance):
+        self.cell = cell
+        self.trans = trans
+        self.instance = instance
+
+    def move(self, dx, dy):
+        step = pya.DCplxTrans(1, 0, False, snap(dx), snap(dy))
+        self.instance.transform(step)
+        self.trans = step * self.trans
+
+    def shapes(self, layer):
+        index = self.cell.layout().find_layer(*LAYER[layer])
+        if index is None:
+            return []
+        # some PCells draw a shape twice
+        found = set()
+        for shape in self.cell.shapes(index).each():
+            box = shape.dbbox().transformed(self.trans)
+            found.add((round(box.left, 4), round(box.bottom, 4), round(box.right, 4), round(box.top, 4)))
+        return [Box(*corners) for corners in sorted(found)]
+
+    def outline(self, layer):
+        boxes = self.shapes(layer)
+        merged = boxes[0]
+        for box in boxes[1:]:
+            merged = merged.joined(box)
+        return merged
+
+    @property
+    def bounds(self):
+        box = self.cell.dbbox().transformed(self.trans)
+        return Box(box.left, box.bottom, box.right, box.top)
+
+    @property
+    def activ(self):
+        return self.outline("activ")
+
+    @property
+    def strips(self):
+        activ = self.activ
+        return [box for box in self.shapes("metal1") if box.bottom <= activ.y <= box.top]
+
+    @property
+    def gates(self):
+        return self.shapes("poly")
+
+
+class Drawing:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.name = name
+
+    def rect(self, layer, box, datatype=None):
+        number, kind = LAYER[layer]
+        index = self.layout.layer(number, kind if datatype is None else datatype)
+        self.cell.shapes(index).insert(pya.Box(nm(box.left), nm(box.bottom), nm(box.right), nm(box.top)))
+
+    def device(self, kind, x, y, rotation=0, mirror=False, **params):
+        values = {name: microns(value) if isinstance(value, float) else str(value)
+                  for name, value in params.items()}
+        pcell = self.layout.create_cell(kind, LIBRARY, values)
+        if pcell is None:
+            raise RuntimeError(f"library {LIBRARY} has no {kind}: run KLayout with KLAYOUT_PATH set to the kit")
+        trans = pya.DCplxTrans(1, rotation, mirror, snap(x), snap(y))
+        instance = self.cell.insert(pya.DCellInstArray(pcell.cell_index(), trans))
+        return Device(pcell, trans, instance)
+
+    def place(self, drawing, x, y, mirror=False):
+        trans = pya.DCplxTrans(1, 0, mirror, snap(x), snap(y))
+        self.cell.insert(pya.DCellInstArray(drawing.cell.cell_index(), trans))
+
+    def wire(self, layer, points, width):
+        half = width / 2
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            self.rect(layer, Box(min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half))
+
+    def cuts(self, cut, box, enclosure_x, enclosure_y=None):
+        enclosure_y = enclosure_x if enclosure_y is None else enclosure_y
+        size, space, array_space, _, _ = CUT_RULE[cut]
+
+        def fit(length, enclosure, gap):
+            return int((length - 2 * enclosure + gap) / (size + gap) + 1e-6)
+
+        columns, rows = fit(box.width, enclosure_x, space), fit(box.height, enclosure_y, space)
+        if columns > 3 and rows > 3:
+            space = array_space
+            columns, rows = fit(box.width, enclosure_x, space), fit(box.height, enclosure_y, space)
+        if columns < 1 or rows < 1:
+            raise ValueError(f"{self.name}: no room for {cut} in {box.width:.3f} x {box.height:.3f} um")
+        pitch = size + space
+        left = snap(box.x - (columns * pitch - space) / 2)
+        bottom = snap(box.y - (rows * pitch - space) / 2)
+        for column in range(columns):
+            for row in range(rows):
+                x, y = left + column * pitch, bottom + row * pitch
+                self.rect(cut, Box(x, y, x + size, y + size))
+
+    def vias(self, bottom, top, box):
+        first, last = METALS.index(bottom), METALS.index(top)
+        for level in range(first, last):
+            cut = CUTS[level]
+            self.rect(METALS[level], box)
+            self.rect(METALS[level + 1], box)
+            self.cuts(cut, box, max(CUT_RULE[cut][3:]))
+
+    def tap(self, kind, box):
+        self.rect("activ", box)
+        self.rect("metal1", box)
+        self.cuts("cont", box, 0.07)
+        if kind == "p":
+            self.rect("psd", box.grown(0.03))
+
+    def tie_row(self, box):
+        if box.width >= box.height:
+            return self.device("ptap1", box.left, box.bottom, w=float(box.width), l=float(box.height))
+        return self.device("ptap1", box.right, box.bottom, rotation=90, w=float(box.height), l=float(box.width))
+
+    def guard_ring(self, kind, inner, width):
+        # the side contacts stop short of the corners, which the top and bottom rows own
+        sides = [Box(inner.left - width, inner.bottom - width, inner.right + width, inner.bottom),
+                 Box(inner.left - width, inner.top, inner.right + width, inner.top + width),
+                 Box(inner.left - width, inner.bottom, inner.left, inner.top),
+                 Box(inner.right, inner.bottom, inner.right + width, inner.top)]
+        for index, side in enumerate(sides):
+            self.rect("activ", side)
+            self.rect("metal1", side)
+            inset = 0.0 if index < 2 else 0.12
+            self.cuts("cont", Box(side.left, side.bottom + inset, side.right, side.top - inset), 0.07)
+        if kind == "p":
+            outer, hole = inner.grown(width + 0.03), inner.grown(-0.03)
+            for side in [Box(outer.left, outer.bottom, outer.right, hole.bottom),
+                         Box(outer.left, hole.top, outer.right, outer.top),
+                         Box(outer.left, hole.bottom, hole.left, hole.top),
+                         Box(hole.right, hole.bottom, outer.right, hole.top)]:
+                self.rect("psd", side)
+        return inner.grown(width)
+
+    def gate_strap(self, device, below=True):
+        """poly bar across every finger on one side, contacted and strapped in metal1"""
+        activ, gates = device.activ, device.gates
+        sign = -1 if below else 1
+        edge = activ.bottom if below else activ.top
+        near, far = edge + sign * 0.18, edge + sign * 0.64
+        left = min(gates[0].left, gates[0].x - 0.15)
+        right = max(gates[-1].right, gates[-1].x + 0.15)
+        self.rect("poly", Box(left, min(near, far), right, max(near, far)))
+        middle = edge + sign * 0.41
+        for gate in gates:
+            self.rect("cont", around(gate.x, middle, 0.16, 0.16))
+        strap = Box(gates[0].x - 0.13, min(edge + sign * 0.28, far), gates[-1].x + 0.13, max(edge + sign * 0.28, far))
+        self.rect("metal1", strap)
+        return strap
+
+    def strip_vias(self, strips, bottom, top, layer="metal2"):
+        """via columns on source or drain strips, joined by a strap on the layer above"""
+        for strip in strips:
+            band = Box(strip.x - 0.105, bottom, strip.x + 0.105, top)
+            self.rect("metal1", band)
+            self.cuts("via1", band, 0.01, 0.05)
+        strap = Box(strips[0].x - 0.25, bottom, strips[-1].x + 0.25, top)
+        self.rect("metal2", strap)
+        if layer != "metal2":
+            self.vias("metal2", layer, strap)
+        return strap
+
+    def diode(self, device, strip):
+        """gate to drain over the top end of a single finger"""
+        activ, gate = device.activ, device.gates[0]
+        self.rect("poly", Box(gate.left, activ.top, gate.right, activ.top + 0.48))
+        self.rect("poly", Box(min(gate.left, gate.x - 0.15), activ.top + 0.18, max(gate.right, gate.x + 0.15),
+                              activ.top + 0.48))
+        self.rect("cont", around(gate.x, activ.top + 0.33, 0.16, 0.16))
+        bar = Box(min(gate.x - 0.13, strip.left), activ.top + 0.2, max(gate.x + 0.13, strip.right), activ.top + 0.56)
+        self.rect("metal1", bar)
+        self.rect("metal1", Box(strip.left, activ.top - 0.1, strip.right, bar.top))
+        return bar
+
+    def port(self, layer, name, box):
+        number, _ = LAYER[layer]
+        self.rect(layer, box)
+        self.rect(layer, box, datatype=2)
+        self.cell.shapes(self.layout.layer(number, 2)).insert(pya.Text(name, pya.Trans(nm(box.x), nm(box.y))))
+
+    def outline(self):
+        box = self.cell.dbbox()
+        return Box(box.left, box.bottom, box.right, box.top)
+
+
+def spread(count, among):
+    """slots that hold the minority units, evenly spaced and rounded towards the middle"""
+    middle = (among - 1) / 2
+    slots = set()
+    for index in range(count):
+        place = (index + 0.5) * among / count - 0.5
+        slots.add(math.floor(place) if place >= middle else math.ceil(place))
+    return slots
+
+
+def interdigitated_rows(main, minor, rows):
+    """fingers of two devices that share source and well, row by row
+
+    'p' is a main finger, 'd' a minor one, 'x' a dummy tied to the source and '|' a break
+    in the diffusion. Fingers pair up on shared drains, so an odd minor finger ends a
+    diffusion with its drain in the middle of the first row.
+    """
+    main_pairs, main_odd = divmod(main, 2)
+    minor_pairs, minor_odd = divmod(minor, 2)
+    if main_odd:
+        raise ValueError("the main device needs an even finger count")
+    layout = []
+    for row in range(rows):
+        mains = main_pairs // rows + (1 if row < main_pairs % rows else 0)
+        minors = minor_pairs // rows + (1 if row >= rows - minor_pairs % rows else 0)
+        slots = mains + minors
+        places = spread(minors, slots) if minors else set()
+        units = ["dd" if slot in places else "pp" for slot in range(slots)]
+        half = len(units) // 2
+        if row == 0 and minor_odd:
+            layout.append("x" + "".join(units[:half]) + "d|x" + "".join(units[half:]) + "x")
+        else:
+            layout.append("x" + "".join(units) + "x")
+    return layout
+
+
+def strip_nets(segment, source, drains):
+    nets = [source]
+    for finger in segment:
+        here = nets[-1]
+        if finger == "x":
+            if here != source:
+                raise ValueError(f"dummy beside a drain in {segment}")
+            nets.append(source)
+        elif here == source:
+            nets.append(drains[finger])
+        elif here == drains[finger]:
+            nets.append(source)
+        else:
+            raise ValueError(f"finger {finger} between {here} and another drain in {segment}")
+    return nets
+
+
+def resistor_chain(layout, name, width, length, segments, gap=0.6):
+    """straight rppd segments in series, linked in metal1, both free ends on top
+
+    Bent PCells are avoided: the kit's model counts each bend as 2 w / 1.85 + ps while
+    the layout match counts 2 w + ps, so a bent resistor cannot satisfy both.
+    """
+    if segments % 2:
+        raise ValueError("a chain with both ends on top needs an even segment count")
+    chain = Drawing(layout, name)
+    x = 0.0
+    pieces = []
+    for index in range(segments):
+        piece = chain.device("rppd", 0.0, 0.0, w=width, l=snap(length / segments))
+        piece.move(x - piece.bounds.left, -piece.bounds.bottom)
+        pieces.append(sorted(piece.shapes("metal1"), key=lambda box: box.y))
+        x = piece.bounds.right + gap
+    for index, (left, right) in enumerate(zip(pieces, pieces[1:])):
+        end = 0 if index % 2 == 0 else 1
+        chain.rect("metal1", left[end].joined(right[end]))
+    return chain, pieces[0][1], pieces[-1][1]
+
+
+# ldo_pass, as in cells/ldo_pass.spice
+PASS_FINGER = 10.0       # w / ng of xmp and xmd
+PASS_LENGTH = 0.45
+PASS_MAIN = 60           # xmp, drain vout
+PASS_MIRROR = 15         # xmd, drain g
+PASS_ROWS = 2
+PASS_ROW_GAP = 1.6
+PASS_BREAK = 0.6
+CLAMP_WIDTH = 2.0
+CLAMP_LENGTH = 0.45
+CLAMP_COUNT = 4          # xmc1 to xmc4, from vin down to g
+BLEED_WIDTH = 4.0
+BLEED_LENGTH = 60.4
+BLEED_SEGMENTS = 4
+SWITCH_WIDTH = 20.0
+SWITCH_LENGTH = 0.13
+SWITCH_FINGERS = 2
+
+
+def pass_row(layout, name, fingers):
+    """one row of the pass pair, gate strap below and source strap above"""
+    row = Drawing(layout, name)
+    drains = {"p": "vout", "d": "g"}
+    x = 0.0
+    strips, gates = [], []
+    for segment in fingers.split("|"):
+        device = row.device("pmosHV", x, 0.0, w=PASS_FINGER * len(segment), l=PASS_LENGTH, ng=len(segment))
+        # each finger keeps the strip on its left
+        gates += list(zip(device.gates, segment, device.strips))
+        strips += list(zip(device.strips, strip_nets(segment, "vin", drains)))
+        x = device.activ.right + PASS_BREAK
+    left, right = strips[0][0].left, strips[-1][0].right
+    top, half = PASS_FINGER, PASS_FINGER / 2
+
+    # one implant over the breaks too
+    row.rect("psd", Box(left - 0.25, -0.4, right + 0.25, top + 0.4))
+
+    # gate bar under the live fingers
+    run = []
+    for gate, finger, _ in gates + [(None, "x", None)]:
+        if finger != "x":
+            run.append(gate)
+            continue
+        if run:
+            row.rect("poly", Box(run[0].left, -0.64, run[-1].right, -0.18))
+            for poly in run:
+                row.rect("cont", around(poly.x, -0.41, 0.16, 0.16))
+        run = []
+    strap = Box(left, -1.2, right, -0.28)
+    row.rect("metal1", strap)
+
+    # dummies tied to the source over the far end
+    for gate, finger, strip in gates:
+        if finger != "x":
+            continue
+        row.rect("poly", Box(gate.left, top + 0.18, gate.right, top + 0.64))
+        row.rect("cont", around(gate.x, top + 0.41, 0.16, 0.16))
+        row.rect("metal1", Box(min(strip.left, gate.x - 0.13), top + 0.28, max(strip.right, gate.x + 0.13), top + 0.54))
+        row.rect("metal1", Box(strip.left, top - 0.1, strip.right, top + 0.54))
+
+    # mirror drains to the gate strap, the rest to the wide straps
+    for strip, net in strips:
+        if net == "g":
+            row.rect("metal1", Box(strip.left, strap.top - 0.1, strip.right, 0.1))
+            continue
+        band = Box(strip.x - 0.105, 0.15, strip.x + 0.105, half - 0.45) if net == "vout" else \
+            Box(strip.x - 0.105, half + 0.45, strip.x + 0.105, top - 0.15)
+        row.rect("metal1", band)
+        row.cuts("via1", band, 0.01, 0.05)
+
+    vout = Box(strips[0][0].x - 0.3, strap.bottom, strips[-1][0].x + 0.3, half - 0.3)
+    vin = Box(vout.left, half + 0.3, vout.right, top + PASS_ROW_GAP / 2)
+    for metal in ("metal2", "metal3"):
+        row.rect(metal, vout)
+        row.rect(metal, vin)
+    row.cuts("via2", vout, 0.05)
+    row.cuts("via2", Box(vin.left, vin.bottom, vin.right, vin.top - 0.1), 0.05)
+    return row, strips, gates, vout
+
+
+def clamp_cell(layout):
+    """one thick-oxide diode in its own well, the well tied to its source"""
+    clamp = Drawing(layout, "ldo_pass_clamp")
+    device = clamp.device("pmosHV", 0.0, 0.0, w=CLAMP_WIDTH, l=CLAMP_LENGTH, ng=1)
+    activ = device.activ
+    source, drain = device.strips
+    tie = Box(activ.left - 0.86, activ.bottom, activ.left - 0.46, activ.top)
+    clamp.tap("n", tie)
+    drain_bar = clamp.diode(device, drain)
+    source_bar = Box(tie.left, activ.bottom - 0.6, source.right, activ.bottom - 0.24)
+    clamp.rect("metal1", source_bar)
+    clamp.rect("metal1", Box(source.left, source_bar.bottom, source.right, activ.bottom + 0.1))
+    clamp.rect("metal1", Box(tie.left, source_bar.bottom, tie.right, tie.bottom + 0.1))
+    well = Box(tie.left - WELL_MARGIN, source_bar.bottom - 0.3, activ.right + WELL_MARGIN, drain_bar.top + 0.5)
+    clamp.rect("nwell", well)
+    clamp.rect("thickox", well)
+    return clamp, well, source_bar, drain_bar
+
+
+def shifted(box, x, y):
+    return Box(box.left + x, box.bottom + y, box.right + x, box.top + y)
+
+
+def centroids(rows):
+    """finger count and centroid of each device, from the drawn gates of every row"""
+    sums = {}
+    for gates, x, y in rows:
+        for gate, finger, _ in gates:
+            if finger == "x":
+                continue
+            total = sums.setdefault(finger, [0, 0.0])
+            total[0] += 1
+            total[1] += complex(gate.x + x, y)
+    return {finger: (count, position / count) for finger, (count, position) in sums.items()}
+
+
+def draw_pass(layout):
+    block = Drawing(layout, "ldo_pass")
+    rows = interdigitated_rows(PASS_MAIN, PASS_MIRROR, PASS_ROWS)
+    if len(rows) != 2:
+        raise ValueError("the pass array is drawn as two rows facing each other")
+
+    # two rows face each other across the shared source strap
+    mirror_y = 2 * PASS_FINGER + PASS_ROW_GAP
+    upper, upper_strips, upper_gates, upper_strap = pass_row(layout, "ldo_pass_upper", rows[0])
+    lower, lower_strips, lower_gates, lower_strap = pass_row(layout, "ldo_pass_lower", rows[1])
+    upper_length = upper_strips[-1][0].right
+    lower_length = lower_strips[-1][0].right
+    upper_x = max(0.0, (lower_length - upper_length) / 2)
+    lower_x = max(0.0, (upper_length - lower_length) / 2)
+    strap_left = min(upper_strap.left + upper_x, lower_strap.left + lower_x)
+    strap_right = max(upper_strap.right + upper_x, lower_strap.right + lower_x)
+    block.place(upper, upper_x, mirror_y, mirror=True)
+    block.place(lower, lower_x, 0.0)
+    found = centroids([(upper_gates, upper_x, mirror_y - PASS_FINGER / 2), (lower_gates, lower_x, PASS_FINGER / 2)])
+    print("ldo_pass rows:", rows[0], "over", rows[1])
+    for finger, name in (("p", "xmp"), ("d", "xmd")):
+        count, centre = found[finger]
+        print(f"ldo_pass {name}: {count} fingers, centroid at {centre.real:.2f}, {centre.imag:.2f} um")
+    right = max(upper_x + upper_length, lower_x + lower_length)
+    array = Box(0.0, -1.2, right, mirror_y + 1.2)
+
+    # gate straps joined on the left
+    gate_bar = Box(-1.5, array.bottom, -0.9, array.top)
+    block.rect("metal1", gate_bar)
+    block.rect("metal1", Box(gate_bar.left, -1.2, lower_x + 0.2, -0.28))
+    block.rect("metal1", Box(gate_bar.left, mirror_y + 0.28, upper_x + 0.2, mirror_y + 1.2))
+
+    # well ties all round, and the well
+    ring = block.guard_ring("n", Box(gate_bar.left - 1.0, array.bottom - 1.0, array.right + 1.0, array.top + 1.0), 0.6)
+    well = ring.grown(WELL_MARGIN)
+    block.rect("nwell", well)
+    block.rect("thickox", well)
+
+    # source strap out to the ties on the right
+    vin_strap = Box(strap_right - 1.0, PASS_FINGER / 2 + 0.3, ring.right, mirror_y - PASS_FINGER / 2 - 0.3)
+    block.rect("metal2", vin_strap)
+    block.vias("metal1", "metal2", Box(ring.right - 0.6, vin_strap.bottom, ring.right, vin_strap.top))
+
+    # vout straps joined on the right in metal3, vin leaves on the left
+    vout_bar = Box(ring.right + WIDE_SPACE, array.bottom, ring.right + WIDE_SPACE + 4.0, array.top)
+    block.rect("metal3", vout_bar)
+    block.rect("metal3", Box(lower_strap.right + lower_x - 1.0, array.bottom, vout_bar.right, PASS_FINGER / 2 - 0.3))
+    block.rect("metal3", Box(upper_strap.right + upper_x - 1.0, mirror_y - PASS_FINGER / 2 + 0.3, vout_bar.right,
+                             array.top))
+    vin_bar = Box(well.left - 4.0, vin_strap.bottom, strap_left + 1.0, vin_strap.top)
+    block.rect("metal3", vin_bar)
+
+    # clamp diodes below the array, each in its own well
+    clamp, clamp_well, clamp_source, clamp_drain = clamp_cell(layout)
+    y = well.bottom - WELL_SPACE - clamp_well.top
+    x = well.left + 2.0 - clamp_well.left
+    placed = []
+    for _ in range(CLAMP_COUNT):
+        block.place(clamp, x, y)
+        placed.append((shifted(clamp_well, x, y), shifted(clamp_source, x, y), shifted(clamp_drain, x, y)))
+        x += clamp_well.width + WELL_SPACE
+    band_top = well.bottom - WELL_SPACE
+    clamp_bottom = min(box[0].bottom for box in placed)
+
+    # the diodes in series, in metal2
+    for (_, _, drain_bar), (_, source_bar, _) in zip(placed, placed[1:]):
+        a = Box(drain_bar.right - 0.4, drain_bar.bottom, drain_bar.right, drain_bar.top)
+        b = Box(source_bar.left, source_bar.bottom, source_bar.left + 0.4, source_bar.top)
+        block.vias("metal1", "metal2", a)
+        block.vias("metal1", "metal2", b)
+        turn = a.right + 0.6
+        block.wire("metal2", [(a.x, a.y), (turn, a.y), (turn, b.y), (b.x, b.y)], 0.3)
+
+    # vin into the first, g out of the last
+    first_source = placed[0][1]
+    vin_tap = Box(first_source.left, first_source.bottom, first_source.left + 0.6, first_source.top)
+    block.vias("metal1", "metal3", vin_tap)
+    block.wire("metal3", [(vin_tap.x, vin_tap.y), (vin_bar.left + 1.0, vin_tap.y), (vin_bar.left + 1.0, vin_bar.y)], 1.0)
+    block.port("metal3", "vin", Box(vin_bar.left, vin_bar.bottom, vin_bar.left + 2.0, vin_bar.top))
+    last_drain = placed[-1][2]
+    g_tap = Box(last_drain.right - 0.4, last_drain.bottom, last_drain.right, last_drain.top)
+    block.vias("metal1", "metal2", g_tap)
+    gate_tap = Box(gate_bar.left, gate_bar.bottom, gate_bar.right, gate_bar.bottom + 0.6)
+    block.vias("metal1", "metal2", gate_tap)
+    route_y = band_top + WELL_SPACE / 2
+    block.wire("metal2", [(gate_tap.x, gate_tap.y), (gate_tap.x, route_y), (g_tap.right + 0.8, route_y),
+                          (g_tap.right + 0.8, g_tap.y), (g_tap.x, g_tap.y)], 0.4)
+    block.port("metal2", "g", around(gate_tap.x, route_y, 0.4, 0.4))
+
+    # bleed resistor under the vout bar, its ends on top, and the switch beside it
+    chain, first, last = resistor_chain(layout, "ldo_pass_bleed", BLEED_WIDTH, BLEED_LENGTH, BLEED_SEGMENTS)
+    outline = chain.outline()
+    resistor_top = band_top - 1.0
+    dx, dy = vout_bar.right - outline.right, resistor_top - outline.top
+    block.place(chain, dx, dy)
+    bleed = shifted(outline, dx, dy)
+    ends = [shifted(first, dx, dy), shifted(last, dx, dy)]
+    switch = block.device("nmos", ends[0].left - 3.0 - 1.32, clamp_bottom - 1.5 - PASS_FINGER,
+                          w=SWITCH_WIDTH, l=SWITCH_LENGTH, ng=SWITCH_FINGERS)
+    source_left, drain, source_right = switch.strips
+    enable = block.gate_strap(switch, below=True)
+
+    # vout down the right side, nb across to the switch drain
+    block.vias("metal1", "metal3", ends[-1])
+    block.rect("metal3", Box(vout_bar.left, ends[-1].bottom, vout_bar.right, vout_bar.bottom))
+    block.rect("metal3", Box(ends[-1].left, ends[-1].bottom, vout_bar.right, ends[-1].top))
+    block.port("metal3", "vout", Box(vout_bar.left, vout_bar.y - 1.0, vout_bar.right, vout_bar.y + 1.0))
+    nb = Box(drain.left, ends[0].bottom, ends[0].right, ends[0].top)
+    block.rect("metal1", nb)
+    block.rect("metal1", Box(drain.left, switch.activ.top - 0.1, drain.right, nb.top))
+
+    # switch sources onto a tie row, enable out in metal2
+    activ = switch.activ
+    tie = block.tie_row(Box(activ.left - 2.0, activ.bottom, activ.left - 1.22, activ.top)).activ
+    sources = block.strip_vias([source_left, source_right], activ.bottom + 0.3, activ.bottom + 2.0)
+    block.rect("metal2", Box(tie.left, sources.bottom, sources.right, sources.top))
+    block.vias("metal1", "metal2", Box(tie.left, sources.bottom, tie.right, sources.top))
+    enable_tap = Box(enable.left, enable.bottom, enable.right, enable.top)
+    block.vias("metal1", "metal2", enable_tap)
+    block.port("metal2", "en_int", Box(enable_tap.left, enable_tap.bottom - 1.0, enable_tap.right, enable_tap.top))
+
+    # substrate ring round everything, vss taken off its bottom side
+    inner = Box(well.left - 1.0, min(enable.bottom, bleed.bottom) - 1.5, vout_bar.right + 1.0,
+                well.top + 1.0)
+    outer = block.guard_ring("p", inner, 0.6)
+    vss_tap = Box(tie.left, outer.bottom, tie.right + 1.0, inner.bottom)
+    block.vias("metal1", "metal2", vss_tap)
+    block.rect("metal2", Box(tie.left, vss_tap.bottom, tie.right, sources.top))
+    block.port("metal2", "vss", vss_tap)
+    return block
+
+
+# ldo_cbuf, as in cells/ldo_cbuf.spice
+MILLER_SIDE = 17.3        # xcm
+BIAS_CAP_SIDE = 10.0      # xcb
+BUFFER = dict(w=20.0, l=0.13, ng=2)        # xmcg
+SINK = dict(w=40.0, l=2.0, ng=4)           # xmb
+REPLICA_SOURCE = dict(w=4.0, l=2.0, ng=1)  # xmbp
+REPLICA_DIODE = dict(w=1.0, l=0.13, ng=1)  # xmbr
+REPLICA_WIDTH = 0.5       # xrb
+REPLICA_LENGTH = 96.0
+REPLICA_SEGMENTS = 6
+
+
+def topmetal_tab(drawing, cap, direction, to="metal2"):
+    """a topmetal1 tab out of a cap's top plate, with vias down beyond its bottom plate"""
+    plate, bottom = cap.outline("topmetal1"), cap.outline("metal5")
+    half = TOPMETAL_WIDTH / 2
+    if direction == "up":
+        landing = Box(plate.x - half, bottom.top + WIDE_SPACE, plate.x + half, bottom.top + WIDE_SPACE + 2.2)
+        tab = Box(landing.left, plate.top - 1.0, landing.right, landing.top)
+    else:
+        landing = Box(bottom.right + WIDE_SPACE, plate.y - half, bottom.right + WIDE_SPACE + 2.2, plate.y + half)
+        tab = Box(plate.right - 1.0, landing.bottom, landing.right, landing.top)
+    drawing.rect("topmetal1", tab)
+    drawing.vias(to, "topmetal1", landing)
+    return landing
+
+
+def bottom_tab(drawing, cap, y, to="metal2"):
+    """vias down from a landing beside a cap's bottom plate, at height y"""
+    plate = cap.outline("metal5")
+    landing = Box(plate.right, y - 1.0, plate.right + 2.2, y + 1.0)
+    drawing.vias(to, "metal5", landing)
+    return landing
+
+
+def draw_cbuf(layout):
+    block = Drawing(layout, "ldo_cbuf")
+
+    # caps on the left, the miller cap above the bias cap
+    miller = block.device("cmim", 0.0, 0.0, w=MILLER_SIDE, l=MILLER_SIDE)
+    bias_cap = block.device("cmim", 0.0, 0.0, w=BIAS_CAP_SIDE, l=BIAS_CAP_SIDE)
+    bias_cap.move(0.0, miller.outline("metal5").bottom - 2.0 - bias_cap.outline("metal5").top)
+    vout = topmetal_tab(block, miller, "up", to="metal3")
+    block.port("metal3", "vout", vout)
+
+    # buffer and sink side by side, the sink on the block's right edge
+    devices_x = miller.outline("metal5").right + 4.5
+    devices_y = 5.0
+    buffer = block.device("nmos", devices_x, devices_y, **BUFFER)
+    sink = block.device("nmos", buffer.activ.right + 3.0, devices_y, **SINK)
+    buffer_source = [buffer.strips[0], buffer.strips[-1]]
+    sink_drain, sink_source = sink.strips[1::2], sink.strips[0::2]
+    top = buffer.activ.top
+
+    # x from the miller cap's bottom plate to the buffer source and the sink drain
+    x_strap = block.strip_vias(buffer_source + sink_drain, top - 2.8, top - 0.3)
+    x_landing = bottom_tab(block, miller, x_strap.y)
+    block.rect("metal2", Box(x_landing.left, x_strap.bottom, x_strap.left + 0.3, x_strap.top))
+
+    # d straight up in metal3
+    d_band = block.strip_vias([buffer.strips[1]], devices_y + 0.3, devices_y + 3.0, layer="metal3")
+    d_top = max(vout.top, top + 2.0)
+    block.rect("metal3", Box(d_band.left, d_band.bottom, d_band.right, d_top))
+    block.port("metal3", "d", Box(d_band.left, d_top - 1.0, d_band.right, d_top))
+
+    # sink gate and sources
+    nbias = block.gate_strap(sink)
+    nbias_tap = Box(nbias.left, nbias.bottom, nbias.left + 1.0, nbias.top)
+    block.vias("metal1", "metal2", nbias_tap)
+    block.port("metal2", "nbias", Box(nbias_tap.left, nbias_tap.bottom - 0.8, nbias_tap.right, nbias_tap.top))
+    vss_strap = block.strip_vias(sink_source, devices_y + 0.3, devices_y + 3.0)
+
+    # ties under both devices carry vss
+    vcg_gate = block.gate_strap(buffer)
+    tie_top = nbias.bottom - 1.2
+    tie = block.tie_row(Box(buffer.activ.left - 2.5, tie_top - 0.78, sink.activ.right, tie_top)).activ
+    vss_drop = Box(vss_strap.right - 1.2, tie.bottom, vss_strap.right, vss_strap.top)
+    block.rect("metal2", vss_drop)
+    block.vias("metal1", "metal2", Box(vss_drop.left, tie.bottom, vss_drop.right, tie.top))
+
+    # replica: the rppd under the buffer with its ends on top, the source and diode under the sink
+    chain, first, last = resistor_chain(layout, "ldo_cbuf_replica", REPLICA_WIDTH, REPLICA_LENGTH, REPLICA_SEGMENTS)
+    outline = chain.outline()
+    dx, dy = buffer.activ.left - outline.left, tie.bottom - 1.5 - outline.top
+    block.place(chain, dx, dy)
+    replica = shifted(outline, dx, dy)
+    ends = [shifted(first, dx, dy), shifted(last, dx, dy)]
+    block.rect("metal1", Box(ends[0].left, ends[0].bottom, ends[0].right, tie.y))
+
+    # the source's well tie runs under it, so the well stays inside the sink's width
+    source = block.device("pmos", 0.0, 0.0, **REPLICA_SOURCE)
+    source.move(sink.activ.right - 0.5 - source.activ.right, tie.bottom - 2.2 - source.activ.top)
+    source_activ = source.activ
+    vdd_strip, vcg_strip = source.strips
+    well_tie = Box(source_activ.left, source_activ.bottom - 0.86, source_activ.right, source_activ.bottom - 0.46)
+    block.tap("n", well_tie)
+    block.rect("metal1", Box(vdd_strip.left, well_tie.top - 0.1, vdd_strip.right, source_activ.bottom + 0.1))
+    pbias = block.gate_strap(source, below=False)
+    block.rect("nwell", Box(source_activ.left - 0.31, well_tie.bottom - 0.31, source_activ.right + 0.31,
+                            pbias.top + 0.31))
+    vdd_tap = Box(well_tie.left, well_tie.bottom, well_tie.left + 0.8, well_tie.top)
+    block.vias("metal1", "metal2", vdd_tap)
+    block.port("metal2", "vdd", Box(vdd_tap.left - 0.8, vdd_tap.bottom, vdd_tap.right, vdd_tap.top))
+    pbias_tap = Box(pbias.left - 0.6, pbias.bottom, pbias.right, pbias.top)
+    block.vias("metal1", "metal2", pbias_tap)
+    block.port("metal2", "pbias", Box(pbias_tap.left - 0.8, pbias_tap.bottom, pbias_tap.right, pbias_tap.top))
+
+    diode = block.device("nmos", 0.0, 0.0, **REPLICA_DIODE)
+    diode.move(source_activ.left - diode.activ.left, well_tie.bottom - 2.5 - diode.activ.top)
+    diode_source, diode_drain = diode.strips
+    diode_bar = block.diode(diode, diode_drain)
+    r_band = block.strip_vias([diode_source], diode.activ.bottom + 0.2, diode.activ.top - 0.2)
+    r_tap = Box(ends[-1].left, ends[-1].bottom, ends[-1].right, ends[-1].top)
+    block.vias("metal1", "metal2", r_tap)
+    block.wire("metal2", [(r_tap.x, r_tap.y), (r_tap.x, r_band.y), (r_band.left + 0.15, r_band.y)], 0.3)
+
+    # vcg joins the buffer gate, the diode, the source drain and the bias cap's top plate
+    vcg_y = diode.activ.bottom - 1.5
+    vcg_band = block.strip_vias([vcg_strip], source_activ.bottom + 0.3, source_activ.top - 0.3)
+    diode_tap = Box(diode_bar.right - 0.4, diode_bar.bottom, diode_bar.right + 0.2, diode_bar.top)
+    block.vias("metal1", "metal2", diode_tap)
+    block.wire("metal2", [(vcg_band.x, vcg_band.y), (vcg_band.x + 0.8, vcg_band.y),
+                          (vcg_band.x + 0.8, diode_tap.y), (diode_tap.x, diode_tap.y)], 0.4)
+    gate_tap = Box(vcg_gate.left, vcg_gate.bottom, vcg_gate.left + 0.6, vcg_gate.top)
+    block.vias("metal1", "metal2", gate_tap)
+    cap_landing = topmetal_tab(block, bias_cap, "right")
+    block.wire("metal2", [(cap_landing.x, cap_landing.y), (cap_landing.x, vcg_y), (diode_tap.right + 0.4, vcg_y),
+                          (diode_tap.right + 0.4, diode_tap.y)], 0.4)
+    block.rect("metal2", Box(diode_tap.left, diode_tap.bottom, diode_tap.right + 0.6, diode_tap.top))
+    block.wire("metal2", [(gate_tap.x, gate_tap.y), (gate_tap.x - 1.2, gate_tap.y), (gate_tap.x - 1.2, vcg_y)], 0.4)
+
+    # bias cap's bottom plate up to the ties in metal3
+    vss_landing = bottom_tab(block, bias_cap, bias_cap.outline("metal5").bottom + 1.0, to="metal3")
+    riser = (cap_landing.right + replica.left) / 2
+    block.wire("metal3", [(vss_landing.x, vss_landing.y), (riser, vss_landing.y), (riser, tie.y),
+                          (tie.left + 0.6, tie.y)], 1.0)
+    block.vias("metal1", "metal3", Box(tie.left, tie.bottom, tie.left + 1.2, tie.top))
+    block.port("metal2", "vss", Box(vss_drop.left, vss_drop.bottom, vss_drop.right, vss_drop.bottom + 1.0))
+    return block
+
+
+def main():
+    out = globals().get("out", "build/gds")
+    os.makedirs(out, exist_ok=True)
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    blocks = [draw_pass(layout), draw_cbuf(layout)]
+    top = Drawing(layout, "ldo_loop")
+    x = 0.0
+    for block in blocks:
+        box = block.outline()
+        top.place(block, x - box.left, -box.bottom)
+        x += box.width + 10.0
+        print(f"{block.name}: {box.width:.2f} x {box.height:.2f} um")
+    for drawing in blocks + [top]:
+        options = pya.SaveLayoutOptions()
+        options.select_cell(drawing.cell.cell_index())
+        layout.write(os.path.join(out, f"{drawing.name}.gds"), options)
+
+
+if __name__ == "__main__":
+    main()

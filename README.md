@@ -65,9 +65,12 @@ reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is liste
 
     make          # start-up and load step at typical, with their figures
     make test     # what CI runs: build, signoff run on every configuration, pytest
+    make layout   # GDS of the drawn blocks and the core's top cell under build/gds
+    make layout-png PNG_CELL=ldo_pass PNG=build/ldo_pass.png   # a picture of one cell
 
-`make build` compiles the trim logic for ngspice's d_cosim and checks that the trim divider's
-netlist is what `cells/gen_trimdiv.py` writes.
+`make build` compiles the trim logic for ngspice's d_cosim, checks that the trim divider's
+netlist is what `cells/gen_trimdiv.py` writes, and draws the layout with KLayout from the kit's
+PCells. The GDS is never committed.
 
 ## Layout of the repository
 
@@ -76,6 +79,7 @@ netlist is what `cells/gen_trimdiv.py` writes.
 | cells/ | one analog block per SPICE file; `ldo_loop.spice` and `ldo_top.spice` only instantiate blocks |
 | rtl/ | the trim search, `ldo_trim.sv` |
 | benches/ | ngspice testbenches, the d_cosim wrapper and the loop-margin script |
+| layout/ | the KLayout script that draws the core from the kit's PCells, and a picture renderer |
 | signoff/ | `ldo.toml`, the locked `ldo.limits.toml`, and `pending` |
 | tests/ | pytest for the scripts, and the planted faults |
 | doc/ | design review and design notes |

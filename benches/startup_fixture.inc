@@ -1,13 +1,13 @@
-* whole regulator with the trim logic cosimulated, 1.2 kOhm core load
+* whole regulator with the trim logic cosimulated and the core load r_load
 .include ../cells/ldo_top.spice
 xdut vin vdd 0 vout vref en clk t0 t1 t2 t3 t4 cmp_en cmp en_int run ldo_top
 vref vref_src 0 0.8
 rref vref_src vref 1k
 vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 124n 250n)
 rclk clk_src clk 100
-ven en_src 0 pwl(0 0 {t_en} 0 {t_en+1n} {vdd})
+ven en_src 0 pwl(0 0 {t_en} 0 {t_en+1n} {vdd} {t_off} {vdd} {t_off+1n} 0 {t_on} 0 {t_on+1n} {vdd})
 ren en_src en 1k
-rload vout 0 1.2k
+rload vout 0 {r_load}
 xcl vout 0 cap_cmim w=365u l=365u
 
 * trim logic, rst_n from the hand-over

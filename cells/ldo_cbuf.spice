@@ -1,7 +1,7 @@
 .subckt ldo_cbuf vdd vout d vss nbias pbias
-* miller capacitor, about 0.7 pF
+* miller capacitor, about 0.65 pF
 * twice the capacitance at a1, which holds the gate of mg
-xcm vout x cap_cmim w=21.6u l=21.6u
+xcm vout x cap_cmim w=20.8u l=20.8u
 
 * current buffer, 130 uA
 * short for its pole gm/cm above 5 f_c at full load

@@ -606,10 +606,11 @@ def draw_pass(layout):
 
 
 # ldo_cbuf, as in cells/ldo_cbuf.spice
-MILLER_SIDE = 17.3        # xcm
+MILLER_SIDE = 20.8        # xcm
 BIAS_CAP_SIDE = 10.0      # xcb
 BUFFER = dict(w=20.0, l=0.13, ng=2)        # xmcg
-SINK = dict(w=40.0, l=2.0, ng=4)           # xmb
+SINK = dict(w=28.0, l=2.0, ng=14)          # xmb, one of two rows in parallel
+SINK_ROW_GAP = 1.0
 REPLICA_SOURCE = dict(w=4.0, l=2.0, ng=1)  # xmbp
 REPLICA_DIODE = dict(w=1.0, l=0.13, ng=1)  # xmbr
 REPLICA_WIDTH = 0.5       # xrb
@@ -650,37 +651,52 @@ def draw_cbuf(layout):
     vout = topmetal_tab(block, miller, "up", to="metal3")
     block.port("metal3", "vout", vout)
 
-    # buffer and sink side by side, the sink on the block's right edge
+    # buffer and sink side by side, the sink on the block's right edge in two rows
     devices_x = miller.outline("metal5").right + 4.5
     devices_y = 5.0
     buffer = block.device("nmos", devices_x, devices_y, **BUFFER)
-    sink = block.device("nmos", buffer.activ.right + 3.0, devices_y, **SINK)
+    lower = block.device("nmos", buffer.activ.right + 3.0, devices_y, **SINK)
+    upper = block.device("nmos", buffer.activ.right + 3.0, devices_y, **SINK)
+    upper.move(0.0, lower.activ.top + SINK_ROW_GAP - upper.activ.bottom)
     buffer_source = [buffer.strips[0], buffer.strips[-1]]
-    sink_drain, sink_source = sink.strips[1::2], sink.strips[0::2]
-    top = buffer.activ.top
 
-    # x from the miller cap's bottom plate to the buffer source and the sink drain
-    x_strap = block.strip_vias(buffer_source + sink_drain, top - 2.8, top - 0.3)
+    # x from the miller cap's bottom plate to the buffer source and the drains, which face each other
+    x_strap = block.strip_vias(buffer_source + upper.strips[1::2], upper.activ.bottom + 0.05,
+                               upper.activ.bottom + 0.8)
+    lower_x = block.strip_vias(lower.strips[1::2], lower.activ.top - 0.8, lower.activ.top - 0.05)
+    block.rect("metal2", Box(lower_x.right - 0.5, lower_x.bottom, lower_x.right, x_strap.top))
     x_landing = bottom_tab(block, miller, x_strap.y)
     block.rect("metal2", Box(x_landing.left, x_strap.bottom, x_strap.left + 0.3, x_strap.top))
 
     # d straight up in metal3
-    d_band = block.strip_vias([buffer.strips[1]], devices_y + 0.3, devices_y + 3.0, layer="metal3")
+    top = buffer.activ.top
+    d_band = block.strip_vias([buffer.strips[1]], devices_y + 0.3, devices_y + 2.2, layer="metal3")
     d_top = max(vout.top, top + 2.0)
     block.rect("metal3", Box(d_band.left, d_band.bottom, d_band.right, d_top))
     block.port("metal3", "d", Box(d_band.left, d_top - 1.0, d_band.right, d_top))
 
-    # sink gate and sources
-    nbias = block.gate_strap(sink)
+    # sink gates joined on the right
+    nbias = block.gate_strap(lower)
+    upper_gate = block.gate_strap(upper, below=False)
+    bar = Box(lower.activ.right + 0.4, nbias.bottom, lower.activ.right + 0.8, upper_gate.top)
+    block.rect("metal1", bar)
+    block.rect("metal1", Box(nbias.right - 0.2, nbias.bottom, bar.right, nbias.top))
+    block.rect("metal1", Box(upper_gate.right - 0.2, upper_gate.bottom, bar.right, upper_gate.top))
     nbias_tap = Box(nbias.left, nbias.bottom, nbias.left + 1.0, nbias.top)
     block.vias("metal1", "metal2", nbias_tap)
     block.port("metal2", "nbias", Box(nbias_tap.left, nbias_tap.bottom - 0.8, nbias_tap.right, nbias_tap.top))
-    vss_strap = block.strip_vias(sink_source, devices_y + 0.3, devices_y + 3.0)
+
+    # sources on the outer halves, joined in metal3 on the right
+    vss_strap = block.strip_vias(lower.strips[0::2], lower.activ.bottom + 0.05, lower.activ.bottom + 0.8)
+    upper_vss = block.strip_vias(upper.strips[0::2], upper.activ.top - 0.8, upper.activ.top - 0.05)
+    for strap in (vss_strap, upper_vss):
+        block.vias("metal2", "metal3", Box(strap.right - 0.6, strap.bottom, strap.right, strap.top))
+    block.rect("metal3", Box(vss_strap.right - 0.6, vss_strap.bottom, vss_strap.right, upper_vss.top))
 
     # ties under both devices carry vss
     vcg_gate = block.gate_strap(buffer)
-    tie_top = nbias.bottom - 1.2
-    tie = block.tie_row(Box(buffer.activ.left - 2.5, tie_top - 0.78, sink.activ.right, tie_top)).activ
+    tie_top = min(nbias.bottom, vcg_gate.bottom) - 1.2
+    tie = block.tie_row(Box(buffer.activ.left - 2.5, tie_top - 0.78, lower.activ.right, tie_top)).activ
     vss_drop = Box(vss_strap.right - 1.2, tie.bottom, vss_strap.right, vss_strap.top)
     block.rect("metal2", vss_drop)
     block.vias("metal1", "metal2", Box(vss_drop.left, tie.bottom, vss_drop.right, tie.top))
@@ -696,7 +712,7 @@ def draw_cbuf(layout):
 
     # the source's well tie runs under it, so the well stays inside the sink's width
     source = block.device("pmos", 0.0, 0.0, **REPLICA_SOURCE)
-    source.move(sink.activ.right - 0.5 - source.activ.right, tie.bottom - 2.2 - source.activ.top)
+    source.move(lower.activ.right - 0.5 - source.activ.right, tie.bottom - 2.2 - source.activ.top)
     source_activ = source.activ
     vdd_strip, vcg_strip = source.strips
     well_tie = Box(source_activ.left, source_activ.bottom - 0.86, source_activ.right, source_activ.bottom - 0.46)

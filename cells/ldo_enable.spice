@@ -34,7 +34,4 @@ xl1 hold en_int vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u p
 xn2 sw vb x vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 24 units pull sw onto the clamp at ss_cold, 9 to 26 uA while disabled
 xn1 x hold vss vss sg13_hv_nmos w=24u l=2u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
-
-* sw, about 50 um from the sink to the switch
-cw_sw sw vss 10f
 .ends ldo_enable

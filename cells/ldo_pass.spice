@@ -15,7 +15,4 @@ xmc4 g g c3 c3 sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68
 * rppd keeps the minimum load independent of the bias cell
 xrb vout nb vss rppd w=4u l=60.4u
 xmb nb en_int vss vss sg13_lv_nmos w=20u l=0.13u ng=2 as=4.56p ad=3.8p ps=27.4u pd=20.76u
-
-* gate wiring, about 150 um of metal
-cw_g g vss 30f
 .ends ldo_pass

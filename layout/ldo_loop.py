@@ -762,13 +762,390 @@ def draw_cbuf(layout):
     return block
 
 
+# rows of devices between channels of metal3 tracks, joined by metal4 risers on the right
+TRACK_WIDTH = 0.3
+TRACK_PITCH = 0.7
+RISER_PITCH = 0.8
+CHANNEL_MARGIN = 0.5
+STUB = 0.21
+ITEM_GAP = 1.0
+ROW_GAP = 1.0
+RING_WIDTH = 0.6
+RING_MARGIN = 0.6
+TIE_HEIGHT = 0.78
+
+
+def mos(kind, drain, gate, source, w, l, ng=1):
+    return dict(item="mos", kind=kind, nets=(drain, gate, source), size=dict(w=w, l=l, ng=ng))
+
+
+def resistor(first, second, w, l, segments):
+    return dict(item="resistor", nets=(first, second), w=w, l=l, segments=segments)
+
+
+def capacitor(top, bottom, side):
+    return dict(item="capacitor", nets=(top, bottom), side=side)
+
+
+class Channel:
+    def __init__(self):
+        self.nets = []
+        self.terminals = []
+
+    def add(self, net, x, y):
+        if net not in self.nets:
+            self.nets.append(net)
+        self.terminals.append((net, x, y))
+
+    @property
+    def height(self):
+        if not self.nets:
+            return 0.0
+        return 2 * CHANNEL_MARGIN + (len(self.nets) - 1) * TRACK_PITCH + TRACK_WIDTH
+
+    def place(self, bottom):
+        self.bottom = bottom
+        self.tracks = {net: bottom + CHANNEL_MARGIN + TRACK_WIDTH / 2 + index * TRACK_PITCH
+                       for index, net in enumerate(self.nets)}
+        self.spans = {}
+        for net, x, _ in self.terminals:
+            left, right = self.spans.get(net, (x, x))
+            self.spans[net] = (min(left, x), max(right, x))
+
+    def track(self, net, left, right):
+        y = self.tracks[net]
+        return Box(left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
+
+
+class Stack:
+    """rows of devices, bottom first, each with a channel for its gates and ties below and one for its strips above"""
+
+    def __init__(self, layout, name):
+        self.block = Drawing(layout, name)
+        self.layout = layout
+        self.channels = []
+        self.extent = None
+        self.y = 0.0
+        self.resistors = 0
+
+    def grow(self, box):
+        self.extent = box if self.extent is None else self.extent.joined(box)
+
+    def item(self, spec, x, base, below, above):
+        """place one item with its lowest device edge at base, and register its terminals"""
+        block = self.block
+        if spec["item"] == "mos":
+            drain, gate, source = spec["nets"]
+            device = block.device(spec["kind"], x, base, **spec["size"])
+            device.move(x - device.bounds.left, 0.0)
+            activ = device.activ
+            for index, strip in enumerate(device.strips):
+                band = Box(strip.x - STUB / 2, max(activ.bottom, activ.top - 1.0) + 0.02, strip.x + STUB / 2,
+                           activ.top - 0.02)
+                block.rect("metal1", band)
+                block.cuts("via1", band, 0.01, 0.05)
+                above.add(source if index % 2 == 0 else drain, strip.x, band.bottom)
+            strap = block.gate_strap(device)
+            block.cuts("via1", Box(strap.x - STUB / 2, strap.bottom, strap.x + STUB / 2, strap.top), 0.01, 0.05)
+            below.add(gate, strap.x, strap.top)
+            return device, device.bounds.joined(strap)
+        if spec["item"] == "resistor":
+            first, second = spec["nets"]
+            self.resistors += 1
+            name = f"{self.block.name}_resistor{self.resistors}"
+            chain, head, tail = resistor_chain(self.layout, name, spec["w"], spec["l"], spec["segments"])
+            outline = chain.outline()
+            dx, dy = x - outline.left, base - outline.bottom
+            block.place(chain, dx, dy)
+            for net, end in ((first, shifted(head, dx, dy)), (second, shifted(tail, dx, dy))):
+                block.vias("metal1", "metal2", end)
+                above.add(net, end.x, end.bottom)
+            return None, shifted(outline, dx, dy)
+        top_net, bottom_net = spec["nets"]
+        cap = block.device("cmim", 0.0, 0.0, w=spec["side"], l=spec["side"])
+        cap.move(x - cap.outline("metal5").left, base - cap.outline("metal5").bottom)
+        plate = cap.outline("metal5")
+        landing = topmetal_tab(block, cap, "up")
+        bottom = bottom_tab(block, cap, plate.top - 1.0)
+        above.add(top_net, landing.x, landing.bottom)
+        above.add(bottom_net, bottom.x, bottom.bottom)
+        return cap, plate.joined(landing).joined(bottom)
+
+    def row(self, kind, specs, tie=None, gap=ITEM_GAP):
+        """kind: n (substrate tie row), p (well at tie, tie row), nhv (p+ ring), phv (well at tie, n+ and p+
+        rings), own (each device in its own well tied to its source, p+ ring), rwell (well at tie under
+        passives), passive (no tie)"""
+        block = self.block
+        below, above = Channel(), Channel()
+        ring_depth = {"nhv": RING_MARGIN + RING_WIDTH, "phv": 2 * RING_MARGIN + 2 * RING_WIDTH + WELL_MARGIN + 1.0,
+                      "own": 2 * WELL_MARGIN + RING_WIDTH + 1.0}.get(kind, 0.0)
+        tie_net = "vss" if kind in ("n", "nhv", "phv", "own") else tie
+
+        # the gate channel's nets are known before placing, the tie's first
+        if kind != "passive":
+            below.nets.append(tie_net)
+        for spec in specs:
+            if spec["item"] == "mos" and spec["nets"][1] not in below.nets:
+                below.nets.append(spec["nets"][1])
+
+        tie_box = None
+        if kind in ("n", "p", "rwell"):
+            tie_box = Box(0.0, self.y, 0.0, self.y + TIE_HEIGHT if kind == "n" else self.y + 1.0)
+            self.y = tie_box.top + 0.3
+        channel_bottom = self.y
+        self.y += below.height + ring_depth + (0.7 if kind not in ("passive", "rwell") else 0.0)
+
+        # devices left to right
+        x = 0.0
+        placed = []
+        for spec in specs:
+            device, box = self.item(spec, x, self.y, below, above)
+            placed.append((spec, device, box))
+            x = box.right + gap + (2 * WELL_MARGIN + 0.5 if kind == "own" else 0.0)
+        items = placed[0][2]
+        for _, _, box in placed[1:]:
+            items = items.joined(box)
+        left = items.left
+
+        # wells, rings and ties
+        region = items
+        if kind == "own":
+            wells = []
+            for spec, device, box in placed:
+                activ = device.activ
+                source = device.strips[0]
+                tap = Box(activ.left - 0.86, activ.bottom, activ.left - 0.46, activ.top)
+                block.tap("n", tap)
+                bar = Box(tap.left, activ.top + 0.24, source.right, activ.top + 0.6)
+                block.rect("metal1", bar)
+                block.rect("metal1", Box(source.left, activ.top - 0.1, source.right, bar.top))
+                block.rect("metal1", Box(tap.left, tap.top - 0.1, tap.right, bar.top))
+                well = Box(tap.left, box.bottom, box.right, bar.top).grown(WELL_MARGIN)
+                block.rect("nwell", well)
+                block.rect("thickox", well)
+                wells.append(well)
+            region = wells[0]
+            for well in wells[1:]:
+                region = region.joined(well)
+            region = block.guard_ring("p", region.grown(1.0), RING_WIDTH)
+            ring_tie = Box(region.left, region.bottom, region.left + RING_WIDTH, region.bottom + RING_WIDTH)
+        elif kind == "nhv":
+            region = block.guard_ring("p", items.grown(RING_MARGIN), RING_WIDTH)
+            block.rect("thickox", region.grown(WELL_MARGIN))
+            ring_tie = Box(region.left, region.bottom, region.left + RING_WIDTH, region.bottom + RING_WIDTH)
+        elif kind == "phv":
+            inner = block.guard_ring("n", items.grown(RING_MARGIN), RING_WIDTH)
+            well = inner.grown(WELL_MARGIN)
+            block.rect("nwell", well)
+            block.rect("thickox", well)
+            region = block.guard_ring("p", well.grown(1.0), RING_WIDTH)
+            well_tie = Box(inner.left, inner.top - RING_WIDTH, inner.left + RING_WIDTH, inner.top)
+            block.vias("metal1", "metal2", well_tie)
+            above.add(tie, well_tie.x, well_tie.bottom)
+            ring_tie = Box(region.left, region.bottom, region.left + RING_WIDTH, region.bottom + RING_WIDTH)
+        if kind in ("own", "nhv", "phv"):
+            block.vias("metal1", "metal2", ring_tie)
+            below.add("vss", ring_tie.x, ring_tie.top)
+            left = region.left
+        if tie_box is not None:
+            tie_box = Box(left, tie_box.bottom, items.right, tie_box.top)
+            if kind == "n":
+                block.tie_row(tie_box)
+            else:
+                block.tap("n", tie_box)
+            tap = Box(tie_box.left, tie_box.bottom, tie_box.left + 0.6, tie_box.top)
+            block.vias("metal1", "metal2", tap)
+            below.add(tie_net, tap.x, tap.bottom)
+        if kind in ("p", "rwell"):
+            activ = [device.activ for _, device, _ in placed if device is not None]
+            cover = items if not activ else activ[0]
+            for box in activ[1:]:
+                cover = cover.joined(box)
+            well = Box(min(tie_box.left, cover.left) - WELL_MARGIN, tie_box.bottom - WELL_MARGIN,
+                       max(tie_box.right, cover.right) + WELL_MARGIN, max(cover.top, items.top) + WELL_MARGIN)
+            block.rect("nwell", well)
+            region = region.joined(well)
+        if tie_box is not None:
+            region = region.joined(tie_box)
+
+        below.place(channel_bottom)
+        if below.nets:
+            self.channels.append(below)
+        self.y = region.top + 0.3
+        above.place(self.y)
+        if above.nets:
+            self.channels.append(above)
+        self.y += above.height + ROW_GAP
+        self.grow(region)
+        return placed
+
+    def finish(self, ports):
+        """tracks, stubs, risers and the ports, each port at the left or right edge on its topmost track"""
+        block = self.block
+        right = self.extent.right
+        for channel in self.channels:
+            for net, (low, high) in channel.spans.items():
+                right = max(right, high + 0.5)
+        shared = []
+        for channel in self.channels:
+            for net in channel.nets:
+                if net not in shared and sum(net in other.nets for other in self.channels) > 1:
+                    shared.append(net)
+        risers = {net: right + 1.0 + index * RISER_PITCH for index, net in enumerate(shared)}
+        edge_right = right + 1.0 + len(shared) * RISER_PITCH + 1.0
+        edge_left = self.extent.left - 1.0
+
+        # a port that no device uses gets a pad of its own above the top channel
+        port_channel = {}
+        unused = []
+        for net, side in ports:
+            holding = [channel for channel in self.channels if net in channel.nets]
+            if holding:
+                port_channel[net] = (holding[-1], side)
+            else:
+                unused.append((net, side))
+
+        for channel in self.channels:
+            for net in channel.nets:
+                low, high = channel.spans.get(net, (None, None))
+                if low is None:
+                    raise ValueError(f"{block.name}: net {net} has a track but no terminal")
+                low, high = low - 0.3, high + 0.3
+                if net in risers:
+                    high = risers[net] + 0.3
+                where = port_channel.get(net)
+                if where and where[0] is channel:
+                    if where[1] == "right":
+                        high = edge_right
+                    else:
+                        low = edge_left
+                track = channel.track(net, low, high)
+                block.rect("metal3", track)
+                if net in risers:
+                    x = risers[net]
+                    block.rect("metal4", Box(x - TRACK_WIDTH / 2, track.bottom, x + TRACK_WIDTH / 2, track.top))
+                    block.cuts("via3", Box(x - TRACK_WIDTH / 2, track.bottom, x + TRACK_WIDTH / 2, track.top), 0.05)
+                if where and where[0] is channel:
+                    end = Box(edge_right - 1.0, track.bottom, edge_right, track.top) if where[1] == "right" else \
+                        Box(edge_left, track.bottom, edge_left + 1.0, track.top)
+                    block.port("metal3", net, end)
+            for net, x, y in channel.terminals:
+                track = channel.track(net, x - STUB / 2, x + STUB / 2)
+                stub = Box(x - STUB / 2, min(y, track.bottom), x + STUB / 2, max(y, track.top))
+                block.rect("metal2", stub)
+                block.cuts("via2", Box(stub.left, track.bottom, stub.right, track.top), 0.01, 0.05)
+        for net, x in risers.items():
+            ys = [channel.tracks[net] for channel in self.channels if net in channel.nets]
+            block.rect("metal4", Box(x - TRACK_WIDTH / 2, min(ys) - TRACK_WIDTH / 2, x + TRACK_WIDTH / 2,
+                                     max(ys) + TRACK_WIDTH / 2))
+        for index, (net, side) in enumerate(unused):
+            y = self.y + index * TRACK_PITCH
+            x = edge_right - 1.0 if side == "right" else edge_left
+            block.port("metal3", net, Box(x, y, x + 1.0, y + TRACK_WIDTH))
+        return block
+
+
+# ldo_gain, as in cells/ldo_gain.spice
+SHIFT = resistor("a1", "lsh", 0.5, 100.0, 4)                   # xrsh
+REFERENCE = resistor("vdd", "nt", 0.5, 60.0, 4)               # xrr
+BYPASS_SIDE = 37.0                                            # xcsh
+CASCODE_CAP_SIDE = 15.0                                       # xccas
+GAIN_CASCODE = mos("nmosHV", "g", "vcas", "smc", 40.0, 0.45, 4)  # xmc
+GAIN_HV_NMOS = [
+    mos("nmosHV", "sp", "vdd", "sr", 2.0, 0.45),              # xmsc2
+    mos("nmosHV", "vcas", "vcas", "sd", 2.0, 0.45),           # xmd1
+    mos("nmosHV", "sd", "sd", "vss", 2.0, 0.45),              # xmd2
+]
+GAIN_HV_PMOS = [
+    mos("pmosHV", "sp", "sp", "vin", 4.0, 1.0),               # xmsp
+    mos("pmosHV", "vcas", "sp", "vin", 4.0, 1.0),             # xmsm
+]
+GAIN_SINKS = [
+    mos("nmos", "nl", "nl", "vss", 40.0, 4.0, 4),             # xmrl
+    mos("nmos", "ss", "nl", "vss", 40.0, 4.0, 4),             # xmss
+    mos("nmos", "lsh", "nk", "ss", 40.0, 4.0, 4),             # xmsk
+    mos("nmos", "nk", "nk", "vss", 5.0, 4.0),                 # xmrk
+    mos("nmos", "smc", "mgg", "vss", 64.0, 0.13, 8),          # xmg
+]
+GAIN_NMOS = [
+    mos("nmos", "nt", "nt", "nm", 1.0, 0.13),                 # xmrt
+    mos("nmos", "nm", "nm", "vss", 1.0, 0.13),                # xmrb
+    mos("nmos", "pc", "nm", "vss", 1.0, 0.13),                # xmrc
+    mos("nmos", "sr", "nbias", "vss", 2.0, 2.0),              # xmsr
+    mos("nmos", "plocal", "nbias", "vss", 2.0, 2.0),          # xmnl
+    mos("nmos", "p", "nbias", "vss", 2.0, 2.0),               # xmck
+    mos("nmos", "q", "q", "vss", 1.0, 0.13),                  # xmcr
+    mos("nmos", "runb", "run", "vss", 0.5, 0.13),             # xmcj
+    mos("nmos", "enb", "en_int", "vss", 0.5, 0.13),           # xmhn
+    mos("nmos", "lsh", "enb", "vss", 1.0, 0.13),              # xmhd
+]
+GAIN_PMOS = [
+    mos("pmos", "pc", "pc", "vdd", 2.0, 2.0),                 # xmrp
+    mos("pmos", "nl", "pc", "vdd", 2.0, 4.0),                 # xmrq
+    mos("pmos", "nk", "pc", "vdd", 2.0, 4.0),                 # xmrr
+    mos("pmos", "plocal", "plocal", "vdd", 4.0, 2.0),         # xmpl
+    mos("pmos", "qs", "plocal", "vdd", 20.0, 2.0, 5),         # xmcs
+    mos("pmos", "q", "run", "qs", 2.0, 0.13),                 # xmce
+    mos("pmos", "q", "p", "p", 1.0, 0.13),                    # xmcf
+    mos("pmos", "p", "runb", "vdd", 1.0, 0.13),               # xmco
+    mos("pmos", "lsh", "p", "vss", 1.0, 0.13),                # xmcl
+    mos("pmos", "runb", "run", "vdd", 1.0, 0.13),             # xmci
+    mos("pmos", "enb", "en_int", "vdd", 1.0, 0.13),           # xmhi
+]
+GAIN_PORTS = [("a1", "left"), ("lsh", "right"), ("mgg", "right"), ("g", "right"), ("vin", "right"),
+              ("vss", "left"), ("vdd", "left"), ("nbias", "left"), ("pbias", "left"), ("en_int", "left"),
+              ("run", "left")]
+
+
+def draw_gain(layout):
+    stack = Stack(layout, "ldo_gain")
+    stack.row("passive", [capacitor("a1", "lsh", BYPASS_SIDE), capacitor("vcas", "vss", CASCODE_CAP_SIDE),
+                          SHIFT, REFERENCE])
+    stack.row("nhv", [GAIN_CASCODE] + GAIN_HV_NMOS)
+    stack.row("phv", GAIN_HV_PMOS, tie="vin")
+    stack.row("n", GAIN_SINKS)
+    stack.row("n", GAIN_NMOS)
+    stack.row("p", GAIN_PMOS, tie="vdd")
+    return stack.finish(GAIN_PORTS)
+
+
+# ldo_enable, as in cells/ldo_enable.spice
+PULL_UP = resistor("vin", "sw", 0.5, 292.0, 4)                # xr1
+BIAS_STRING = [resistor("vin", "rb", 0.5, 1950.0, 26),        # xrb1
+               resistor("rb", "vb", 0.5, 1950.0, 26)]         # xrb2
+ENABLE_HV_NMOS = [
+    mos("nmosHV", "hold", "hold", "vss", 1.0, 2.0),           # xb1
+    mos("nmosHV", "hold", "en_int", "vss", 1.0, 1.0),         # xl1
+    mos("nmosHV", "sw", "vb", "x", 1.0, 0.45),                # xn2
+    mos("nmosHV", "x", "hold", "vss", 24.0, 2.0, 2),          # xn1
+]
+ENABLE_HV_PMOS = [
+    mos("pmosHV", "g", "sw", "vin", 2.0, 0.45),               # xs1
+    mos("pmosHV", "cm", "cm", "vin", 2.0, 0.45),              # xc1
+]
+ENABLE_OWN_WELLS = [
+    mos("pmosHV", "sw", "sw", "cm", 2.0, 0.45),               # xc2
+    mos("pmosHV", "hold", "hold", "vb", 1.0, 2.0),            # xb2
+]
+ENABLE_PORTS = [("vin", "right"), ("vss", "left"), ("en_int", "left"), ("g", "right"), ("vdd", "left")]
+
+
+def draw_enable(layout):
+    stack = Stack(layout, "ldo_enable")
+    stack.row("nhv", ENABLE_HV_NMOS)
+    stack.row("phv", ENABLE_HV_PMOS, tie="vin")
+    stack.row("own", ENABLE_OWN_WELLS)
+    stack.row("rwell", [PULL_UP] + BIAS_STRING, tie="vin")
+    return stack.finish(ENABLE_PORTS)
+
+
 def main():
     out = globals().get("out", "build/gds")
     os.makedirs(out, exist_ok=True)
     layout = pya.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
-    blocks = [draw_pass(layout), draw_cbuf(layout)]
+    blocks = [draw_pass(layout), draw_cbuf(layout), draw_gain(layout), draw_enable(layout)]
     top = Drawing(layout, "ldo_loop")
     x = 0.0
     for block in blocks:

@@ -769,6 +769,7 @@ RISER_PITCH = 0.8
 CHANNEL_MARGIN = 0.5
 STUB = 0.21
 ITEM_GAP = 1.0
+GROUP_GAP = 3.0
 ROW_GAP = 1.0
 RING_WIDTH = 0.6
 RING_MARGIN = 0.6
@@ -871,44 +872,19 @@ class Stack:
         above.add(bottom_net, bottom.x, bottom.bottom)
         return cap, plate.joined(landing).joined(bottom)
 
-    def row(self, kind, specs, tie=None, gap=ITEM_GAP):
-        """kind: n (substrate tie row), p (well at tie, tie row), nhv (p+ ring), phv (well at tie, n+ and p+
-        rings), own (each device in its own well tied to its source, p+ ring), rwell (well at tie under
-        passives), passive (no tie)"""
+    def group(self, kind, specs, tie, x, base, below, above, tie_bottom):
+        """place one group of items from x and give its wells, rings and ties; returns the group's outline"""
         block = self.block
-        below, above = Channel(), Channel()
-        ring_depth = {"nhv": RING_MARGIN + RING_WIDTH, "phv": 2 * RING_MARGIN + 2 * RING_WIDTH + WELL_MARGIN + 1.0,
-                      "own": 2 * WELL_MARGIN + RING_WIDTH + 1.0}.get(kind, 0.0)
-        tie_net = "vss" if kind in ("n", "nhv", "phv", "own") else tie
-
-        # the gate channel's nets are known before placing, the tie's first
-        if kind != "passive":
-            below.nets.append(tie_net)
-        for spec in specs:
-            if spec["item"] == "mos" and spec["nets"][1] not in below.nets:
-                below.nets.append(spec["nets"][1])
-
-        tie_box = None
-        if kind in ("n", "p", "rwell"):
-            tie_box = Box(0.0, self.y, 0.0, self.y + TIE_HEIGHT if kind == "n" else self.y + 1.0)
-            self.y = tie_box.top + 0.3
-        channel_bottom = self.y
-        self.y += below.height + ring_depth + (0.7 if kind not in ("passive", "rwell") else 0.0)
-
-        # devices left to right
-        x = 0.0
         placed = []
         for spec in specs:
-            device, box = self.item(spec, x, self.y, below, above)
+            device, box = self.item(spec, x, base, below, above)
             placed.append((spec, device, box))
-            x = box.right + gap + (2 * WELL_MARGIN + 0.5 if kind == "own" else 0.0)
+            x = box.right + ITEM_GAP + (2 * WELL_MARGIN + 0.5 if kind == "own" else 0.0)
         items = placed[0][2]
         for _, _, box in placed[1:]:
             items = items.joined(box)
-        left = items.left
-
-        # wells, rings and ties
         region = items
+
         if kind == "own":
             wells = []
             for spec, device, box in placed:
@@ -928,11 +904,9 @@ class Stack:
             for well in wells[1:]:
                 region = region.joined(well)
             region = block.guard_ring("p", region.grown(1.0), RING_WIDTH)
-            ring_tie = Box(region.left, region.bottom, region.left + RING_WIDTH, region.bottom + RING_WIDTH)
         elif kind == "nhv":
             region = block.guard_ring("p", items.grown(RING_MARGIN), RING_WIDTH)
             block.rect("thickox", region.grown(WELL_MARGIN))
-            ring_tie = Box(region.left, region.bottom, region.left + RING_WIDTH, region.bottom + RING_WIDTH)
         elif kind == "phv":
             inner = block.guard_ring("n", items.grown(RING_MARGIN), RING_WIDTH)
             well = inner.grown(WELL_MARGIN)
@@ -942,31 +916,70 @@ class Stack:
             well_tie = Box(inner.left, inner.top - RING_WIDTH, inner.left + RING_WIDTH, inner.top)
             block.vias("metal1", "metal2", well_tie)
             above.add(tie, well_tie.x, well_tie.bottom)
-            ring_tie = Box(region.left, region.bottom, region.left + RING_WIDTH, region.bottom + RING_WIDTH)
         if kind in ("own", "nhv", "phv"):
+            ring_tie = Box(region.left, region.bottom, region.left + RING_WIDTH, region.bottom + RING_WIDTH)
             block.vias("metal1", "metal2", ring_tie)
             below.add("vss", ring_tie.x, ring_tie.top)
-            left = region.left
-        if tie_box is not None:
-            tie_box = Box(left, tie_box.bottom, items.right, tie_box.top)
+
+        if kind in ("n", "p", "rwell"):
+            tie_box = Box(items.left, tie_bottom, items.right, tie_bottom + (TIE_HEIGHT if kind == "n" else 1.0))
             if kind == "n":
                 block.tie_row(tie_box)
             else:
                 block.tap("n", tie_box)
             tap = Box(tie_box.left, tie_box.bottom, tie_box.left + 0.6, tie_box.top)
             block.vias("metal1", "metal2", tap)
-            below.add(tie_net, tap.x, tap.bottom)
-        if kind in ("p", "rwell"):
-            activ = [device.activ for _, device, _ in placed if device is not None]
-            cover = items if not activ else activ[0]
-            for box in activ[1:]:
-                cover = cover.joined(box)
-            well = Box(min(tie_box.left, cover.left) - WELL_MARGIN, tie_box.bottom - WELL_MARGIN,
-                       max(tie_box.right, cover.right) + WELL_MARGIN, max(cover.top, items.top) + WELL_MARGIN)
-            block.rect("nwell", well)
-            region = region.joined(well)
-        if tie_box is not None:
+            below.add("vss" if kind == "n" else tie, tap.x, tap.bottom)
             region = region.joined(tie_box)
+            if kind != "n":
+                activ = [device.activ for _, device, _ in placed if device is not None]
+                cover = items if not activ else activ[0]
+                for box in activ[1:]:
+                    cover = cover.joined(box)
+                well = Box(min(tie_box.left, cover.left) - WELL_MARGIN, tie_box.bottom - WELL_MARGIN,
+                           max(tie_box.right, cover.right) + WELL_MARGIN, max(cover.top, items.top) + WELL_MARGIN)
+                block.rect("nwell", well)
+                region = region.joined(well)
+        return region
+
+    def row(self, *groups):
+        """groups of (kind, items, tie) side by side between one channel below and one above
+
+        kind: n (substrate tie row), p (well at tie, tie row), nhv (p+ ring), phv (well at tie, n+ and p+
+        rings), own (each device in its own well tied to its source, p+ ring), rwell (well at tie under
+        passives), passive (no tie)
+        """
+        below, above = Channel(), Channel()
+        depth = {"nhv": RING_MARGIN + RING_WIDTH, "phv": 2 * RING_MARGIN + 2 * RING_WIDTH + WELL_MARGIN + 1.0,
+                 "own": 2 * WELL_MARGIN + RING_WIDTH + 1.0}
+        ring_depth = max(depth.get(kind, 0.0) for kind, _, _ in groups)
+
+        # the gate channel's nets are known before placing, the ties' first
+        for kind, specs, tie in groups:
+            ground = "vss" if kind in ("n", "nhv", "phv", "own") else tie
+            if kind != "passive" and ground not in below.nets:
+                below.nets.append(ground)
+        for kind, specs, tie in groups:
+            for spec in specs:
+                if spec["item"] == "mos" and spec["nets"][1] not in below.nets:
+                    below.nets.append(spec["nets"][1])
+
+        tie_bottom = self.y
+        if any(kind in ("n", "p", "rwell") for kind, _, _ in groups):
+            self.y += 1.3
+        channel_bottom = self.y
+        self.y += below.height + ring_depth
+        if any(kind not in ("passive", "rwell") for kind, _, _ in groups):
+            self.y += 0.7
+
+        # rings, wells and thick oxide reach this far left of a group's first item
+        reach = {"p": 0.7, "rwell": 0.7, "nhv": 1.9, "phv": 3.5, "own": 2.5}
+        x = 0.0
+        region = None
+        for kind, specs, tie in groups:
+            outline = self.group(kind, specs, tie, x + reach.get(kind, 0.0), self.y, below, above, tie_bottom)
+            region = outline if region is None else region.joined(outline)
+            x = outline.right + GROUP_GAP
 
         below.place(channel_bottom)
         if below.nets:
@@ -977,7 +990,6 @@ class Stack:
             self.channels.append(above)
         self.y += above.height + ROW_GAP
         self.grow(region)
-        return placed
 
     def finish(self, ports):
         """tracks, stubs, risers and the ports, each port at the left or right edge on its topmost track"""
@@ -1099,13 +1111,11 @@ GAIN_PORTS = [("a1", "left"), ("lsh", "right"), ("mgg", "right"), ("g", "right")
 
 def draw_gain(layout):
     stack = Stack(layout, "ldo_gain")
-    stack.row("passive", [capacitor("a1", "lsh", BYPASS_SIDE), capacitor("vcas", "vss", CASCODE_CAP_SIDE),
-                          SHIFT, REFERENCE])
-    stack.row("nhv", [GAIN_CASCODE] + GAIN_HV_NMOS)
-    stack.row("phv", GAIN_HV_PMOS, tie="vin")
-    stack.row("n", GAIN_SINKS)
-    stack.row("n", GAIN_NMOS)
-    stack.row("p", GAIN_PMOS, tie="vdd")
+    stack.row(("passive", [capacitor("a1", "lsh", BYPASS_SIDE), capacitor("vcas", "vss", CASCODE_CAP_SIDE),
+                           SHIFT, REFERENCE], None))
+    stack.row(("n", GAIN_SINKS, None))
+    stack.row(("n", GAIN_NMOS, None), ("nhv", [GAIN_CASCODE] + GAIN_HV_NMOS, None), ("phv", GAIN_HV_PMOS, "vin"))
+    stack.row(("p", GAIN_PMOS, "vdd"))
     return stack.finish(GAIN_PORTS)
 
 
@@ -1132,10 +1142,8 @@ ENABLE_PORTS = [("vin", "right"), ("vss", "left"), ("en_int", "left"), ("g", "ri
 
 def draw_enable(layout):
     stack = Stack(layout, "ldo_enable")
-    stack.row("nhv", ENABLE_HV_NMOS)
-    stack.row("phv", ENABLE_HV_PMOS, tie="vin")
-    stack.row("own", ENABLE_OWN_WELLS)
-    stack.row("rwell", [PULL_UP] + BIAS_STRING, tie="vin")
+    stack.row(("nhv", ENABLE_HV_NMOS, None), ("phv", ENABLE_HV_PMOS, "vin"), ("own", ENABLE_OWN_WELLS, None))
+    stack.row(("rwell", [PULL_UP] + BIAS_STRING, "vin"))
     return stack.finish(ENABLE_PORTS)
 
 

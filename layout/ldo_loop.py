@@ -605,6 +605,404 @@ def draw_pass(layout):
     return block
 
 
+# ldo_bias, as in cells/ldo_bias.spice
+BIAS_SWITCH_N = dict(w=0.5, l=0.13)   # xi1n, xd1, xd4, xr5, xb5, xb7n, xv6n, xd8n, xa12, xa13, xa14n, xh5n
+BIAS_LOGIC_N = dict(w=1.0, l=0.13)    # xa5 to xa8, xd7, xa9n, xh3
+BIAS_LOGIC_P = dict(w=1.0, l=0.13)    # xi1p, xr1, xb7p, xv6p, xa1 to xa4, xd6, xd8p, xa14p, xh2, xh5p
+BIAS_SWITCH_P = dict(w=0.5, l=0.13)   # xd2, xd3, xb4, xv4
+BIAS_WIDE_P = dict(w=2.0, l=0.13)     # xa9p, xa10, xa11
+BIAS_UNIT_N = dict(w=2.0, l=2.0)      # xm1, xm2a to xm2d, xm5, xr4
+BIAS_UNIT_P = dict(w=4.0, l=2.0)      # xm3, xm4, xm6, xd5
+START_PULLUP = dict(w=0.5, l=10.0)    # xs1
+START_SENSE = dict(w=1.0, l=1.0)      # xs2
+START_SWITCH = dict(w=1.0, l=0.5)     # xs3
+OK_SOURCE = dict(w=2.0, l=2.0)        # xb1
+OK_SINK = dict(w=1.55, l=2.0)         # xb2
+OK_EXTRA = dict(w=0.5, l=4.0)         # xb3
+SLOW_INVERTER = dict(w=0.5, l=0.5)    # xb6p, xb6n, xv5p, xv5n
+SUPPLY_SOURCE = dict(w=0.7, l=2.0)    # xv1
+SUPPLY_SINK = dict(w=0.5, l=2.0)      # xv2
+TRICKLE = dict(w=0.5, l=8.0)          # xv3, xh1
+TIMER_INVERTER = dict(w=0.5, l=1.0)   # xh4p, xh4n
+CORE_RESISTOR_WIDTH = 0.5             # xrs
+CORE_RESISTOR_LENGTH = 40.0
+REFERENCE_WIDTH = 0.5                 # xr2 and xr3 in series through rm
+REFERENCE_LENGTH = 760.0
+DELAY_SIDE = 30.0                     # xcd
+HANDOVER_SIDE = 14.0                  # xch
+
+# name: kind, drain, gate, source, size
+BIAS_DEVICES = {
+    "xi1p": ("p", "enb", "en", "vdd", BIAS_LOGIC_P),
+    "xi1n": ("n", "enb", "en", "vss", BIAS_SWITCH_N),
+    "xm1": ("n", "nbias", "nbias", "vss", BIAS_UNIT_N),
+    "xm2a": ("n", "pc", "nbias", "ns", BIAS_UNIT_N),
+    "xm2b": ("n", "pc", "nbias", "ns", BIAS_UNIT_N),
+    "xm2c": ("n", "pc", "nbias", "ns", BIAS_UNIT_N),
+    "xm2d": ("n", "pc", "nbias", "ns", BIAS_UNIT_N),
+    "xm3": ("p", "nbias", "pc", "vdd", BIAS_UNIT_P),
+    "xm4": ("p", "pc", "pc", "vdd", BIAS_UNIT_P),
+    "xm5": ("n", "pbias", "nbias", "vss", BIAS_UNIT_N),
+    "xm6": ("p", "pbias", "pbias", "vdd", BIAS_UNIT_P),
+    "xs1": ("p", "su", "enb", "vdd", START_PULLUP),
+    "xs2": ("n", "su", "nbias", "vss", START_SENSE),
+    "xs3": ("n", "pc", "su", "nbias", START_SWITCH),
+    "xd1": ("n", "nbias", "enb", "vss", BIAS_SWITCH_N),
+    "xd2": ("p", "pc", "en", "vdd", BIAS_SWITCH_P),
+    "xd3": ("p", "pbias", "en", "vdd", BIAS_SWITCH_P),
+    "xd4": ("n", "su", "enb", "vss", BIAS_SWITCH_N),
+    "xr1": ("p", "rt", "enb", "vdd", BIAS_LOGIC_P),
+    "xr4": ("n", "r", "r", "vss", BIAS_UNIT_N),
+    "xr5": ("n", "r", "enb", "vss", BIAS_SWITCH_N),
+    "xb1": ("p", "c", "pbias", "vdd", OK_SOURCE),
+    "xb2": ("n", "c", "r", "vss", OK_SINK),
+    "xb3": ("p", "bh", "pbias", "vdd", OK_EXTRA),
+    "xb4": ("p", "c", "okb", "bh", BIAS_SWITCH_P),
+    "xb5": ("n", "c", "enb", "vss", BIAS_SWITCH_N),
+    "xb6p": ("p", "okb", "c", "vdd", SLOW_INVERTER),
+    "xb6n": ("n", "okb", "c", "vss", SLOW_INVERTER),
+    "xb7p": ("p", "bias_ok", "okb", "vdd", BIAS_LOGIC_P),
+    "xb7n": ("n", "bias_ok", "okb", "vss", BIAS_SWITCH_N),
+    "xv1": ("p", "v", "nbias", "vdd", SUPPLY_SOURCE),
+    "xv2": ("n", "v", "nbias", "vss", SUPPLY_SINK),
+    "xv3": ("p", "vh", "nbias", "vdd", TRICKLE),
+    "xv4": ("p", "v", "vokb", "vh", BIAS_SWITCH_P),
+    "xv5p": ("p", "vokb", "v", "vdd", SLOW_INVERTER),
+    "xv5n": ("n", "vokb", "v", "vss", SLOW_INVERTER),
+    "xv6p": ("p", "vdd_ok", "vokb", "vdd", BIAS_LOGIC_P),
+    "xv6n": ("n", "vdd_ok", "vokb", "vss", BIAS_SWITCH_N),
+    "xa1": ("p", "na", "en", "vdd", BIAS_LOGIC_P),
+    "xa2": ("p", "na", "vdd_ok", "vdd", BIAS_LOGIC_P),
+    "xa3": ("p", "na", "bias_ok", "vdd", BIAS_LOGIC_P),
+    "xa4": ("p", "na", "vin_ok", "vdd", BIAS_LOGIC_P),
+    "xa5": ("n", "na", "en", "a1", BIAS_LOGIC_N),
+    "xa6": ("n", "a1", "vdd_ok", "a2", BIAS_LOGIC_N),
+    "xa7": ("n", "a2", "bias_ok", "a3", BIAS_LOGIC_N),
+    "xa8": ("n", "a3", "vin_ok", "vss", BIAS_LOGIC_N),
+    "xd5": ("p", "dc", "pbias", "vdd", BIAS_UNIT_P),
+    "xd6": ("p", "dly", "na", "dc", BIAS_LOGIC_P),
+    "xd7": ("n", "dly", "na", "vss", BIAS_LOGIC_N),
+    "xd8p": ("p", "dlyb", "dly", "vdd", BIAS_LOGIC_P),
+    "xd8n": ("n", "dlyb", "dly", "vss", BIAS_SWITCH_N),
+    "xa10": ("p", "no1", "na", "vdd", BIAS_WIDE_P),
+    "xa11": ("p", "nor", "dlyb", "no1", BIAS_WIDE_P),
+    "xa12": ("n", "nor", "na", "vss", BIAS_SWITCH_N),
+    "xa13": ("n", "nor", "dlyb", "vss", BIAS_SWITCH_N),
+    "xa14p": ("p", "nq", "nor", "vdd", BIAS_LOGIC_P),
+    "xa14n": ("n", "nq", "nor", "vss", BIAS_SWITCH_N),
+    "xa9p": ("p", "en_int", "nq", "vdd", BIAS_WIDE_P),
+    "xa9n": ("n", "en_int", "nq", "vss", BIAS_LOGIC_N),
+    "xh1": ("p", "hc", "pbias", "vdd", TRICKLE),
+    "xh2": ("p", "hd", "nq", "hc", BIAS_LOGIC_P),
+    "xh3": ("n", "hd", "nq", "vss", BIAS_LOGIC_N),
+    "xh4p": ("p", "hdb", "hd", "vdd", TIMER_INVERTER),
+    "xh4n": ("n", "hdb", "hd", "vss", TIMER_INVERTER),
+    "xh5p": ("p", "run", "hdb", "vdd", BIAS_LOGIC_P),
+    "xh5n": ("n", "run", "hdb", "vss", BIAS_SWITCH_N),
+    "dummy_n": ("n", "vss", "vss", "vss", BIAS_UNIT_N),
+    "dummy_p": ("p", "vdd", "vdd", "vdd", BIAS_UNIT_P),
+}
+
+# columns of (pmos, nmos), pair by pair from the bottom; each pair is an n row and a p row
+# whose gates face each other across a gate channel
+BIAS_PAIRS = [
+    [("xr1", "xr4"), (None, "xr5"), ("xi1p", "xi1n"), ("xd2", "xs3"), ("xd3", "xd1"), (None, "xs2"), (None, "xd4"),
+     (None, "dummy_n"), ("dummy_p", "xm2a"), ("xm3", "xm2b"), ("xm6", "xm1"), ("xd5", "xm5"), ("xm4", "xm2c"),
+     ("dummy_p", "xm2d"), (None, "dummy_n")],
+    [("xb1", "xb2"), ("xb3", "xb5"), ("xb4", None), ("xb6p", "xb6n"), ("xb7p", "xb7n"), ("xs1", None),
+     ("xv1", "xv2"), ("xv3", None), ("xv4", None), ("xv5p", "xv5n"), ("xv6p", "xv6n")],
+    [("xh1", None), ("xh2", "xh3"), ("xh4p", "xh4n"), ("xh5p", "xh5n"), ("xd6", "xd7"), ("xd8p", "xd8n"),
+     ("xa1", "xa5"), ("xa2", "xa6"), ("xa3", "xa7"), ("xa4", "xa8"), ("xa10", "xa12"), ("xa11", "xa13"),
+     ("xa14p", "xa14n"), ("xa9p", "xa9n")],
+]
+BIAS_PORTS = ["en", "vin_ok", "en_int", "run", "nbias", "pbias"]
+
+SLOT_GAP = 0.6
+GATE_OFFSET = 0.4
+TRACK_PITCH = 0.56
+COLUMN_PITCH = 0.6
+TIE_HEIGHT = 1.0
+
+
+class Channel:
+    """a band of metal2 tracks, one a net, that stubs from the rows on either side reach"""
+
+    def __init__(self, nets, bottom, margin):
+        self.nets = sorted(nets)
+        self.tracks = {net: bottom + margin + index * TRACK_PITCH for index, net in enumerate(self.nets)}
+        self.top = bottom + 2 * margin + max(len(self.nets) - 1, 0) * TRACK_PITCH
+        self.pins = {net: [] for net in self.nets}
+
+    def draw(self, drawing):
+        for net in self.nets:
+            low, high = min(self.pins[net]) - 0.15, max(self.pins[net]) + 0.15
+            if high - low < 0.6:
+                low, high = (low + high) / 2 - 0.3, (low + high) / 2 + 0.3
+            y = self.tracks[net]
+            drawing.rect("metal2", Box(low, y - 0.15, high, y + 0.15))
+
+
+def supply(kind):
+    return "vdd" if kind == "p" else "vss"
+
+
+def stub(drawing, x, start, end):
+    drawing.rect("metal1", Box(x - 0.105, min(start, end), x + 0.105, max(start, end)))
+
+
+def stub_to_track(drawing, channel, net, x, start):
+    y = channel.tracks[net]
+    stub(drawing, x, start, y + (0.145 if y > start else -0.145))
+    drawing.rect("via1", around(x, y, 0.19, 0.19))
+    channel.pins[net].append(x)
+
+
+def reach_track(drawing, channel, net, x):
+    """a via2 from a metal3 wire at x down onto the net's track, which is stretched to meet it"""
+    drawing.rect("via2", around(x, channel.tracks[net], 0.19, 0.19))
+    channel.pins[net].append(x)
+
+
+def bias_rows(block):
+    """devices of every row, centred on columns that both rows of a pair share"""
+    rows = []
+    for index, pair in enumerate(BIAS_PAIRS):
+        found = {"p": [], "n": []}
+        x = 0.0
+        for column in pair:
+            devices = []
+            for name in column:
+                if name is None:
+                    continue
+                kind, _, _, _, size = BIAS_DEVICES[name]
+                devices.append((name, block.device("pmos" if kind == "p" else "nmos", 0.0, 0.0, **size)))
+            width = max(device.activ.width for _, device in devices)
+            for name, device in devices:
+                found[BIAS_DEVICES[name][0]].append((name, device, x + width / 2))
+            x += width + SLOT_GAP
+        order = ("n", "p") if index % 2 == 0 else ("p", "n")
+        for kind, up in zip(order, (True, False)):
+            height = max(BIAS_DEVICES[name][4]["w"] for name, _, _ in found[kind])
+            rows.append(dict(kind=kind, up=up, devices=found[kind], height=height))
+    return rows
+
+
+def bias_stack(rows):
+    """heights of ties, channels and rows, bottom to top; each pair is mirrored about the tie below it"""
+
+    def sd_nets(row):
+        nets = set()
+        for name, _, _ in row["devices"]:
+            kind, drain, _, source, _ = BIAS_DEVICES[name]
+            nets |= {drain, source} - {supply(kind)}
+        return nets
+
+    ties = [("vss", 0.0)]
+    channels = []
+    y = TIE_HEIGHT
+    for lower, upper in zip(rows[0::2], rows[1::2]):
+        lower["sd"] = Channel(sd_nets(lower), y, 0.6)
+        lower["edge"] = lower["sd"].top + lower["height"]
+        gate_nets = {BIAS_DEVICES[name][2] for row in (lower, upper) for name, _, _ in row["devices"]
+                     if not name.startswith("dummy")}
+        lower["gate"] = upper["gate"] = Channel(gate_nets, lower["edge"], 0.9)
+        upper["edge"] = lower["gate"].top
+        upper["sd"] = Channel(sd_nets(upper), upper["edge"] + upper["height"], 0.6)
+        y = upper["sd"].top
+        channels += [lower["sd"], lower["gate"], upper["sd"]]
+        ties.append((supply(upper["kind"]), y))
+        y += TIE_HEIGHT
+    return ties, channels
+
+
+def bias_device(block, row, name, device, tie):
+    kind, drain, gate_net, source, _ = BIAS_DEVICES[name]
+    sign = 1 if row["up"] else -1
+    edge = row["edge"]
+    activ, gate = device.activ, device.gates[0]
+    strips = sorted(device.strips, key=lambda box: box.x)
+    far = activ.bottom if row["up"] else activ.top
+    if name.startswith("dummy"):
+        # gate contacted on the tie side and shorted to both strips, so the match drops it
+        outer = far - sign * 0.55
+        block.rect("poly", Box(gate.left, min(far, outer), gate.right, max(far, outer)))
+        block.rect("cont", around(gate.x, far - sign * 0.40, 0.16, 0.16))
+        block.rect("metal1", Box(strips[0].left, min(far + sign * 0.1, tie.y), strips[-1].right,
+                                 max(far + sign * 0.1, tie.y)))
+        return
+
+    # gate contact off centre, left for a pmos and right for an nmos, so facing gates never meet
+    x = gate.x + (-GATE_OFFSET if kind == "p" else GATE_OFFSET)
+    near, outer = edge + sign * 0.25, edge + sign * 0.55
+    block.rect("poly", Box(gate.left, min(edge, outer), gate.right, max(edge, outer)))
+    block.rect("poly", Box(min(gate.left, x - 0.15), min(near, outer), max(gate.right, x + 0.15), max(near, outer)))
+    block.rect("cont", around(x, edge + sign * 0.40, 0.16, 0.16))
+    stub_to_track(block, row["gate"], gate_net, x, edge + sign * 0.27)
+
+    for strip, net in zip(strips, (source, drain)):
+        if net == supply(kind):
+            stub(block, strip.x, far + sign * 0.1, tie.y)
+        else:
+            stub_to_track(block, row["sd"], net, strip.x, far + sign * 0.1)
+
+
+def resistor_link(block, channel, net, end):
+    """a resistor's end up to metal3 and along it to the net's track"""
+    landing = Box(end.left, end.bottom, end.right, end.top + 0.25)
+    block.vias("metal1", "metal3", landing)
+    y = channel.tracks[net]
+    block.rect("metal3", Box(end.x - 0.15, min(y - 0.15, landing.bottom), end.x + 0.15, max(y + 0.15, landing.top)))
+    reach_track(block, channel, net, end.x)
+
+
+def cap_link(block, cap, channel, net, vss_y):
+    """top plate to the net's track beside the cap, bottom plate down a metal3 wire to vss at vss_y"""
+    plate, bottom = cap.outline("topmetal1"), cap.outline("metal5")
+    y = channel.tracks[net]
+    landing = Box(bottom.right + WIDE_SPACE, y - 1.0, bottom.right + WIDE_SPACE + 2.2, y + 1.0)
+    block.rect("topmetal1", Box(plate.right - 1.0, landing.bottom, landing.right, landing.top))
+    block.vias("metal3", "topmetal1", landing)
+    reach_track(block, channel, net, landing.left + 0.3)
+    vss_landing = bottom_tab(block, cap, bottom.bottom + 1.0, to="metal3")
+    if vss_landing.top + WIDE_SPACE > landing.bottom:
+        raise ValueError(f"{net} track too low beside its cap")
+    x = vss_landing.x
+    block.rect("metal3", Box(x - 0.3, vss_y - 0.3, x + 0.3, vss_landing.top))
+    return Box(x - 0.3, vss_y - 0.3, x + 0.3, vss_y + 0.3)
+
+
+def draw_bias(layout):
+    block = Drawing(layout, "ldo_bias")
+    rows = bias_rows(block)
+    tie_levels, channels = bias_stack(rows)
+
+    # rows onto their gate edges
+    for row in rows:
+        for name, device, centre in row["devices"]:
+            activ = device.activ
+            device.move(centre - activ.x, row["edge"] - (activ.top if row["up"] else activ.bottom))
+    bounds = [device.bounds for row in rows for _, device, _ in row["devices"]]
+    left = min(box.left for box in bounds) - 1.0
+    right = max(box.right for box in bounds) + 1.0
+    ties = [(net, Box(left, y, right, y + TIE_HEIGHT)) for net, y in tie_levels]
+    for index, row in enumerate(rows):
+        row["tie"] = ties[index // 2 + (0 if row["up"] else 1)][1]
+
+    for row in rows:
+        for name, device, _ in row["devices"]:
+            bias_device(block, row, name, device, row["tie"])
+    for row in rows:
+        if row["kind"] != "p":
+            continue
+        implant = row["devices"][0][1].outline("psd")
+        for _, device, _ in row["devices"][1:]:
+            implant = implant.joined(device.outline("psd"))
+        block.rect("psd", implant)
+        tie = row["tie"]
+        if row["up"]:
+            block.rect("nwell", Box(left, tie.bottom - 0.31, right, row["edge"] + 0.31))
+        else:
+            block.rect("nwell", Box(left, row["edge"] - 0.31, right, tie.top + 0.31))
+    for net, box in ties:
+        if net == "vss":
+            block.tie_row(box)
+        else:
+            block.tap("n", Box(box.left + 0.4, box.bottom, box.right - 0.4, box.top))
+
+    def channel_of(net, among, highest=False):
+        found = [channel for channel in among if net in channel.nets]
+        return max(found, key=lambda channel: channel.tracks[net]) if highest else found[0]
+
+    # reference resistor in the lower left, its ends on top and down in metal3 to their tracks
+    lower_channels, upper_channels = channels[:6], channels[6:]
+    low_tie, mid_tie, top_tie = ties[0][1], ties[2][1], ties[3][1]
+    height = mid_tie.bottom - low_tie.top - 3.5
+    segments = 2 * math.ceil(REFERENCE_LENGTH / height / 2)
+    chain, first, last = resistor_chain(layout, "ldo_bias_reference", REFERENCE_WIDTH, REFERENCE_LENGTH, segments)
+    outline = chain.outline()
+    dx, dy = left - 1.5 - outline.right, mid_tie.bottom - 1.5 - outline.top
+    block.place(chain, dx, dy)
+    reference = shifted(outline, dx, dy)
+    resistor_link(block, channel_of("r", lower_channels), "r", shifted(last, dx, dy))
+    resistor_link(block, channel_of("rt", lower_channels), "rt", shifted(first, dx, dy))
+
+    # timer cap beside the hand-over devices at the left end of the top pair
+    handover = block.device("cmim", 0.0, 0.0, w=HANDOVER_SIDE, l=HANDOVER_SIDE)
+    track = channel_of("hd", upper_channels, highest=True)
+    plate = handover.outline("metal5")
+    handover.move(left - 1.5 - 2.2 - WIDE_SPACE - plate.right,
+                  max(mid_tie.top + 1.5, track.tracks["hd"] - 6.0) - plate.bottom)
+    foot = cap_link(block, handover, track, "hd", mid_tie.y)
+    block.rect("metal1", Box(foot.left, mid_tie.bottom, mid_tie.left + 0.4, mid_tie.top))
+    block.vias("metal1", "metal3", Box(foot.left, mid_tie.bottom, foot.right, mid_tie.top))
+
+    # delay cap on the far left with the core resistor under it
+    column = min(reference.left, handover.outline("metal5").left) - 3.0
+    delay = block.device("cmim", 0.0, 0.0, w=DELAY_SIDE, l=DELAY_SIDE)
+    plate = delay.outline("metal5")
+    delay.move(column - 2.2 - WIDE_SPACE - plate.right, top_tie.bottom - 1.5 - plate.top)
+    foot = cap_link(block, delay, channel_of("dly", upper_channels, highest=True), "dly", low_tie.y)
+    block.vias("metal2", "metal3", Box(foot.left, low_tie.bottom, foot.right, low_tie.top))
+    plate = delay.outline("metal5")
+
+    core_segments = 2
+    while CORE_RESISTOR_LENGTH / core_segments > plate.bottom - low_tie.top - 4.5:
+        core_segments += 2
+    chain, first, last = resistor_chain(layout, "ldo_bias_core", CORE_RESISTOR_WIDTH, CORE_RESISTOR_LENGTH,
+                                        core_segments)
+    outline = chain.outline()
+    dx, dy = plate.right - 0.5 - outline.right, plate.bottom - 2.0 - outline.top
+    block.place(chain, dx, dy)
+    resistor_link(block, channel_of("ns", lower_channels), "ns", shifted(first, dx, dy))
+    ground = shifted(last, dx, dy)
+    landing = Box(ground.left, ground.bottom, ground.right, ground.top + 0.25)
+    block.vias("metal1", "metal3", landing)
+    block.rect("metal3", Box(ground.x - 0.15, low_tie.bottom, ground.x + 0.15, landing.top))
+    block.vias("metal2", "metal3", Box(ground.x - 0.15, low_tie.bottom, ground.x + 0.15, low_tie.top))
+    outer_left = delay.outline("metal5").left - 1.0
+
+    # spine of metal3 columns on the right, supplies first and nbias and pbias outermost
+    places = {}
+    for channel in channels:
+        for net in channel.nets:
+            places.setdefault(net, []).append(channel)
+    shared = [net for net in sorted(places) if len(places[net]) > 1]
+    order = ["vdd", "vss"] + [net for net in shared if net not in BIAS_PORTS] + \
+        [net for net in BIAS_PORTS if net in shared]
+    columns = {net: right + 1.0 + index * COLUMN_PITCH for index, net in enumerate(order)}
+    outer_right = right + 1.0 + len(order) * COLUMN_PITCH + 0.6
+    for net in ("vdd", "vss"):
+        x = columns[net]
+        boxes = [box for tie_net, box in ties if tie_net == net]
+        for box in boxes:
+            block.rect("metal1", Box(box.right - 0.4, box.bottom, x + 0.15, box.top))
+            block.vias("metal1", "metal3", Box(x - 0.15, box.bottom, x + 0.15, box.top))
+        block.rect("metal3", Box(x - 0.15, boxes[0].bottom, x + 0.15, boxes[-1].top))
+    for net in shared:
+        x = columns[net]
+        ys = [channel.tracks[net] for channel in places[net]]
+        block.rect("metal3", Box(x - 0.15, min(ys) - 0.15, x + 0.15, max(ys) + 0.15))
+        for channel in places[net]:
+            reach_track(block, channel, net, x)
+
+    # signal ports on the right edge, each at the end of one of its tracks
+    for net in BIAS_PORTS:
+        channel = places[net][0]
+        channel.pins[net].append(outer_right - 0.15)
+        y = channel.tracks[net]
+        block.port("metal2", net, Box(outer_right - 0.6, y - 0.15, outer_right, y + 0.15))
+    for channel in channels:
+        channel.draw(block)
+
+    # supply straps along the bottom and top edges
+    for tie, net in ((low_tie, "vss"), (top_tie, "vdd")):
+        strap = Box(outer_left, tie.bottom, outer_right, tie.top)
+        block.rect("metal2", strap)
+        block.cuts("via1", Box(tie.left + 0.4, tie.bottom, tie.right - 0.4, tie.top), 0.05)
+        block.port("metal2", net, strap)
+    return block
+
+
 # ldo_cbuf, as in cells/ldo_cbuf.spice
 MILLER_SIDE = 17.3        # xcm
 BIAS_CAP_SIDE = 10.0      # xcb
@@ -752,7 +1150,7 @@ def main():
     layout = pya.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
-    blocks = [draw_pass(layout), draw_cbuf(layout)]
+    blocks = [draw_pass(layout), draw_cbuf(layout), draw_bias(layout)]
     top = Drawing(layout, "ldo_loop")
     x = 0.0
     for block in blocks:

@@ -864,10 +864,11 @@ def cap_link(block, cap, channel, net, vss_y):
     block.vias("metal3", "topmetal1", landing)
     reach_track(block, channel, net, landing.left + 0.3)
     vss_landing = bottom_tab(block, cap, bottom.bottom + 1.0, to="metal3")
-    if vss_landing.top + WIDE_SPACE > landing.bottom:
-        raise ValueError(f"{net} track too low beside its cap")
     x = vss_landing.x
-    block.rect("metal3", Box(x - 0.3, vss_y - 0.3, x + 0.3, vss_landing.top))
+    wire = Box(x - 0.3, min(vss_y - 0.3, vss_landing.bottom), x + 0.3, max(vss_y + 0.3, vss_landing.top))
+    if wire.top + WIDE_SPACE > landing.bottom:
+        raise ValueError(f"{net} track too low beside its cap")
+    block.rect("metal3", wire)
     return Box(x - 0.3, vss_y - 0.3, x + 0.3, vss_y + 0.3)
 
 
@@ -913,45 +914,27 @@ def draw_bias(layout):
         found = [channel for channel in among if net in channel.nets]
         return max(found, key=lambda channel: channel.tracks[net]) if highest else found[0]
 
-    # reference resistor in the lower left, its ends on top and down in metal3 to their tracks
+    # inner column: the timer cap beside the hand-over devices, the core resistor under it
     lower_channels, upper_channels = channels[:6], channels[6:]
     low_tie, mid_tie, top_tie = ties[0][1], ties[2][1], ties[3][1]
-    height = mid_tie.bottom - low_tie.top - 3.5
-    segments = 2 * math.ceil(REFERENCE_LENGTH / height / 2)
-    chain, first, last = resistor_chain(layout, "ldo_bias_reference", REFERENCE_WIDTH, REFERENCE_LENGTH, segments)
-    outline = chain.outline()
-    dx, dy = left - 1.5 - outline.right, mid_tie.bottom - 1.5 - outline.top
-    block.place(chain, dx, dy)
-    reference = shifted(outline, dx, dy)
-    resistor_link(block, channel_of("r", lower_channels), "r", shifted(last, dx, dy))
-    resistor_link(block, channel_of("rt", lower_channels), "rt", shifted(first, dx, dy))
-
-    # timer cap beside the hand-over devices at the left end of the top pair
     handover = block.device("cmim", 0.0, 0.0, w=HANDOVER_SIDE, l=HANDOVER_SIDE)
-    track = channel_of("hd", upper_channels, highest=True)
     plate = handover.outline("metal5")
-    handover.move(left - 1.5 - 2.2 - WIDE_SPACE - plate.right,
-                  max(mid_tie.top + 1.5, track.tracks["hd"] - 6.0) - plate.bottom)
-    foot = cap_link(block, handover, track, "hd", mid_tie.y)
-    block.rect("metal1", Box(foot.left, mid_tie.bottom, mid_tie.left + 0.4, mid_tie.top))
-    block.vias("metal1", "metal3", Box(foot.left, mid_tie.bottom, foot.right, mid_tie.top))
+    lowest, highest = mid_tie.top + 1.5, top_tie.bottom - 1.5 - plate.height
+    for channel in sorted(upper_channels, key=lambda channel: -channel.tracks.get("hd", -1.0)):
+        y = channel.tracks["hd"]
+        bottom = min(max(y - plate.height / 2, lowest), highest)
+        if bottom + 3.6 <= y <= bottom + plate.height - 1.0:
+            break
+    handover.move(left - 1.5 - 2.2 - WIDE_SPACE - plate.right, bottom - plate.bottom)
+    plate = handover.outline("metal5")
+    feet = [cap_link(block, handover, channel, "hd", mid_tie.y)]
 
-    # delay cap on the far left with the core resistor under it
-    column = min(reference.left, handover.outline("metal5").left) - 3.0
-    delay = block.device("cmim", 0.0, 0.0, w=DELAY_SIDE, l=DELAY_SIDE)
-    plate = delay.outline("metal5")
-    delay.move(column - 2.2 - WIDE_SPACE - plate.right, top_tie.bottom - 1.5 - plate.top)
-    foot = cap_link(block, delay, channel_of("dly", upper_channels, highest=True), "dly", low_tie.y)
-    block.vias("metal2", "metal3", Box(foot.left, low_tie.bottom, foot.right, low_tie.top))
-    plate = delay.outline("metal5")
-
-    core_segments = 2
-    while CORE_RESISTOR_LENGTH / core_segments > plate.bottom - low_tie.top - 4.5:
-        core_segments += 2
-    chain, first, last = resistor_chain(layout, "ldo_bias_core", CORE_RESISTOR_WIDTH, CORE_RESISTOR_LENGTH,
-                                        core_segments)
+    segments = 2
+    while CORE_RESISTOR_LENGTH / segments > mid_tie.bottom - low_tie.top - 4.5:
+        segments += 2
+    chain, first, last = resistor_chain(layout, "ldo_bias_core", CORE_RESISTOR_WIDTH, CORE_RESISTOR_LENGTH, segments)
     outline = chain.outline()
-    dx, dy = plate.right - 0.5 - outline.right, plate.bottom - 2.0 - outline.top
+    dx, dy = left - 2.0 - outline.right, mid_tie.bottom - 1.5 - outline.top
     block.place(chain, dx, dy)
     resistor_link(block, channel_of("ns", lower_channels), "ns", shifted(first, dx, dy))
     ground = shifted(last, dx, dy)
@@ -959,7 +942,27 @@ def draw_bias(layout):
     block.vias("metal1", "metal3", landing)
     block.rect("metal3", Box(ground.x - 0.15, low_tie.bottom, ground.x + 0.15, landing.top))
     block.vias("metal2", "metal3", Box(ground.x - 0.15, low_tie.bottom, ground.x + 0.15, low_tie.top))
-    outer_left = delay.outline("metal5").left - 1.0
+    inner = min(plate.left, shifted(outline, dx, dy).left) - 2.0
+
+    # outer column: the delay cap, the reference resistor under it
+    delay = block.device("cmim", 0.0, 0.0, w=DELAY_SIDE, l=DELAY_SIDE)
+    plate = delay.outline("metal5")
+    delay.move(inner - 2.2 - WIDE_SPACE - plate.right, top_tie.bottom - 1.5 - plate.top)
+    plate = delay.outline("metal5")
+    feet.append(cap_link(block, delay, channel_of("dly", upper_channels, highest=True), "dly", mid_tie.y))
+    block.rect("metal1", Box(feet[-1].left, mid_tie.bottom, mid_tie.left + 0.4, mid_tie.top))
+    for foot in feet:
+        block.vias("metal1", "metal3", Box(foot.left, mid_tie.bottom, foot.right, mid_tie.top))
+
+    height = plate.bottom - low_tie.top - 4.3
+    segments = 2 * math.ceil(REFERENCE_LENGTH / height / 2)
+    chain, first, last = resistor_chain(layout, "ldo_bias_reference", REFERENCE_WIDTH, REFERENCE_LENGTH, segments)
+    outline = chain.outline()
+    dx, dy = inner - outline.right, plate.bottom - 1.5 - outline.top
+    block.place(chain, dx, dy)
+    resistor_link(block, channel_of("r", lower_channels), "r", shifted(last, dx, dy))
+    resistor_link(block, channel_of("rt", lower_channels), "rt", shifted(first, dx, dy))
+    outer_left = min(plate.left, shifted(outline, dx, dy).left) - 1.0
 
     # spine of metal3 columns on the right, supplies first and nbias and pbias outermost
     places = {}

@@ -145,6 +145,7 @@ class Drawing:
         self.layout = layout
         self.cell = layout.create_cell(name)
         self.name = name
+        self.ports = {}
 
     def rect(self, layer, box, datatype=None):
         number, kind = LAYER[layer]
@@ -273,6 +274,7 @@ class Drawing:
 
     def port(self, layer, name, box):
         number, _ = LAYER[layer]
+        self.ports[name] = (layer, box)
         self.rect(layer, box)
         self.rect(layer, box, datatype=2)
         self.cell.shapes(self.layout.layer(number, 2)).insert(pya.Text(name, pya.Trans(nm(box.x), nm(box.y))))
@@ -1393,7 +1395,7 @@ class Stack:
         self.grow(region)
 
     def finish(self, ports):
-        """tracks, stubs, risers and the ports, each port at the left or right edge on its topmost track"""
+        """tracks, stubs and risers, then each port on its own metal2 column down to the bottom edge"""
         block = self.block
         right = self.extent.right
         for channel in self.channels:
@@ -1405,18 +1407,8 @@ class Stack:
                 if net not in shared and sum(net in other.nets for other in self.channels) > 1:
                     shared.append(net)
         risers = {net: right + 1.0 + index * RISER_PITCH for index, net in enumerate(shared)}
-        edge_right = right + 1.0 + len(shared) * RISER_PITCH + 1.0
-        edge_left = self.extent.left - 1.0
-
-        # a port that no device uses gets a pad of its own above the top channel
-        port_channel = {}
-        unused = []
-        for net, side in ports:
-            holding = [channel for channel in self.channels if net in channel.nets]
-            if holding:
-                port_channel[net] = (holding[-1], side)
-            else:
-                unused.append((net, side))
+        columns = {net: self.extent.left - 1.0 - index * RISER_PITCH for index, net in enumerate(ports)}
+        bottom = min([self.extent.bottom] + [channel.bottom for channel in self.channels]) - 1.0
 
         for channel in self.channels:
             for net in channel.nets:
@@ -1426,22 +1418,14 @@ class Stack:
                 low, high = low - 0.3, high + 0.3
                 if net in risers:
                     high = risers[net] + 0.3
-                where = port_channel.get(net)
-                if where and where[0] is channel:
-                    if where[1] == "right":
-                        high = edge_right
-                    else:
-                        low = edge_left
+                if net in columns:
+                    low = columns[net] - 0.3
                 track = channel.track(net, low, high)
                 block.rect("metal3", track)
-                if net in risers:
-                    x = risers[net]
-                    block.rect("metal4", Box(x - TRACK_WIDTH / 2, track.bottom, x + TRACK_WIDTH / 2, track.top))
-                    block.cuts("via3", Box(x - TRACK_WIDTH / 2, track.bottom, x + TRACK_WIDTH / 2, track.top), 0.05)
-                if where and where[0] is channel:
-                    end = Box(edge_right - 1.0, track.bottom, edge_right, track.top) if where[1] == "right" else \
-                        Box(edge_left, track.bottom, edge_left + 1.0, track.top)
-                    block.port("metal3", net, end)
+                for x, layer, cut in ((risers.get(net), "metal4", "via3"), (columns.get(net), "metal2", "via2")):
+                    if x is not None:
+                        block.rect(layer, Box(x - TRACK_WIDTH / 2, track.bottom, x + TRACK_WIDTH / 2, track.top))
+                        block.cuts(cut, Box(x - TRACK_WIDTH / 2, track.bottom, x + TRACK_WIDTH / 2, track.top), 0.05)
             for net, x, y in channel.terminals:
                 track = channel.track(net, x - STUB / 2, x + STUB / 2)
                 stub = Box(x - STUB / 2, min(y, track.bottom), x + STUB / 2, max(y, track.top))
@@ -1451,10 +1435,13 @@ class Stack:
             ys = [channel.tracks[net] for channel in self.channels if net in channel.nets]
             block.rect("metal4", Box(x - TRACK_WIDTH / 2, min(ys) - TRACK_WIDTH / 2, x + TRACK_WIDTH / 2,
                                      max(ys) + TRACK_WIDTH / 2))
-        for index, (net, side) in enumerate(unused):
-            y = self.y + index * ROW_TRACK_PITCH
-            x = edge_right - 1.0 if side == "right" else edge_left
-            block.port("metal3", net, Box(x, y, x + 1.0, y + TRACK_WIDTH))
+
+        # a port that no device uses keeps a short column of its own
+        for net, x in columns.items():
+            ys = [channel.tracks[net] for channel in self.channels if net in channel.nets] or [bottom + 1.5]
+            column = Box(x - TRACK_WIDTH / 2, bottom, x + TRACK_WIDTH / 2, min(ys) + TRACK_WIDTH / 2)
+            block.rect("metal2", column)
+            block.port("metal2", net, Box(column.left, bottom, column.right, bottom + 1.0))
         return block
 
 
@@ -1505,9 +1492,7 @@ GAIN_PMOS = [
     mos("pmos", "runb", "run", "vdd", 1.0, 0.13),             # xmci
     mos("pmos", "enb", "en_int", "vdd", 1.0, 0.13),           # xmhi
 ]
-GAIN_PORTS = [("a1", "left"), ("lsh", "right"), ("mgg", "right"), ("g", "right"), ("vin", "right"),
-              ("vss", "left"), ("vdd", "left"), ("nbias", "left"), ("pbias", "left"), ("en_int", "left"),
-              ("run", "left")]
+GAIN_PORTS = ["vdd", "vss", "nbias", "pbias", "en_int", "run", "a1", "g", "vin", "lsh", "mgg"]
 
 
 def draw_gain(layout):
@@ -1538,7 +1523,7 @@ ENABLE_OWN_WELLS = [
     mos("pmosHV", "sw", "sw", "cm", 2.0, 0.45),               # xc2
     mos("pmosHV", "hold", "hold", "vb", 1.0, 2.0),            # xb2
 ]
-ENABLE_PORTS = [("vin", "right"), ("vss", "left"), ("en_int", "left"), ("g", "right"), ("vdd", "left")]
+ENABLE_PORTS = ["vdd", "vss", "en_int", "g", "vin"]
 
 
 def draw_enable(layout):
@@ -1548,6 +1533,199 @@ def draw_enable(layout):
     return stack.finish(ENABLE_PORTS)
 
 
+# ldo_loop, as in cells/ldo_loop.spice
+# blocks still to come are given their expected size, so that the others keep their places
+RESERVED = {"ldo_ota": (60.0, 60.0), "ldo_aux": (60.0, 50.0), "ldo_bias": (80.0, 60.0)}
+LOWER_ROW = ["ldo_bias", "ldo_ota", "ldo_cbuf", "ldo_pass"]
+UPPER_ROW = ["ldo_aux", "ldo_gain", "ldo_enable"]
+FLIPPED = ["ldo_cbuf"]          # its sink faces the A1 sink on ldo_ota's right edge
+BLOCK_GAP = 5.0
+BIAS_GAP = 10.0                 # the bias cell's side ports turn up in this gap
+BUS_MARGIN = 2.0
+BUS_SPACE = 0.6
+SUPPLY_WIDTH = 4.0
+SIGNAL_WIDTH = 0.5
+VIN_WIDTH = 6.0
+# bus tracks from the bottom, with their widths
+BUS = [("vss", SUPPLY_WIDTH), ("vout", 1.0), ("d", SIGNAL_WIDTH), ("a1", SIGNAL_WIDTH), ("nbias", SIGNAL_WIDTH),
+       ("pbias", SIGNAL_WIDTH), ("en_int", SIGNAL_WIDTH), ("run", SIGNAL_WIDTH), ("g", 1.0),
+       ("vref", SIGNAL_WIDTH), ("vfb", SIGNAL_WIDTH), ("en", SIGNAL_WIDTH), ("vin_ok", SIGNAL_WIDTH),
+       ("lsh", SIGNAL_WIDTH), ("mgg", SIGNAL_WIDTH), ("vdd", SUPPLY_WIDTH)]
+LOOP_PORTS = ["vin", "vdd", "vss", "en", "vin_ok", "vref", "vfb", "vout", "en_int", "run", "lsh", "mgg"]
+
+
+class Placed:
+    """a block placed in the core, its ports in the core's coordinates"""
+
+    def __init__(self, top, drawing, x, y, flipped=False):
+        box = drawing.outline()
+        self.drawing = drawing
+        if flipped:
+            self.trans = pya.DCplxTrans(1, 180, True, snap(x + box.right), snap(y - box.bottom))
+        else:
+            self.trans = pya.DCplxTrans(1, 0, False, snap(x - box.left), snap(y - box.bottom))
+        top.cell.insert(pya.DCellInstArray(drawing.cell.cell_index(), self.trans))
+        self.box = Box(x, y, x + box.width, y + box.height)
+
+    def port(self, name):
+        layer, box = self.drawing.ports[name]
+        moved = pya.DBox(box.left, box.bottom, box.right, box.top).transformed(self.trans)
+        return layer, Box(moved.left, moved.bottom, moved.right, moved.top)
+
+
+def stack_pad(top, layer, x, y, upper="metal4", size=0.6):
+    """vias from a port's layer up to a pad on the upper layer"""
+    pad = around(x, y, size, size)
+    top.vias(layer, upper, pad)
+    return pad
+
+
+def draw_loop(layout, blocks):
+    top = Drawing(layout, "ldo_loop")
+    drawn = {block.name: block for block in blocks}
+    placed = {}
+    boxes = {}
+
+    # lower row, tops facing the bus
+    x = 0.0
+    for name in LOWER_ROW:
+        if name in drawn:
+            placed[name] = Placed(top, drawn[name], x, 0.0, flipped=name in FLIPPED)
+            boxes[name] = placed[name].box
+        else:
+            width, height = RESERVED[name]
+            boxes[name] = Box(x, 0.0, x + width, height)
+        x = boxes[name].right + (BIAS_GAP if name == "ldo_bias" else BLOCK_GAP)
+    lower_top = max(box.top for box in boxes.values())
+
+    # bus tracks, then the vin band under the upper row
+    tracks = {}
+    y = lower_top + BUS_MARGIN
+    for net, width in BUS:
+        tracks[net] = Box(0.0, y, 0.0, y + width)
+        y += width + BUS_SPACE
+    band = Box(0.0, y + 1.0, 0.0, y + 1.0 + VIN_WIDTH)
+    upper_bottom = band.top + BUS_MARGIN
+
+    # upper row, the gain cell's a1 column over the right edge of ldo_ota, ldo_aux over ldo_ota
+    gain = drawn.get("ldo_gain")
+    if gain is not None:
+        _, a1 = gain.ports["a1"]
+        gain_left = boxes["ldo_ota"].right - 5.0 - (a1.x - gain.outline().left)
+    else:
+        gain_left = boxes["ldo_ota"].left
+    widths = {name: (drawn[name].outline().width if name in drawn else RESERVED[name][0]) for name in UPPER_ROW}
+    lefts = {"ldo_gain": gain_left,
+             "ldo_aux": gain_left - BLOCK_GAP - widths["ldo_aux"],
+             "ldo_enable": gain_left + widths["ldo_gain"] + BLOCK_GAP}
+    for name in UPPER_ROW:
+        if name in drawn:
+            placed[name] = Placed(top, drawn[name], lefts[name], upper_bottom)
+            boxes[name] = placed[name].box
+        else:
+            width, height = RESERVED[name]
+            boxes[name] = Box(lefts[name], upper_bottom, lefts[name] + width, upper_bottom + height)
+    left = min(box.left for box in boxes.values()) - 10.0
+    right = max(box.right for box in boxes.values()) + 2.0
+
+    reach = {net: [] for net in tracks}
+
+    def drop(net, x, start):
+        """metal2 straight from a port on a facing edge to its track"""
+        track = tracks[net]
+        top.rect("metal2", Box(x - 0.15, min(start, track.bottom), x + 0.15, max(start, track.top)))
+        top.cuts("via2", Box(x - 0.15, track.bottom, x + 0.15, track.top), 0.05)
+        reach[net].append(x)
+
+    def riser(net, x, start):
+        """metal4 straight from a pad to its track"""
+        track = tracks[net]
+        top.rect("metal4", Box(x - 0.15, min(start, track.bottom), x + 0.15, max(start, track.top)))
+        top.cuts("via3", Box(x - 0.15, track.bottom, x + 0.15, track.top), 0.05)
+        reach[net].append(x)
+
+    # upper row: every port is a metal2 column on the bottom edge, vin goes to the band
+    vin_columns = []
+    for name in UPPER_ROW:
+        if name not in placed:
+            continue
+        for net in placed[name].drawing.ports:
+            _, box = placed[name].port(net)
+            if net == "vin":
+                top.rect("metal2", Box(box.left, band.y - 0.15, box.right, box.top))
+                top.cuts("via2", Box(box.left, band.y - 0.15, box.right, band.y + 0.15), 0.05)
+                top.vias("metal3", "topmetal1", around(box.x, band.y, 1.4, 1.4))
+                vin_columns.append(box.x)
+            else:
+                drop(net, box.x, box.top)
+
+    # the bias cell: supplies on its edges, signals on its right edge turn up beside it
+    if "ldo_bias" in placed:
+        bias = placed["ldo_bias"]
+        _, vdd = bias.port("vdd")
+        for x in (vdd.x - 20.0, vdd.x, vdd.x + 20.0):
+            drop("vdd", x, vdd.y)
+        for index, net in enumerate(BIAS_PORTS):
+            layer, box = bias.port(net)
+            x = bias.box.right + 1.0 + index * 1.2
+            top.rect(layer, Box(box.left, box.bottom, x + 0.3, box.top))
+            stack_pad(top, layer, x, box.y, size=0.6)
+            riser(net, x, box.y)
+
+    # the current buffer, its ports inside the cell
+    if "ldo_cbuf" in placed:
+        cbuf = placed["ldo_cbuf"]
+        for net in ("vout", "d", "nbias", "pbias", "vdd", "vss"):
+            layer, box = cbuf.port(net)
+            stack_pad(top, layer, box.x, box.y)
+            riser(net, box.x, box.y)
+
+    # the pass device: vin on topmetal1, vout and the gate up in metal4, vss to the bottom strap
+    bottom_strap = Box(left, -6.0, right, -2.0)
+    if "ldo_pass" in placed:
+        device = placed["ldo_pass"]
+        for net in ("vout", "g", "en_int"):
+            layer, box = device.port(net)
+            stack_pad(top, layer, box.x, box.y)
+            riser(net, box.x, box.y)
+        _, vin = device.port("vin")
+        top.vias("metal3", "topmetal1", vin)
+        top.port("metal3", "vin", Box(vin.left, vin.y - 0.5, vin.right, vin.y + 0.5))
+        vin_columns.append(vin.x)
+        top.rect("topmetal1", Box(vin.x - VIN_WIDTH / 2, vin.y, vin.x + VIN_WIDTH / 2, band.top))
+        _, vss = device.port("vss")
+        top.rect("metal2", Box(vss.left, bottom_strap.bottom, vss.right, vss.top))
+        top.cuts("via2", Box(vss.left, bottom_strap.bottom, vss.right, bottom_strap.top), 0.05)
+    if vin_columns:
+        top.rect("topmetal1", Box(min(vin_columns) - VIN_WIDTH / 2, band.bottom, max(vin_columns) + VIN_WIDTH / 2,
+                                  band.top))
+
+    # vss along the bottom, up the left side to the bus
+    if "ldo_bias" in placed:
+        _, vss = placed["ldo_bias"].port("vss")
+        top.rect("metal2", Box(vss.left, bottom_strap.bottom, vss.right, vss.top))
+        top.cuts("via2", Box(vss.left + 1.0, bottom_strap.bottom, vss.right - 1.0, bottom_strap.top), 0.05)
+    top.rect("metal3", bottom_strap)
+    side = Box(left, bottom_strap.bottom, left + SUPPLY_WIDTH, tracks["vss"].top)
+    top.rect("metal4", side)
+    top.cuts("via3", Box(side.left, bottom_strap.bottom, side.right, bottom_strap.top), 0.05)
+    top.cuts("via3", Box(side.left, tracks["vss"].bottom, side.right, tracks["vss"].top), 0.05)
+
+    # tracks from the left edge, where the core's ports are
+    for net, track in tracks.items():
+        if not reach[net] and net not in LOOP_PORTS:
+            continue
+        end = max(reach[net] + [left + SUPPLY_WIDTH]) + 0.5
+        box = Box(left, track.bottom, end, track.top)
+        top.rect("metal3", box)
+        if net in LOOP_PORTS:
+            top.port("metal3", net, Box(left, track.bottom, left + 1.0, track.top))
+    for name, box in boxes.items():
+        print(f"{name}: {box.width:.2f} x {box.height:.2f} um at {box.left:.2f}, {box.bottom:.2f}"
+              + ("" if name in placed else " (reserved)"))
+    return top
+
+
 def main():
     out = globals().get("out", "build/gds")
     os.makedirs(out, exist_ok=True)
@@ -1555,13 +1733,10 @@ def main():
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
     blocks = [draw_pass(layout), draw_cbuf(layout), draw_gain(layout), draw_enable(layout), draw_bias(layout)]
-    top = Drawing(layout, "ldo_loop")
-    x = 0.0
     for block in blocks:
         box = block.outline()
-        top.place(block, x - box.left, -box.bottom)
-        x += box.width + 10.0
         print(f"{block.name}: {box.width:.2f} x {box.height:.2f} um")
+    top = draw_loop(layout, blocks)
     for drawing in blocks + [top]:
         options = pya.SaveLayoutOptions()
         options.select_cell(drawing.cell.cell_index())

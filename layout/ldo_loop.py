@@ -1410,6 +1410,10 @@ class Stack:
         columns = {net: self.extent.left - 1.0 - index * RISER_PITCH for index, net in enumerate(ports)}
         bottom = min([self.extent.bottom] + [channel.bottom for channel in self.channels]) - 1.0
 
+        lowest = {}
+        for channel in reversed(self.channels):
+            for net in channel.nets:
+                lowest[net] = channel
         for channel in self.channels:
             for net in channel.nets:
                 low, high = channel.spans.get(net, (None, None))
@@ -1418,11 +1422,12 @@ class Stack:
                 low, high = low - 0.3, high + 0.3
                 if net in risers:
                     high = risers[net] + 0.3
-                if net in columns:
-                    low = columns[net] - 0.3
+                column = columns.get(net) if lowest[net] is channel else None
+                if column is not None:
+                    low = column - 0.3
                 track = channel.track(net, low, high)
                 block.rect("metal3", track)
-                for x, layer, cut in ((risers.get(net), "metal4", "via3"), (columns.get(net), "metal2", "via2")):
+                for x, layer, cut in ((risers.get(net), "metal4", "via3"), (column, "metal2", "via2")):
                     if x is not None:
                         block.rect(layer, Box(x - TRACK_WIDTH / 2, track.bottom, x + TRACK_WIDTH / 2, track.top))
                         block.cuts(cut, Box(x - TRACK_WIDTH / 2, track.bottom, x + TRACK_WIDTH / 2, track.top), 0.05)
@@ -1672,13 +1677,20 @@ def draw_loop(layout, blocks):
             stack_pad(top, layer, x, box.y, size=0.6)
             riser(net, x, box.y)
 
-    # the current buffer, its ports inside the cell
+    # the current buffer, its ports inside the cell; vout's landing already reaches metal4
     if "ldo_cbuf" in placed:
         cbuf = placed["ldo_cbuf"]
-        for net in ("vout", "d", "nbias", "pbias", "vdd", "vss"):
+        _, vout = cbuf.port("vout")
+        riser("vout", vout.x, vout.y)
+        _, pbias = cbuf.port("pbias")
+        for net in ("d", "nbias", "pbias", "vdd", "vss"):
             layer, box = cbuf.port(net)
-            stack_pad(top, layer, box.x, box.y)
-            riser(net, box.x, box.y)
+            x = box.x
+            # the vdd pad goes to the end of its port away from pbias
+            if net == "vdd":
+                x = box.left + 0.3 if abs(box.left - pbias.x) > abs(box.right - pbias.x) else box.right - 0.3
+            stack_pad(top, layer, x, box.y)
+            riser(net, x, box.y)
 
     # the pass device: vin on topmetal1, vout and the gate up in metal4, vss to the bottom strap
     bottom_strap = Box(left, -6.0, right, -2.0)

@@ -964,14 +964,13 @@ def draw_bias(layout):
     resistor_link(block, channel_of("rt", lower_channels), "rt", shifted(first, dx, dy))
     outer_left = min(plate.left, shifted(outline, dx, dy).left) - 1.0
 
-    # spine of metal3 columns on the right, supplies first and nbias and pbias outermost
+    # supplies and the ports that span pairs on a spine at the right, other nets on a column near their pins
     places = {}
     for channel in channels:
         for net in channel.nets:
             places.setdefault(net, []).append(channel)
     shared = [net for net in sorted(places) if len(places[net]) > 1]
-    order = ["vdd", "vss"] + [net for net in shared if net not in BIAS_PORTS] + \
-        [net for net in BIAS_PORTS if net in shared]
+    order = ["vdd", "vss"] + [net for net in BIAS_PORTS if net in shared]
     columns = {net: right + 1.0 + index * COLUMN_PITCH for index, net in enumerate(order)}
     outer_right = right + 1.0 + len(order) * COLUMN_PITCH + 0.6
     for net in ("vdd", "vss"):
@@ -981,10 +980,21 @@ def draw_bias(layout):
             block.rect("metal1", Box(box.right - 0.4, box.bottom, x + 0.15, box.top))
             block.vias("metal1", "metal3", Box(x - 0.15, box.bottom, x + 0.15, box.top))
         block.rect("metal3", Box(x - 0.15, boxes[0].bottom, x + 0.15, boxes[-1].top))
+    taken = []
     for net in shared:
-        x = columns[net]
         ys = [channel.tracks[net] for channel in places[net]]
-        block.rect("metal3", Box(x - 0.15, min(ys) - 0.15, x + 0.15, max(ys) + 0.15))
+        low, high = min(ys) - 0.15, max(ys) + 0.15
+        if net in columns:
+            x = columns[net]
+        else:
+            pins = [x for channel in places[net] for x in channel.pins[net]]
+            start = snap(sum(pins) / len(pins))
+            steps = [start + COLUMN_PITCH * (step // 2 + 1) * (1 if step % 2 else -1) for step in range(200)]
+            x = next(x for x in [start] + steps if left + 0.3 <= x <= right - 0.3 and
+                     all(abs(x - other) >= COLUMN_PITCH - 1e-6 or high + 0.3 < bottom or low - 0.3 > top
+                         for other, bottom, top in taken))
+            taken.append((x, low, high))
+        block.rect("metal3", Box(x - 0.15, low, x + 0.15, high))
         for channel in places[net]:
             reach_track(block, channel, net, x)
 

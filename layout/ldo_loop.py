@@ -716,6 +716,7 @@ BIAS_PAIRS = [
      ("xa14p", "xa14n"), ("xa9p", "xa9n")],
 ]
 BIAS_PORTS = ["en", "vin_ok", "en_int", "run", "nbias", "pbias"]
+BIAS_MATCHED = [("xm2a", "xm2b", "xm2c", "xm2d"), ("xm1", "xm5"), ("xm3", "xm4"), ("xm6", "xd5")]
 
 SLOT_GAP = 0.6
 GATE_OFFSET = 0.4
@@ -809,6 +810,8 @@ def bias_stack(rows):
         upper["edge"] = lower["gate"].top
         upper["sd"] = Channel(sd_nets(upper), upper["edge"] + upper["height"], 0.6)
         y = upper["sd"].top
+        if len(channels) == 3:
+            y = max(y, TIE_HEIGHT / 2 + CORE_RESISTOR_LENGTH + 1.6)
         channels += [lower["sd"], lower["gate"], upper["sd"]]
         ties.append((supply(upper["kind"]), y))
         y += TIE_HEIGHT
@@ -882,6 +885,10 @@ def draw_bias(layout):
         for name, device, centre in row["devices"]:
             activ = device.activ
             device.move(centre - activ.x, row["edge"] - (activ.top if row["up"] else activ.bottom))
+    centres = {name: device.gates[0].x for row in rows for name, device, _ in row["devices"]}
+    for group in BIAS_MATCHED:
+        centre = sum(centres[name] for name in group) / len(group)
+        print(f"ldo_bias {', '.join(group)}: centroid at {centre:.2f} um")
     bounds = [device.bounds for row in rows for _, device, _ in row["devices"]]
     left = min(box.left for box in bounds) - 1.0
     right = max(box.right for box in bounds) + 1.0
@@ -929,20 +936,17 @@ def draw_bias(layout):
     plate = handover.outline("metal5")
     feet = [cap_link(block, handover, channel, "hd", mid_tie.y)]
 
-    segments = 2
-    while CORE_RESISTOR_LENGTH / segments > mid_tie.bottom - low_tie.top - 4.5:
-        segments += 2
-    chain, first, last = resistor_chain(layout, "ldo_bias_core", CORE_RESISTOR_WIDTH, CORE_RESISTOR_LENGTH, segments)
-    outline = chain.outline()
-    dx, dy = left - 2.0 - outline.right, mid_tie.bottom - 1.5 - outline.top
-    block.place(chain, dx, dy)
-    resistor_link(block, channel_of("ns", lower_channels), "ns", shifted(first, dx, dy))
-    ground = shifted(last, dx, dy)
-    landing = Box(ground.left, ground.bottom, ground.right, ground.top + 0.25)
-    block.vias("metal1", "metal3", landing)
-    block.rect("metal3", Box(ground.x - 0.15, low_tie.bottom, ground.x + 0.15, landing.top))
-    block.vias("metal2", "metal3", Box(ground.x - 0.15, low_tie.bottom, ground.x + 0.15, low_tie.top))
-    inner = min(plate.left, shifted(outline, dx, dy).left) - 2.0
+    # one straight segment, because every contact end adds to the resistance that sets the core current
+    core = block.device("rppd", 0.0, 0.0, w=CORE_RESISTOR_WIDTH, l=CORE_RESISTOR_LENGTH)
+    ground, top_end = sorted(core.shapes("metal1"), key=lambda box: box.y)
+    core.move(left - 2.0 - core.bounds.right, low_tie.y - ground.y)
+    ground, top_end = sorted(core.shapes("metal1"), key=lambda box: box.y)
+    outline = core.bounds
+    if top_end.top + 0.25 + 0.6 > mid_tie.bottom:
+        raise ValueError("no room for the core resistor under the middle tie")
+    block.cuts("via1", ground, 0.05)
+    resistor_link(block, channel_of("ns", lower_channels), "ns", top_end)
+    inner = min(plate.left, outline.left) - 2.0
 
     # outer column: the delay cap, the reference resistor under it
     delay = block.device("cmim", 0.0, 0.0, w=DELAY_SIDE, l=DELAY_SIDE)

@@ -66,3 +66,66 @@ def test_dummy_beside_a_drain_is_refused():
         layout.strip_nets("xpx", "vin", DRAINS)
     with pytest.raises(ValueError):
         layout.strip_nets("pd", "vin", DRAINS)
+
+
+BIAS_SPICE = Path(__file__).resolve().parents[1] / "cells" / "ldo_bias.spice"
+
+
+def spice_value(text):
+    scale = {"u": 1.0, "p": 1e-6}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+def bias_netlist():
+    devices = {}
+    for line in BIAS_SPICE.read_text().splitlines():
+        fields = line.split()
+        if not fields or not fields[0].startswith("x"):
+            continue
+        params = dict(field.split("=") for field in fields if "=" in field)
+        nodes = [field for field in fields[1:] if "=" not in field]
+        devices[fields[0]] = (nodes[:-1], nodes[-1], {key: spice_value(value) for key, value in params.items()})
+    return devices
+
+
+def test_bias_rows_hold_every_transistor_once():
+    placed = [name for pair in layout.BIAS_PAIRS for column in pair for name in column
+              if name and not name.startswith("dummy")]
+    transistors = [name for name, (_, model, _) in bias_netlist().items() if "mos" in model]
+    assert sorted(placed) == sorted(transistors)
+
+
+def test_bias_devices_agree_with_the_netlist():
+    for name, (nodes, model, params) in bias_netlist().items():
+        if "mos" not in model:
+            continue
+        kind, drain, gate, source, size = layout.BIAS_DEVICES[name]
+        assert model == ("sg13_lv_pmos" if kind == "p" else "sg13_lv_nmos")
+        assert nodes == [drain, gate, source, "vdd" if kind == "p" else "vss"], name
+        assert abs(size["w"] - params["w"]) < 1e-9 and abs(size["l"] - params["l"]) < 1e-9, name
+
+
+def test_bias_passives_agree_with_the_netlist():
+    netlist = bias_netlist()
+    assert netlist["xrs"][2] == {"w": layout.CORE_RESISTOR_WIDTH, "l": layout.CORE_RESISTOR_LENGTH}
+    for name in ("xr2", "xr3"):
+        assert netlist[name][2]["w"] == layout.REFERENCE_WIDTH
+    assert netlist["xr2"][2]["l"] + netlist["xr3"][2]["l"] == layout.REFERENCE_LENGTH
+    assert netlist["xcd"][2] == {"w": layout.DELAY_SIDE, "l": layout.DELAY_SIDE}
+    assert netlist["xch"][2] == {"w": layout.HANDOVER_SIDE, "l": layout.HANDOVER_SIDE}
+
+
+def test_bias_dummies_are_shorted_to_their_supply():
+    for name, supply in (("dummy_n", "vss"), ("dummy_p", "vdd")):
+        kind, drain, gate, source, _ = layout.BIAS_DEVICES[name]
+        assert {drain, gate, source} == {supply}
+
+
+def test_bias_mirror_groups_share_a_centroid():
+    core = layout.BIAS_PAIRS[0]
+    position = {name: index for index, column in enumerate(core) for name in column if name}
+    centres = [sum(position[name] for name in group) / len(group) for group in layout.BIAS_MATCHED]
+    assert max(centres) - min(centres) < 1e-9
+    for group in layout.BIAS_MATCHED:
+        widths = {layout.BIAS_DEVICES[name][4]["w"] for name in group}
+        assert len(widths) == 1

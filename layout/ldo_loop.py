@@ -1012,8 +1012,8 @@ def draw_bias(layout):
         channel.draw(block)
 
     # supply straps along the bottom and top edges
-    for tie, net in ((low_tie, "vss"), (top_tie, "vdd")):
-        strap = Box(outer_left, tie.bottom, outer_right, tie.top)
+    for tie, net, bottom, top in ((low_tie, "vss", -0.31, 0.0), (top_tie, "vdd", 0.0, 0.31)):
+        strap = Box(outer_left, tie.bottom + bottom, outer_right, tie.top + top)
         block.rect("metal2", strap)
         block.cuts("via1", Box(tie.left + 0.4, tie.bottom, tie.right - 0.4, tie.top), 0.05)
         block.port("metal2", net, strap)

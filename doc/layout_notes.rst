@@ -4,8 +4,8 @@ Layout notes
 The core is drawn by ``layout/ldo_loop.py``, which places the kit's PCells (library SG13_dev) one
 at a time and wires them with rectangles. ``make layout`` runs it in KLayout with ``KLAYOUT_PATH``
 set to the kit's KLayout folder, and writes ``build/gds/ldo_loop.gds`` together with one GDS per
-drawn block. Only ``ldo_pass`` and ``ldo_cbuf`` are drawn so far, and ``ldo_loop`` places them
-side by side without wiring. Each block's sizes are variables beside its drawing function, copied
+drawn block. Only ``ldo_pass``, ``ldo_cbuf`` and ``ldo_bias`` are drawn so far, and ``ldo_loop`` places
+them side by side without wiring. Each block's sizes are variables beside its drawing function, copied
 from its SPICE file.
 
 ldo_pass
@@ -29,6 +29,71 @@ ldo_cbuf
 Cm and the bias cap are on the left, their top plates on TopMetal1. MCG and its sink are side by
 side, with the sink on the block's right edge for the A1 sink of ``ldo_ota``. The replica rppd, its
 diode and its source lie under them, and a tie row between the two rows carries vss.
+
+ldo_bias
+--------
+
+Every transistor is a single-finger PCell of its own. They stand in three pairs of rows, each pair
+an nmos row and a pmos row whose gates face each other across a gate channel, and the pairs are
+mirrored about tie rows that alternate between vss (p taps) and vdd (n taps in the well). The bottom
+pair holds the bias core, the start-up, the power-down clamps, the enable inverter and the
+reference switches. The middle pair holds the bias_ok and vdd_ok comparators and the start-up
+pull-up xs1, and the top pair the en_int gate, the release delay and the hand-over timer. Both rows
+of a pair share column centres. A pmos gate is contacted 0.4 um left of its column centre and an
+nmos gate 0.4 um right of it, so stubs from facing gates never meet.
+
+Each channel holds one metal2 track for every net that reaches it, and each source, drain and gate
+reaches its track by a metal1 stub at its own x. Strips on vdd or vss run straight in metal1 to the
+tie row instead. A net with tracks in more than one channel joins them with a metal3 column near
+its pins. vdd, vss and the ports that span pairs use a spine of metal3 columns at the right edge,
+where the middle tie rows join the straps.
+
+The four nmos units xm2a to xm2d and the two single units xm1 and xm5 share one row as dummy,
+xm2a, xm2b, xm1, xm5, xm2c, xm2d, dummy. The pmos row above them holds dummy, xm3, xm6, xd5, xm4,
+dummy on the columns of xm2a to xm2d. Each of the four groups has its centroid on the same column
+line, which ``make layout`` prints. A dummy has the size of its neighbours, and its gate is
+contacted on the tie side and shorted to both strips, so the match drops it.
+
+The passives stand in two columns left of the rows. The outer column holds the delay cap xcd over
+the reference resistor, which is one chain of 26 straight segments of 29.23 um. The inner one
+holds the timer cap xch beside xh1 and xh2 at the left end of the top pair, and the core
+resistor xrs under it as one straight 40 um segment, because every extra contact end would add to
+the resistance that sets the core current. Both cap bottom plates reach the middle vss tie in
+metal3.
+
+The block is 110.32 x 70.40 um. The ports are metal2, and the signal ports are track ends of
+0.3 x 0.6 um at the right edge (x = 110.32 um from the left edge).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Edge
+     - Centre height above the bottom edge
+   * - vss
+     - bottom, a 1.31 um strap over the whole width
+     - 0.66 um
+   * - nbias
+     - right
+     - 2.47 um
+   * - pbias
+     - right
+     - 3.59 um
+   * - en
+     - right
+     - 8.77 um
+   * - en_int
+     - right
+     - 46.81 um
+   * - run
+     - right
+     - 50.17 um
+   * - vin_ok
+     - right
+     - 58.83 um
+   * - vdd
+     - top, a 1.31 um strap over the whole width
+     - 69.75 um
 
 Kit facts
 ---------
@@ -59,6 +124,16 @@ Repeated shapes
    The lv pmos PCell draws its strips and gate twice, so the script drops repeated shapes before
    it counts strips.
 
+Series resistors in the match
+   The layout match merges resistors in series before it compares them, so ``xr2`` and ``xr3`` of
+   ``ldo_bias`` are drawn as one chain and their middle node ``rm`` has no shape. The chain's 26
+   segments simulate at 389.6 kOhm against 386.2 kOhm for the two 380 um resistors (0.87% high,
+   by ``op`` in ngspice at 27 C).
+
+Pmos wells
+   The lv pmos PCell draws its own NWell 0.31 um beyond its Activ. A row's well is drawn over the
+   whole row and its tie, with its edge 0.31 um beyond the gate side of the row.
+
 Checks
 ------
 
@@ -86,11 +161,16 @@ The commands below were run on the GDS that ``make layout`` writes. The kit's de
      - no error, no antenna error
      - matches
      - 56 fF (x 15 fF, vcg 10 fF)
+   * - ldo_bias
+     - 110.32 x 70.40 um
+     - no error, no antenna error
+     - matches
+     - 380 fF (pbias 52 fF, nbias 44 fF, dly 18 fF, hd 12 fF)
 
 ``signoff run`` refuses ``cells/ldo_pass.spice`` as long as it holds the ideal capacitor
 ``cw_g``, while ``signoff extract`` matches it. The layout match does not compare junction areas.
 The drawn areas and perimeters, as Magic extracts them, differ from ``cells/ldo_pass.spice`` for
-three devices. ``ldo_cbuf`` agrees with its netlist.
+three devices. ``ldo_cbuf`` and ``ldo_bias`` agree with their netlists.
 
 .. list-table::
    :header-rows: 1

@@ -718,20 +718,20 @@ BIAS_PAIRS = [
 BIAS_PORTS = ["en", "vin_ok", "en_int", "run", "nbias", "pbias"]
 BIAS_MATCHED = [("xm2a", "xm2b", "xm2c", "xm2d"), ("xm1", "xm5"), ("xm3", "xm4"), ("xm6", "xd5")]
 
-SLOT_GAP = 0.6
-GATE_OFFSET = 0.4
-TRACK_PITCH = 0.56
-COLUMN_PITCH = 0.6
-TIE_HEIGHT = 1.0
+BIAS_SLOT_GAP = 0.6
+BIAS_GATE_OFFSET = 0.4
+BIAS_TRACK_PITCH = 0.56
+BIAS_COLUMN_PITCH = 0.6
+BIAS_TIE_HEIGHT = 1.0
 
 
-class Channel:
-    """a band of metal2 tracks, one a net, that stubs from the rows on either side reach"""
+class BiasChannel:
+    """a band of metal2 tracks, one for each net, reached by stubs from the rows on either side"""
 
     def __init__(self, nets, bottom, margin):
         self.nets = sorted(nets)
-        self.tracks = {net: bottom + margin + index * TRACK_PITCH for index, net in enumerate(self.nets)}
-        self.top = bottom + 2 * margin + max(len(self.nets) - 1, 0) * TRACK_PITCH
+        self.tracks = {net: bottom + margin + index * BIAS_TRACK_PITCH for index, net in enumerate(self.nets)}
+        self.top = bottom + 2 * margin + max(len(self.nets) - 1, 0) * BIAS_TRACK_PITCH
         self.pins = {net: [] for net in self.nets}
 
     def draw(self, drawing):
@@ -743,17 +743,17 @@ class Channel:
             drawing.rect("metal2", Box(low, y - 0.15, high, y + 0.15))
 
 
-def supply(kind):
+def row_supply(kind):
     return "vdd" if kind == "p" else "vss"
 
 
-def stub(drawing, x, start, end):
+def row_stub(drawing, x, start, end):
     drawing.rect("metal1", Box(x - 0.105, min(start, end), x + 0.105, max(start, end)))
 
 
 def stub_to_track(drawing, channel, net, x, start):
     y = channel.tracks[net]
-    stub(drawing, x, start, y + (0.145 if y > start else -0.145))
+    row_stub(drawing, x, start, y + (0.145 if y > start else -0.145))
     drawing.rect("via1", around(x, y, 0.19, 0.19))
     channel.pins[net].append(x)
 
@@ -780,7 +780,7 @@ def bias_rows(block):
             width = max(device.activ.width for _, device in devices)
             for name, device in devices:
                 found[BIAS_DEVICES[name][0]].append((name, device, x + width / 2))
-            x += width + SLOT_GAP
+            x += width + BIAS_SLOT_GAP
         order = ("n", "p") if index % 2 == 0 else ("p", "n")
         for kind, up in zip(order, (True, False)):
             height = max(BIAS_DEVICES[name][4]["w"] for name, _, _ in found[kind])
@@ -795,26 +795,26 @@ def bias_stack(rows):
         nets = set()
         for name, _, _ in row["devices"]:
             kind, drain, _, source, _ = BIAS_DEVICES[name]
-            nets |= {drain, source} - {supply(kind)}
+            nets |= {drain, source} - {row_supply(kind)}
         return nets
 
     ties = [("vss", 0.0)]
     channels = []
-    y = TIE_HEIGHT
+    y = BIAS_TIE_HEIGHT
     for lower, upper in zip(rows[0::2], rows[1::2]):
-        lower["sd"] = Channel(sd_nets(lower), y, 0.6)
+        lower["sd"] = BiasChannel(sd_nets(lower), y, 0.6)
         lower["edge"] = lower["sd"].top + lower["height"]
         gate_nets = {BIAS_DEVICES[name][2] for row in (lower, upper) for name, _, _ in row["devices"]
                      if not name.startswith("dummy")}
-        lower["gate"] = upper["gate"] = Channel(gate_nets, lower["edge"], 0.9)
+        lower["gate"] = upper["gate"] = BiasChannel(gate_nets, lower["edge"], 0.9)
         upper["edge"] = lower["gate"].top
-        upper["sd"] = Channel(sd_nets(upper), upper["edge"] + upper["height"], 0.6)
+        upper["sd"] = BiasChannel(sd_nets(upper), upper["edge"] + upper["height"], 0.6)
         y = upper["sd"].top
         if len(channels) == 3:
-            y = max(y, TIE_HEIGHT / 2 + CORE_RESISTOR_LENGTH + 1.6)
+            y = max(y, BIAS_TIE_HEIGHT / 2 + CORE_RESISTOR_LENGTH + 1.6)
         channels += [lower["sd"], lower["gate"], upper["sd"]]
-        ties.append((supply(upper["kind"]), y))
-        y += TIE_HEIGHT
+        ties.append((row_supply(upper["kind"]), y))
+        y += BIAS_TIE_HEIGHT
     return ties, channels
 
 
@@ -835,7 +835,7 @@ def bias_device(block, row, name, device, tie):
         return
 
     # gate contact off centre, left for a pmos and right for an nmos, so facing gates never meet
-    x = gate.x + (-GATE_OFFSET if kind == "p" else GATE_OFFSET)
+    x = gate.x + (-BIAS_GATE_OFFSET if kind == "p" else BIAS_GATE_OFFSET)
     near, outer = edge + sign * 0.25, edge + sign * 0.55
     block.rect("poly", Box(gate.left, min(edge, outer), gate.right, max(edge, outer)))
     block.rect("poly", Box(min(gate.left, x - 0.15), min(near, outer), max(gate.right, x + 0.15), max(near, outer)))
@@ -843,8 +843,8 @@ def bias_device(block, row, name, device, tie):
     stub_to_track(block, row["gate"], gate_net, x, edge + sign * 0.27)
 
     for strip, net in zip(strips, (source, drain)):
-        if net == supply(kind):
-            stub(block, strip.x, far + sign * 0.1, tie.y)
+        if net == row_supply(kind):
+            row_stub(block, strip.x, far + sign * 0.1, tie.y)
         else:
             stub_to_track(block, row["sd"], net, strip.x, far + sign * 0.1)
 
@@ -892,7 +892,7 @@ def draw_bias(layout):
     bounds = [device.bounds for row in rows for _, device, _ in row["devices"]]
     left = min(box.left for box in bounds) - 1.0
     right = max(box.right for box in bounds) + 1.0
-    ties = [(net, Box(left, y, right, y + TIE_HEIGHT)) for net, y in tie_levels]
+    ties = [(net, Box(left, y, right, y + BIAS_TIE_HEIGHT)) for net, y in tie_levels]
     for index, row in enumerate(rows):
         row["tie"] = ties[index // 2 + (0 if row["up"] else 1)][1]
 
@@ -927,18 +927,21 @@ def draw_bias(layout):
     handover = block.device("cmim", 0.0, 0.0, w=HANDOVER_SIDE, l=HANDOVER_SIDE)
     plate = handover.outline("metal5")
     lowest, highest = mid_tie.top + 1.5, top_tie.bottom - 1.5 - plate.height
-    for channel in sorted(upper_channels, key=lambda channel: -channel.tracks.get("hd", -1.0)):
+    candidates = [channel for channel in upper_channels if "hd" in channel.nets]
+    for channel in sorted(candidates, key=lambda channel: -channel.tracks["hd"]):
         y = channel.tracks["hd"]
         bottom = min(max(y - plate.height / 2, lowest), highest)
         if bottom + 3.6 <= y <= bottom + plate.height - 1.0:
             break
+    else:
+        raise ValueError("no hd track beside the timer cap")
     handover.move(left - 1.5 - 2.2 - WIDE_SPACE - plate.right, bottom - plate.bottom)
     plate = handover.outline("metal5")
     feet = [cap_link(block, handover, channel, "hd", mid_tie.y)]
 
     # one straight segment, because every contact end adds to the resistance that sets the core current
     core = block.device("rppd", 0.0, 0.0, w=CORE_RESISTOR_WIDTH, l=CORE_RESISTOR_LENGTH)
-    ground, top_end = sorted(core.shapes("metal1"), key=lambda box: box.y)
+    ground = min(core.shapes("metal1"), key=lambda box: box.y)
     core.move(left - 2.0 - core.bounds.right, low_tie.y - ground.y)
     ground, top_end = sorted(core.shapes("metal1"), key=lambda box: box.y)
     outline = core.bounds
@@ -975,8 +978,8 @@ def draw_bias(layout):
             places.setdefault(net, []).append(channel)
     shared = [net for net in sorted(places) if len(places[net]) > 1]
     order = ["vdd", "vss"] + [net for net in BIAS_PORTS if net in shared]
-    columns = {net: right + 1.0 + index * COLUMN_PITCH for index, net in enumerate(order)}
-    outer_right = right + 1.0 + len(order) * COLUMN_PITCH + 0.6
+    columns = {net: right + 1.0 + index * BIAS_COLUMN_PITCH for index, net in enumerate(order)}
+    outer_right = right + 1.0 + len(order) * BIAS_COLUMN_PITCH + 0.6
     for net in ("vdd", "vss"):
         x = columns[net]
         boxes = [box for tie_net, box in ties if tie_net == net]
@@ -993,9 +996,9 @@ def draw_bias(layout):
         else:
             pins = [x for channel in places[net] for x in channel.pins[net]]
             start = snap(sum(pins) / len(pins))
-            steps = [start + COLUMN_PITCH * (step // 2 + 1) * (1 if step % 2 else -1) for step in range(200)]
+            steps = [start + BIAS_COLUMN_PITCH * (step // 2 + 1) * (1 if step % 2 else -1) for step in range(200)]
             x = next(x for x in [start] + steps if left + 0.3 <= x <= right - 0.3 and
-                     all(abs(x - other) >= COLUMN_PITCH - 1e-6 or high + 0.3 < bottom or low - 0.3 > top
+                     all(abs(x - other) >= BIAS_COLUMN_PITCH - 1e-6 or high + 0.3 < bottom or low - 0.3 > top
                          for other, bottom, top in taken))
             taken.append((x, low, high))
         block.rect("metal3", Box(x - 0.15, low, x + 0.15, high))

@@ -357,6 +357,486 @@ def resistor_chain(layout, name, width, length, segments, gap=0.6):
     return chain, pieces[0][1], pieces[-1][1]
 
 
+# rows of fingers for the ota and the auxiliary amplifier
+ROW_GAP = 0.6            # between diffusions of one row
+PAD = 0.5                # via stacks between metal1 and metal4
+TRACK = 0.5              # metal3 risers and metal4 runs
+
+
+class FingerRow:
+    def __init__(self, kind):
+        self.kind = kind
+        self.strips = []
+        self.fingers = []
+        self.activs = []
+        self.gate_straps = {}
+
+    def nets(self, net):
+        return [box for box, name in self.strips if name == net]
+
+    def gates(self, letter):
+        return [box for box, name in self.fingers if name == letter]
+
+    @property
+    def activ(self):
+        merged = self.activs[0]
+        for box in self.activs[1:]:
+            merged = merged.joined(box)
+        return merged
+
+
+def finger_row(block, kind, segments, finger, length, x, y, gates, gap=ROW_GAP):
+    """fingers in one or more diffusions, each segment written as strip nets between finger letters
+
+    gates maps a letter to its gate net and the side of its strap, "below" or "above". An 'x' is a
+    dummy tied over its top end to the strips on both sides, which must be on the bulk net, so that
+    the layout match drops it.
+    """
+    row = FingerRow(kind)
+    for segment in segments:
+        tokens = segment.split()
+        nets, letters = tokens[0::2], tokens[1::2]
+        if len(nets) != len(letters) + 1:
+            raise ValueError(f"segment '{segment}' must start and end on a strip")
+        device = block.device(kind, x, y, w=finger * len(letters), l=length, ng=len(letters))
+        strips, polys = device.strips, device.gates
+        activ = device.activ
+        row.activs.append(activ)
+        row.strips += list(zip(strips, nets))
+        row.fingers += list(zip(polys, letters))
+        for index, letter in enumerate(letters):
+            if letter != "x":
+                continue
+            if nets[index] != nets[index + 1]:
+                raise ValueError(f"dummy between two nets in '{segment}'")
+            gate, left, right = polys[index], strips[index], strips[index + 1]
+            top = activ.top
+            block.rect("poly", Box(min(gate.left, gate.x - 0.15), top + 0.18, max(gate.right, gate.x + 0.15),
+                                   top + 0.64))
+            block.rect("cont", around(gate.x, top + 0.41, 0.16, 0.16))
+            block.rect("metal1", Box(left.left, top + 0.28, right.right, top + 0.54))
+            for strip in (left, right):
+                block.rect("metal1", Box(strip.left, top - 0.1, strip.right, top + 0.54))
+
+        # poly bars over each run of live fingers on one gate net
+        run = []
+        for gate, letter in list(zip(polys, letters)) + [(None, None)]:
+            if run and (letter is None or gates.get(letter) != gates[run[0][1]]):
+                net, side = gates[run[0][1]]
+                edge = activ.bottom if side == "below" else activ.top
+                sign = -1 if side == "below" else 1
+                first, last = run[0][0], run[-1][0]
+                near, far = edge + sign * 0.18, edge + sign * 0.64
+                block.rect("poly", Box(min(first.left, first.x - 0.15), min(near, far),
+                                       max(last.right, last.x + 0.15), max(near, far)))
+                for poly, _ in run:
+                    block.rect("cont", around(poly.x, edge + sign * 0.41, 0.16, 0.16))
+                run = []
+            if letter is not None and letter != "x":
+                run.append((gate, letter))
+        x = activ.right + gap
+
+    # one metal1 strap for each gate net, under or over the whole row
+    activ = row.activ
+    for net, side in set(gates.values()):
+        polys = [box for box, letter in row.fingers if gates.get(letter) == (net, side)]
+        if not polys:
+            continue
+        if side == "below":
+            strap = Box(polys[0].x - 0.13, activ.bottom - 1.0, polys[-1].x + 0.13, activ.bottom - 0.28)
+        else:
+            strap = Box(polys[0].x - 0.13, activ.top + 0.28, polys[-1].x + 0.13, activ.top + 1.0)
+        block.rect("metal1", strap)
+        row.gate_straps[net] = strap
+
+    # one implant over the whole row
+    if kind == "pmos":
+        block.rect("psd", Box(activ.left - 0.18, activ.bottom - 0.3, activ.right + 0.18, activ.top + 0.3))
+    return row
+
+
+def band(block, row, net, bottom, top):
+    """via columns on every strip of a net, joined by metal2 at a height over the row's diffusion"""
+    y = row.activ.bottom
+    return block.strip_vias(row.nets(net), y + bottom, y + top)
+
+
+def stack(block, x, y, bottom, top="metal3", size=PAD):
+    box = around(x, y, size, size)
+    block.vias(bottom, top, box)
+    return box
+
+
+def link(block, points, level, width=TRACK):
+    """metal3 from each point to a metal4 run at height level; a point is (x, y, layer)"""
+    xs = []
+    for x, y, layer in points:
+        if layer != "metal3":
+            stack(block, x, y, layer)
+        block.wire("metal3", [(x, y), (x, level)], width)
+        xs.append(x)
+    if max(xs) - min(xs) > 1e-6:
+        for x in sorted(set(xs)):
+            stack(block, x, level, "metal3", "metal4")
+        block.wire("metal4", [(min(xs), level), (max(xs), level)], width)
+
+
+def tie_column(block, box):
+    """substrate tie strip with its metal1 lifted to metal3"""
+    block.tie_row(box)
+    block.vias("metal1", "metal3", box)
+
+
+def row_width(segments, length, gap=ROW_GAP):
+    """diffusion length of a finger row, from the PCell's contacted pitch of l + 0.38 um"""
+    total = 0.0
+    for segment in segments:
+        fingers = len(segment.split()) // 2
+        total += fingers * (length + 0.38) + 0.3
+    return total + gap * (len(segments) - 1)
+
+
+def finger_tokens(fingers, source, drains, letters):
+    """a finger string of interdigitated_rows written as strip nets between finger letters"""
+    nets = strip_nets(fingers, source, drains)
+    tokens = [nets[0]]
+    for finger, net in zip(fingers, nets[1:]):
+        tokens += [letters.get(finger, finger), net]
+    return " ".join(tokens)
+
+
+def to_rail(block, x, y, rail, layer="metal2"):
+    """a metal3 drop from a pin to a supply strap"""
+    stack(block, x, y, layer)
+    block.wire("metal3", [(x, y), (x, rail)], TRACK)
+
+
+def single_pins(block, row):
+    """pins of a one-finger device: the left strip lifted over the top end, the right strip inside"""
+    activ = row.activ
+    (left, _), (right, _) = row.strips
+    block.rect("metal1", Box(left.left, activ.top - 0.1, left.right, activ.top + 1.0))
+    upper = stack(block, left.x, activ.top + 0.75, "metal1", "metal2")
+    inner = block.strip_vias([right], activ.bottom + 0.05, min(activ.top - 0.05, activ.bottom + 0.45))
+    return upper, inner
+
+
+def gate_pin(block, row, net, x=None):
+    strap = row.gate_straps[net]
+    x = strap.left + PAD / 2 if x is None else x
+    return x, strap.y, "metal1"
+
+
+# ldo_ota, as in cells/ldo_ota.spice: finger width and length
+OTA_PAIR = (4.0, 0.13)          # xm1, xm2, two fingers each in common centroid
+OTA_TAIL = (2.0, 2.0)           # xmt1, xmt2
+OTA_MIRROR = (20.0, 0.2)        # xm3, xm4
+OTA_CASCODE = (20.0, 1.0)       # xm3c, xm4c
+OTA_SOURCE = (3.0, 0.5)         # xmsd, xmsr
+OTA_SOURCE_FINGERS = (6, 2)
+OTA_SOURCE_BIAS = (2.0, 2.0)    # xmsn, two fingers
+OTA_SINK = (10.0, 2.0)          # xms
+OTA_SINK_FINGERS = 11
+OTA_SINK_CASCODE = (11.0, 0.5)  # xmsc, three fingers
+OTA_SINK_FEED = (4.0, 2.0)      # xmkp
+OTA_SINK_DIODE = (8.0, 2.0)     # xmkn
+OTA_VCN_FEED = (4.0, 2.0)       # xmnp
+OTA_VCN_DIODE = (2.4, 0.5)      # xmnr
+OTA_VCP_DIODE = (5.3, 1.0)      # xmpr
+OTA_VCP_FEED = (2.0, 2.0)       # xmpn
+OTA_HOLD_P = (1.0, 0.13)        # xmhi
+OTA_HOLD_N = (0.5, 0.13)        # xmhn
+OTA_HOLD = (1.0, 0.13)          # xmhd
+OTA_XRD = (0.5, 300.0, 16)      # width, length and segments
+OTA_XRN = (0.5, 86.0, 4)
+OTA_XRP = (0.5, 84.0, 4)
+OTA_CAP_SIDE = 7.0              # xcn, xcp
+
+
+def diode_tie(block, row, net, strips):
+    """drain strips run down into the gate strap of their own row"""
+    strap = row.gate_straps[net]
+    for strip in strips:
+        block.rect("metal1", Box(strip.left, strap.bottom, strip.right, row.activ.bottom + 0.1))
+    block.rect("metal1", strap.joined(Box(strips[0].left, strap.bottom, strips[-1].right, strap.top)))
+
+
+def draw_ota(layout):
+    block = Drawing(layout, "ldo_ota")
+    below, above = "below", "above"
+
+    # lower band: the bias devices and the a1 sink, then the hold-down, tails, pair and sink cascode
+    tier1, tier2, upper = 4.2, 18.0, 35.0
+    x = 27.0
+    vcp_feed = finger_row(block, "nmos", ["vss P vcp"], *OTA_VCP_FEED, x, tier1, {"P": ("nbias", below)})
+    x = vcp_feed.activ.right + 1.4
+    vcn_diode = finger_row(block, "nmos", ["rn R vcn"], *OTA_VCN_DIODE, x, tier1, {"R": ("vcn", below)})
+    x = vcn_diode.activ.right + 1.4
+    sink_diode = finger_row(block, "nmos", ["vss K nsink"], *OTA_SINK_DIODE, x, tier1, {"K": ("nsink", below)})
+    x = sink_diode.activ.right + 1.4
+    source_bias = finger_row(block, "nmos", ["vss N psrc N vss"], *OTA_SOURCE_BIAS, x, tier1,
+                             {"N": ("nbias", below)})
+    x = source_bias.activ.right + 1.9
+    sink_nets = ["vss" if index % 2 == 0 else "s1" for index in range(OTA_SINK_FINGERS + 1)]
+    sink_segment = " S ".join(sink_nets)
+    sink = finger_row(block, "nmos", [sink_segment], *OTA_SINK, x, tier1, {"S": ("nsink", below)})
+    # the straps on the outer strips reach 0.1 um past the diffusion
+    right = sink.activ.right + 0.1
+
+    cascode_segment = ["s1 C a1 C s1 C a1"]
+    cascode_x = sink.activ.right - row_width(cascode_segment, OTA_SINK_CASCODE[1])
+    sink_cascode = finger_row(block, "nmos", cascode_segment, *OTA_SINK_CASCODE, cascode_x, tier1 + 12.8,
+                              {"C": ("vcn", below)})
+    tail_segments = ["vss x vss", "s1p A vss B s2p B vss A s1p", "vss x vss"]
+    tail_x = cascode_x - 3.2 - row_width(tail_segments, OTA_TAIL[1])
+    tails = finger_row(block, "nmos", tail_segments, *OTA_TAIL, tail_x, tier2,
+                       {"A": ("nbias", below), "B": ("nbias", below)})
+    pair_segments = ["vss x vss", "s1p A d", "a1 B s2p", "s2p B a1", "d A s1p", "vss x vss"]
+    pair_x = tails.activ.x - row_width(pair_segments, OTA_PAIR[1]) / 2
+    pair = finger_row(block, "nmos", pair_segments, *OTA_PAIR, pair_x, tier2 + 5.0,
+                      {"A": ("vref", below), "B": ("vfb", above)})
+    hold = finger_row(block, "nmos", ["a1 D vss"], *OTA_HOLD, pair_x - 1.6 - 0.81, tier2 + 6.65 - OTA_HOLD[0],
+                      {"D": ("enb", below)})
+    hold_n = finger_row(block, "nmos", ["vss H enb"], *OTA_HOLD_N, tail_x - 3.0, tier2, {"H": ("en_int", below)})
+
+    # upper band: the pmos rows in one well, the mirror and its cascodes on the right
+    cascode_segments = ["vdd x vdd", "d3 A d A d3", "a4 B a1 B a4", "a4 B a1 B a4", "d3 A d A d3", "vdd x vdd"]
+    mirror_segments = ["vdd x vdd A d3 A vdd B a4 B vdd B a4 B vdd A d3 A vdd x vdd"]
+    cascode_left = right - 0.8 - row_width(cascode_segments, OTA_CASCODE[1])
+    mirror_left = cascode_left - 1.0 - row_width(mirror_segments, OTA_MIRROR[1])
+    mirror = finger_row(block, "pmos", mirror_segments, *OTA_MIRROR, mirror_left, upper,
+                        {"A": ("d", below), "B": ("d", below)})
+    cascodes = finger_row(block, "pmos", cascode_segments, *OTA_CASCODE, cascode_left, upper,
+                          {"A": ("vcp", below), "B": ("vcp", below)})
+    fingers = interdigitated_rows(*OTA_SOURCE_FINGERS, 1)[0]
+    source_segment = finger_tokens(fingers, "vdd", {"p": "d", "d": "psrc"}, {"p": "P", "d": "R"})
+    source_left = mirror_left - 1.5 - row_width([source_segment], OTA_SOURCE[1])
+    source = finger_row(block, "pmos", [source_segment], *OTA_SOURCE, source_left, upper,
+                        {"P": ("psrc", below), "R": ("psrc", below)})
+    x = source_left - 2.0 - (OTA_SINK_FEED[1] + 0.68)
+    sink_feed = finger_row(block, "pmos", ["vdd K nsink"], *OTA_SINK_FEED, x, upper, {"K": ("pbias", below)})
+    x -= 2.0 + OTA_VCN_FEED[1] + 0.68
+    vcn_feed = finger_row(block, "pmos", ["vdd N vcn"], *OTA_VCN_FEED, x, upper, {"N": ("pbias", below)})
+    x -= 2.0 + OTA_VCP_DIODE[1] + 0.68
+    vcp_diode = finger_row(block, "pmos", ["rp P vcp"], *OTA_VCP_DIODE, x, upper, {"P": ("vcp", below)})
+    x -= 2.0 + OTA_HOLD_P[1] + 0.68
+    hold_p = finger_row(block, "pmos", ["vdd H enb"], *OTA_HOLD_P, x, upper, {"H": ("en_int", below)})
+    block.rect("psd", Box(mirror.activ.left - 0.18, upper - 0.3, cascodes.activ.right + 0.18, upper + 20.3))
+    print("ldo_ota source row:", fingers)
+
+    # local diodes
+    diode_tie(block, vcn_diode, "vcn", vcn_diode.nets("vcn"))
+    diode_tie(block, sink_diode, "nsink", sink_diode.nets("nsink"))
+    diode_tie(block, vcp_diode, "vcp", vcp_diode.nets("vcp"))
+    diode_tie(block, source, "psrc", source.nets("psrc"))
+
+    # resistors: the degeneration under the caps, the two bias resistors left of the well
+    def chain_at(spec, name, x, y):
+        width, length, segments = spec
+        chain, first, last = resistor_chain(layout, name, width, length, segments)
+        block.place(chain, x, y)
+        return shifted(chain.outline(), x, y), [shifted(first, x, y), shifted(last, x, y)]
+
+    xrd_box, xrd = chain_at(OTA_XRD, "ldo_ota_xrd", 2.0, 3.0)
+    xrn_box, xrn = chain_at(OTA_XRN, "ldo_ota_xrn", 2.0, upper - 2.6)
+    xrp_box, xrp = chain_at(OTA_XRP, "ldo_ota_xrp", xrn_box.right + 1.0, upper - 2.6)
+    well_left = hold_p.activ.left - 1.5
+
+    # supplies: ties and straps along the bottom and top edges
+    top = upper + 23.2
+    vss_rail, vdd_rail = 1.0, top - 1.0
+    block.rect("metal3", Box(0.0, 0.0, right, 2.0))
+    tie = Box(0.5, 0.6, right - 0.5, 1.38)
+    block.tie_row(tie)
+    block.vias("metal1", "metal3", tie)
+    block.tie_row(Box(xrd_box.right + 1.0, 29.5, right - 0.5, 30.28))
+    block.rect("nwell", Box(well_left, 31.6, right, top))
+    block.tap("n", Box(well_left + 1.0, 32.2, right - 1.0, 33.2))
+    well_tie = Box(well_left + 1.0, top - 1.5, right - 1.0, top - 0.5)
+    block.tap("n", well_tie)
+    block.rect("metal3", Box(0.0, top - 2.0, right, top))
+    block.vias("metal1", "metal3", well_tie)
+
+    # caps over the degeneration resistor, landings on their right
+    cap_n = block.device("cmim", xrd_box.left + 1.0, 6.6, w=OTA_CAP_SIDE, l=OTA_CAP_SIDE)
+    cap_p = block.device("cmim", xrd_box.left + 12.8, 6.6, w=OTA_CAP_SIDE, l=OTA_CAP_SIDE)
+    vcn_landing = topmetal_tab(block, cap_n, "right", to="metal3")
+    vcp_landing = topmetal_tab(block, cap_p, "right", to="metal3")
+    vss_landing = bottom_tab(block, cap_n, cap_n.outline("metal5").bottom + 1.0, to="metal3")
+    vdd_landing = bottom_tab(block, cap_p, cap_p.outline("metal5").bottom + 1.0, to="metal3")
+    block.wire("metal3", [(vss_landing.x, vss_landing.y), (vss_landing.x, vss_rail)], 1.0)
+
+    # bands over the rows
+    sink_vss = band(block, sink, "vss", 0.5, 1.1)
+    sink_s1 = band(block, sink, "s1", 8.5, 9.1)
+    cascode_s1 = band(block, sink_cascode, "s1", 0.5, 1.1)
+    cascode_a1 = band(block, sink_cascode, "a1", 6.0, 6.4)
+    tail_s1p = band(block, tails, "s1p", 0.1, 0.5)
+    tail_vss = block.strip_vias(tails.nets("vss")[2:4], tier2 + 0.8, tier2 + 1.2)
+    tail_s2p = band(block, tails, "s2p", 1.5, 1.9)
+    tail_dummies = [block.strip_vias(tails.nets("vss")[:2], tier2 + 1.5, tier2 + 1.9),
+                    block.strip_vias(tails.nets("vss")[-2:], tier2 + 1.5, tier2 + 1.9)]
+    pair_s1p = band(block, pair, "s1p", 0.2, 0.6)
+    pair_d = band(block, pair, "d", 1.2, 1.6)
+    pair_a1 = band(block, pair, "a1", 2.2, 2.6)
+    pair_s2p = band(block, pair, "s2p", 3.2, 3.6)
+    pair_dummies = [block.strip_vias(pair.nets("vss")[:2], tier2 + 5.2, tier2 + 5.6),
+                    block.strip_vias(pair.nets("vss")[-2:], tier2 + 5.2, tier2 + 5.6)]
+    bias_vss = band(block, source_bias, "vss", 0.2, 0.6)
+    bias_psrc = band(block, source_bias, "psrc", 1.2, 1.6)
+    diode_vss = band(block, sink_diode, "vss", 0.5, 0.9)
+    diode_nsink = band(block, sink_diode, "nsink", 3.0, 3.4)
+    feed_vss = band(block, vcp_feed, "vss", 0.2, 0.6)
+    feed_vcp = band(block, vcp_feed, "vcp", 1.2, 1.6)
+    vcn_rn = band(block, vcn_diode, "rn", 0.2, 0.6)
+    vcn_drain = band(block, vcn_diode, "vcn", 1.4, 1.8)
+    hold_n_vss, hold_n_enb = single_pins(block, hold_n)
+    hold_a1, hold_vss = single_pins(block, hold)
+
+    d_line = band(block, cascodes, "d", 1.0, 1.4)
+    cascode_a1_band = band(block, cascodes, "a1", 2.2, 2.6)
+    block.strip_vias(mirror.nets("d3") + cascodes.nets("d3"), upper + 10.0, upper + 10.6)
+    block.strip_vias(mirror.nets("a4") + cascodes.nets("a4"), upper + 11.2, upper + 11.8)
+    mirror_vdd = block.strip_vias(mirror.nets("vdd") + cascodes.nets("vdd")[:2], upper + 17.0, upper + 17.6)
+    dummy_vdd = block.strip_vias(cascodes.nets("vdd")[-2:], upper + 17.0, upper + 17.6)
+    source_d = band(block, source, "d", 1.0, 1.4)
+    source_psrc = band(block, source, "psrc", 0.2, 0.6)
+    source_vdd = band(block, source, "vdd", 2.2, 2.6)
+    vcp_rp, vcp_drain = single_pins(block, vcp_diode)
+    vcn_vdd, vcn_drain_p = single_pins(block, vcn_feed)
+    feed_vdd, feed_nsink = single_pins(block, sink_feed)
+    hold_p_vdd, hold_p_enb = single_pins(block, hold_p)
+
+    # supplies
+    for pin in [sink_vss, bias_vss, diode_vss, feed_vss] + tail_dummies + pair_dummies:
+        to_rail(block, pin.left + 0.3, pin.y, vss_rail)
+    to_rail(block, sink_vss.right - 0.3, sink_vss.y, vss_rail)
+    to_rail(block, tail_vss.right - 0.3, tail_vss.y, vss_rail)
+
+    # the hold-down pair's sources join the dummies beside them
+    block.rect("metal2", Box(hold_n_vss.left, hold_n_vss.bottom + 0.05, tail_dummies[0].left + 0.5,
+                             tail_dummies[0].bottom + 0.1))
+    block.rect("metal2", Box(hold_vss.left, pair_dummies[0].top - 0.1, pair_dummies[0].left + 0.5, hold_vss.top))
+    for pin in [mirror_vdd, dummy_vdd, source_vdd, vcn_vdd, feed_vdd, hold_p_vdd]:
+        to_rail(block, pin.left + 0.3, pin.y, vdd_rail)
+    to_rail(block, mirror_vdd.right - 0.3, mirror_vdd.y, vdd_rail)
+    stack(block, xrp[0].x, xrp[0].y, "metal1")
+    block.wire("metal3", [(xrp[0].x, xrp[0].y), (xrp[0].x, vdd_rail)], TRACK)
+    block.rect("metal4", Box(vdd_landing.left, vdd_landing.y - TRACK / 2, well_left - 0.35, vdd_landing.y + TRACK / 2))
+    stack(block, well_left - 0.6, vdd_landing.y, "metal3", "metal4")
+    block.wire("metal3", [(well_left - 0.6, vdd_landing.y), (well_left - 0.6, vdd_rail)], TRACK)
+
+    # d: the cascode's drains, the mirror gate, the pair and the source, out on the right
+    gate = mirror.gate_straps["d"]
+    stack(block, gate.left + 0.3, gate.y, "metal1", "metal2")
+    block.wire("metal2", [(gate.left + 0.3, gate.y), (gate.left + 0.3, d_line.y)], TRACK)
+    block.rect("metal2", Box(source_d.left, d_line.bottom, right, d_line.top))
+    block.port("metal2", "d", Box(right - 1.0, d_line.bottom, right, d_line.top))
+    d_x = pair_d.right - 0.3
+    stack(block, d_x, pair_d.y, "metal2")
+    stack(block, d_x, d_line.y, "metal2")
+    block.wire("metal3", [(d_x, pair_d.y), (d_x, d_line.y)], TRACK)
+
+    # a1: the cascode, the pair, the sink cascode and the hold-down, out on the right
+    a1_x = cascode_x - 1.4
+    block.rect("metal2", Box(cascode_a1_band.left, cascode_a1_band.bottom, a1_x + 0.3, cascode_a1_band.top))
+    block.rect("metal2", Box(hold_a1.left, pair_a1.bottom, a1_x + 0.3, pair_a1.top))
+    block.rect("metal2", Box(a1_x - 0.3, cascode_a1.bottom, cascode_a1.right, cascode_a1.top))
+    for y in (cascode_a1.y, pair_a1.y, cascode_a1_band.y):
+        stack(block, a1_x, y, "metal2")
+    a1_y = 31.0
+    block.wire("metal3", [(a1_x, cascode_a1.y), (a1_x, cascode_a1_band.y)], TRACK)
+    block.wire("metal3", [(a1_x, a1_y), (right - TRACK / 2, a1_y)], TRACK)
+    block.port("metal3", "a1", Box(right - 1.0, a1_y - TRACK / 2, right, a1_y + TRACK / 2))
+
+    # s1 between the sink and its cascode
+    s1_x = cascode_s1.left + 0.3
+    stack(block, s1_x, sink_s1.y, "metal2")
+    stack(block, s1_x, cascode_s1.y, "metal2")
+    block.wire("metal3", [(s1_x, sink_s1.y), (s1_x, cascode_s1.y)], TRACK)
+
+    # s1p and s2p: tails, pair and the degeneration ends
+    s1p_x = pair_s1p.left + 0.5
+    s2p_x = tail_s2p.x
+    stack(block, s1p_x, tail_s1p.y, "metal2")
+    stack(block, s1p_x, pair_s1p.y, "metal2")
+    block.wire("metal3", [(s1p_x, tail_s1p.y), (s1p_x, pair_s1p.y)], TRACK)
+    stack(block, s2p_x, tail_s2p.y, "metal2")
+    stack(block, s2p_x, pair_s2p.y, "metal2")
+    block.wire("metal3", [(s2p_x, tail_s2p.y), (s2p_x, pair_s2p.y)], TRACK)
+    link(block, [(xrd[0].x, xrd[0].y, "metal1"), (s1p_x, 20.8, "metal3")], 20.8)
+    link(block, [(xrd[1].x, xrd[1].y, "metal1"), (s2p_x, 21.6, "metal3")], 21.6)
+
+    # ports on the left edge
+    def port_left(name, y):
+        block.port("metal3", name, Box(0.0, y - TRACK / 2, 1.0, y + TRACK / 2))
+        stack(block, 0.5, y, "metal3", "metal4")
+
+    # vref and vfb
+    gate = pair.gate_straps["vref"]
+    link(block, [(gate.right - 0.3, gate.y, "metal1"), (0.5, 22.4, "metal3")], 22.4)
+    port_left("vref", 22.4)
+    gate = pair.gate_straps["vfb"]
+    link(block, [(gate.left + 0.3, gate.y, "metal1"), (0.5, 28.6, "metal3")], 28.6)
+    port_left("vfb", 28.6)
+
+    # nbias: tails, source bias and vcp feed
+    nbias_y = 15.4
+    points = [(tails.gate_straps["nbias"].x, tails.gate_straps["nbias"].y, "metal1"),
+              (vcp_feed.gate_straps["nbias"].left + 0.3, vcp_feed.gate_straps["nbias"].y, "metal1")]
+    gate = source_bias.gate_straps["nbias"]
+    points.append((gate.left + 0.3, gate.y, "metal1"))
+    link(block, points + [(0.5, nbias_y, "metal3")], nbias_y)
+    port_left("nbias", nbias_y)
+
+    # vcn: cap, diode, sink cascode gate, feed
+    vcn_y = 14.6
+    gate = sink_cascode.gate_straps["vcn"]
+    vcn_x = vcn_drain.x
+    link(block, [(vcn_landing.x, vcn_landing.y, "metal3"), (vcn_x, vcn_drain.y, "metal2"),
+                 (gate.right - 0.3, gate.y, "metal1"), (vcn_drain_p.x, vcn_drain_p.y, "metal2")], vcn_y)
+
+    # vcp: cap, feed, diode, cascode gates
+    vcp_x = feed_vcp.x
+    gate = cascodes.gate_straps["vcp"]
+    link(block, [(vcp_landing.x, vcp_landing.y, "metal3"), (vcp_x, feed_vcp.y, "metal2"),
+                 (vcp_drain.x, vcp_drain.y, "metal2"), (gate.left + 0.3, gate.y, "metal1")], 31.6)
+
+    # rn and rp
+    link(block, [(vcn_rn.x, vcn_rn.y, "metal2"), (xrn[0].x, xrn[0].y, "metal1")], 29.35)
+    stack(block, xrn[1].x, xrn[1].y, "metal1")
+    block.wire("metal3", [(xrn[1].x, xrn[1].y), (xrn[1].x, vss_rail + 0.0)], TRACK)
+    link(block, [(vcp_rp.x, vcp_rp.y, "metal2"), (xrp[1].x, xrp[1].y, "metal1")], 42.5)
+
+    # psrc and nsink
+    link(block, [(bias_psrc.x, bias_psrc.y, "metal2"), (source_psrc.left + 0.3, source_psrc.y, "metal2")], 30.1)
+    gate = sink.gate_straps["nsink"]
+    nsink_x = diode_nsink.x
+    link(block, [(nsink_x, diode_nsink.y, "metal2"), (gate.left + 0.3, gate.y, "metal1")], 2.6)
+    link(block, [(nsink_x, diode_nsink.y, "metal2"), (feed_nsink.x, feed_nsink.y, "metal2")], 30.85)
+
+    # enable: en_int to both inverter gates, enb to the hold-down gate
+    gate = hold_n.gate_straps["en_int"]
+    turn = hold_n.activ.left - 1.0
+    link(block, [(gate.x, gate.y, "metal1"), (turn, gate.y, "metal3")], 16.2)
+    gate = hold_p.gate_straps["en_int"]
+    block.rect("metal1", Box(gate.x - 0.85, gate.bottom, gate.right, gate.top))
+    link(block, [(gate.x - 0.6, gate.y, "metal1"), (turn, 16.2, "metal3"), (0.5, 33.1, "metal3")], 33.1)
+    port_left("en_int", 33.1)
+    gate = hold.gate_straps["enb"]
+    link(block, [(hold_n_enb.x, hold_n_enb.y, "metal2"), (hold_p_enb.x, hold_p_enb.y, "metal2"),
+                 (gate.x, gate.y, "metal1")], 32.35)
+
+    # pbias to both feeds
+    gates = [row.gate_straps["pbias"] for row in (sink_feed, vcn_feed)]
+    link(block, [(gate.x, gate.y, "metal1") for gate in gates] + [(0.5, 33.85, "metal3")], 33.85)
+    port_left("pbias", 33.85)
+
+    block.port("metal3", "vss", Box(0.0, 0.0, right, 2.0))
+    block.port("metal3", "vdd", Box(0.0, top - 2.0, right, top))
+    return block
+
+
 # ldo_pass, as in cells/ldo_pass.spice
 PASS_FINGER = 10.0       # w / ng of xmp and xmd
 PASS_LENGTH = 0.45
@@ -752,7 +1232,7 @@ def main():
     layout = pya.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
-    blocks = [draw_pass(layout), draw_cbuf(layout)]
+    blocks = [draw_pass(layout), draw_cbuf(layout), draw_ota(layout)]
     top = Drawing(layout, "ldo_loop")
     x = 0.0
     for block in blocks:

@@ -2042,7 +2042,7 @@ LOWER_ROW = ["ldo_bias", "ldo_ota", "ldo_cbuf", "ldo_pass"]
 UPPER_ROW = ["ldo_aux", "ldo_gain", "ldo_enable"]
 FLIPPED = ["ldo_cbuf"]          # its sink faces the A1 sink on ldo_ota's right edge
 BLOCK_GAP = 5.0
-BIAS_GAP = 10.0                 # the bias cell's side ports turn up in this gap
+BIAS_GAP = 16.0                 # the side ports of ldo_bias and ldo_ota turn up in this gap
 BUS_MARGIN = 2.0
 BUS_SPACE = 0.6
 SUPPLY_WIDTH = 4.0
@@ -2113,7 +2113,7 @@ def draw_loop(layout, blocks):
     gain = drawn.get("ldo_gain")
     if gain is not None:
         _, a1 = gain.ports["a1"]
-        gain_left = boxes["ldo_ota"].right - 5.0 - (a1.x - gain.outline().left)
+        gain_left = boxes["ldo_ota"].right + 2.6 - (a1.x - gain.outline().left)
     else:
         gain_left = boxes["ldo_ota"].left
     widths = {name: (drawn[name].outline().width if name in drawn else RESERVED[name][0]) for name in UPPER_ROW}
@@ -2174,6 +2174,31 @@ def draw_loop(layout, blocks):
             stack_pad(top, layer, x, box.y, size=0.6)
             riser(net, x, box.y)
 
+    # the error amplifier: side ports turn up beside it, supplies on straps along its edges
+    if "ldo_ota" in placed:
+        ota = placed["ldo_ota"]
+        sides = sorted((net for net in ota.drawing.ports if ota.port(net)[1].x < ota.box.x
+                        and net not in ("vss", "vdd")), key=lambda net: -ota.port(net)[1].y)
+        for index, net in enumerate(sides):
+            layer, box = ota.port(net)
+            x = ota.box.left - 1.0 - index * 1.2
+            top.rect(layer, Box(x - 0.2, box.bottom, box.right, box.top))
+            # en_int and pbias leave 0.75 um apart, too close for larger pads
+            stack_pad(top, layer, x, box.y, size=0.4)
+            riser(net, x, box.y)
+        for index, net in enumerate(("d", "a1")):
+            layer, box = ota.port(net)
+            x = ota.box.right + 1.2 + index * 1.4
+            top.rect(layer, Box(box.left, box.bottom, x + 0.3, box.top))
+            stack_pad(top, layer, x, box.y)
+            riser(net, x, box.y)
+        _, vdd = ota.port("vdd")
+        for x in (vdd.left + 5.0, vdd.x, vdd.right - 5.0):
+            stack_pad(top, "metal3", x, vdd.y)
+            riser("vdd", x, vdd.y)
+        _, vss = ota.port("vss")
+        top.rect("metal3", Box(vss.left + 1.0, -6.0, vss.right - 1.0, vss.top))
+
     # the current buffer, its ports inside the cell; vout's landing already reaches metal4
     if "ldo_cbuf" in placed:
         cbuf = placed["ldo_cbuf"]
@@ -2224,8 +2249,9 @@ def draw_loop(layout, blocks):
     for net, track in tracks.items():
         if not reach[net] and net not in LOOP_PORTS:
             continue
+        start = left if net in LOOP_PORTS else min(reach[net]) - 0.5
         end = max(reach[net] + [left + SUPPLY_WIDTH]) + 0.5
-        box = Box(left, track.bottom, end, track.top)
+        box = Box(start, track.bottom, end, track.top)
         top.rect("metal3", box)
         if net in LOOP_PORTS:
             top.port("metal3", net, Box(left, track.bottom, left + 1.0, track.top))

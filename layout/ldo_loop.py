@@ -1728,6 +1728,7 @@ class Stack:
         self.extent = None
         self.y = 0.0
         self.resistors = 0
+        self.keepouts = []
 
     def grow(self, box):
         self.extent = box if self.extent is None else self.extent.joined(box)
@@ -1770,6 +1771,7 @@ class Stack:
         bottom = bottom_tab(block, cap, plate.top - 1.0)
         above.add(top_net, landing.x, landing.bottom)
         above.add(bottom_net, bottom.x, bottom.bottom)
+        self.keepouts += [plate.joined(landing).joined(bottom)]
         return cap, plate.joined(landing).joined(bottom)
 
     def group(self, kind, specs, tie, x, base, below, above, tie_bottom):
@@ -1894,16 +1896,29 @@ class Stack:
     def finish(self, ports):
         """tracks, stubs and risers, then each port on its own metal2 column down to the bottom edge"""
         block = self.block
-        right = self.extent.right
-        for channel in self.channels:
-            for net, (low, high) in channel.spans.items():
-                right = max(right, high + 0.5)
         shared = []
         for channel in self.channels:
             for net in channel.nets:
                 if net not in shared and sum(net in other.nets for other in self.channels) > 1:
                     shared.append(net)
-        risers = {net: right + 1.0 + index * RISER_PITCH for index, net in enumerate(shared)}
+
+        # each riser near the middle of its net's terminals, clear of the risers beside it and of cap landings
+        risers = {}
+        taken = []
+        for net in shared:
+            ys = [channel.tracks[net] for channel in self.channels if net in channel.nets]
+            low, high = min(ys) - 1.0, max(ys) + 1.0
+            xs = sorted(x for channel in self.channels for name, x, _ in channel.terminals if name == net)
+            target = xs[len(xs) // 2]
+            for step in range(1000):
+                x = target + (step + 1) // 2 * RISER_PITCH * (1 if step % 2 else -1)
+                if all(abs(x - other) >= RISER_PITCH or high < other_low or low > other_high
+                       for other, other_low, other_high in taken) and \
+                        not any(box.left - 0.5 < x < box.right + 0.5 and box.bottom < high and box.top > low
+                                for box in self.keepouts):
+                    break
+            risers[net] = x
+            taken.append((x, low, high))
         columns = {net: self.extent.left - 1.0 - index * RISER_PITCH for index, net in enumerate(ports)}
         bottom = min([self.extent.bottom] + [channel.bottom for channel in self.channels]) - 1.0
 
@@ -1918,7 +1933,7 @@ class Stack:
                     raise ValueError(f"{block.name}: net {net} has a track but no terminal")
                 low, high = low - 0.3, high + 0.3
                 if net in risers:
-                    high = risers[net] + 0.3
+                    low, high = min(low, risers[net] - 0.3), max(high, risers[net] + 0.3)
                 column = columns.get(net) if lowest[net] is channel else None
                 if column is not None:
                     low = column - 0.3

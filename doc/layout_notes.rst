@@ -4,9 +4,8 @@ Layout notes
 The core is drawn by ``layout/ldo_loop.py``, which places the kit's PCells (library SG13_dev) one
 at a time and wires them with rectangles. ``make layout`` runs it in KLayout with ``KLAYOUT_PATH``
 set to the kit's KLayout folder, and writes ``build/gds/ldo_loop.gds`` together with one GDS per
-drawn block. Only ``ldo_pass``, ``ldo_cbuf`` and ``ldo_bias`` are drawn so far, and ``ldo_loop`` places
-them side by side without wiring. Each block's sizes are variables beside its drawing function, copied
-from its SPICE file.
+drawn block. Each block's sizes are variables beside its drawing function, copied from its SPICE
+file, with the instance names in comments.
 
 ldo_pass
 --------
@@ -27,8 +26,16 @@ ldo_cbuf
 --------
 
 Cm and the bias cap are on the left, their top plates on TopMetal1. MCG and its sink are side by
-side, with the sink on the block's right edge for the A1 sink of ``ldo_ota``. The replica rppd, its
-diode and its source lie under them, and a tie row between the two rows carries vss.
+side, with the sink on the block's right edge. The sink xmb is drawn as two rows of 14 fingers of
+2 um, which the layout match merges into one device. The rows face each other with their drains,
+which meet the sources of MCG on one metal2 strap (net x), and their sources lie on the outer
+halves, joined in metal3 at the right end. Their gates are joined by a metal1 bar at the same end.
+The replica rppd, its diode and its source lie under them, and a tie row between the two rows
+carries vss. The core mirrors the cell, so that the sink stands beside the A1 sink of ``ldo_ota``.
+
+Splitting xmb adds one source strip, so its drawn junctions are larger than in
+``cells/ldo_cbuf.spice``: as + ad is 22.48 um² against 21.88 um², and ps + pd is 142.48 um against
+137.88 um.
 
 ldo_bias
 --------
@@ -95,6 +102,74 @@ The block is 110.32 x 70.40 um. The ports are metal2, and the signal ports are t
      - top, a 1.31 um strap over the whole width
      - 69.75 um
 
+Rows of devices
+---------------
+
+``ldo_gain`` and ``ldo_enable`` are drawn by one row helper (``Stack`` in the script). Devices stand
+in rows, bottom first, and each row lies between a channel below, which carries its gates and
+ties, and a channel above, which carries its sources and drains. Each channel holds one metal3
+track of 0.3 um for every net that reaches it, and every strip, gate strap, resistor end and cap
+landing reaches its track by a metal2 stub at its own x. A net with tracks in several channels
+joins them with a metal4 riser near the middle of its terminals, clear of the other risers and of
+cap landings. Every port is a metal2 column of 0.3 um at the left margin, which runs from the
+net's lowest track to the bottom edge, so that the block can sit over a bus. A port that no device
+uses (pbias of ``ldo_gain``, vdd of ``ldo_enable``) is a short column of its own.
+
+A row holds one or more groups side by side, each of one kind:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - Ties and wells
+   * - n
+     - thin nmos
+     - ptap row under the gate channel, as wide as the group
+   * - p
+     - thin pmos
+     - ntap row under the gate channel, one NWell over the row and its tie
+   * - nhv
+     - thick-oxide nmos
+     - p+ guard ring to vss, ThickGateOx 0.62 um beyond the ring
+   * - phv
+     - thick-oxide pmos on vin
+     - n+ ring to vin inside the well, p+ ring to vss 1 um outside it
+   * - own
+     - thick-oxide pmos whose bulk is its source
+     - each device in its own well with a tap beside it, p+ ring to vss round the group
+   * - rwell
+     - rppd over an NWell
+     - ntap row to the well's net under the resistors
+
+ldo_gain
+--------
+
+The cell is 81.90 x 131.55 um and has four rows. The bottom row holds the passives: the bypass cap
+xcsh (37 um), the cascode gate cap xccas (15 um), the level shift xrsh as four straight segments of
+25 um and the reference resistor xrr as four of 15 um. The second row holds the cascoded sink,
+with the mirror xmrl, its copy xmss and the cascode xmsk side by side, all of 4 fingers of 10 um
+at l = 4 um, then xmrk and MG (8 fingers of 8 um). The third row holds the small thin nmos devices,
+then the thick-oxide nmos group (MC and the cascode gate stack) in its ring and the two
+thick-oxide pmos of the gate stack in a vin well with both rings. The top row holds every thin
+pmos, with xmrq and xmrr beside xmrp, whose pc they copy, and the start-up clamp's local diode
+xmpl beside its source xmcs.
+
+The ports are on the bottom edge, at these distances from the left edge: mgg 0.30 um, lsh 1.10 um,
+vin 1.90 um, g 2.70 um, a1 3.50 um, run 4.30 um, en_int 5.10 um, pbias 5.90 um, nbias 6.70 um,
+vss 7.50 um and vdd 8.30 um.
+
+ldo_enable
+----------
+
+The cell is 89.94 x 114.38 um. The lower row holds the thick-oxide nmos (xb1, xl1, xn2, xn1) in
+their ring, the switch xs1 and the clamp diode xc1 in a vin well, and the diodes xc2 and xb2, each
+in its own well tied to its source. The upper row holds the resistors over one NWell tied to vin:
+the pull-up xr1 as four straight segments of 73 um and xrb1 and xrb2 as 26 segments of 75 um each.
+
+The ports are on the bottom edge, at these distances from the left edge: vin 0.30 um, g 1.10 um,
+en_int 1.90 um, vss 2.70 um and vdd 3.50 um.
+
 Kit facts
 ---------
 
@@ -133,6 +208,24 @@ Series resistors in the match
 Pmos wells
    The lv pmos PCell draws its own NWell 0.31 um beyond its Activ. A row's well is drawn over the
    whole row and its tie, with its edge 0.31 um beyond the gate side of the row.
+
+Lone via landings
+   A square of metal2 0.3 um wide under a single Via2 is below the metal2 area of 0.144 um²
+   (M2.d). A port column therefore lands on its net's lowest track only.
+
+Resistors over a well
+   rppd over an NWell passes the kit's deck and the layout match, which does not compare the body
+   terminal. The well under the bias string of ``ldo_enable`` is tied to vin by an ntap row.
+
+MIM size
+   The kit's cmim allows at most 8 pF in one device (``cmim_maxC``), so the 200 pF of a testbench
+   is 26 units of 71.55 um in parallel (7.69 pF each at 1.5 fF/um² and 0.04 fF/um).
+
+Block subcircuits in the match
+   ``signoff`` reads a cell's subcircuits only from its schematic files, not from
+   ``[spice] include``. ``signoff/loop.toml`` therefore lists the blocks' files after
+   ``cells/ldo_loop.spice``, which keeps no ``.include`` of its own because ``cells/ldo_top.spice``
+   includes it in the benches of the whole regulator.
 
 Checks
 ------

@@ -468,15 +468,22 @@ def stack(block, x, y, bottom, top="metal3", size=PAD):
 
 
 def link(block, points, level, width=TRACK):
-    """metal3 from each point to a metal4 run at height level; a point is (x, y, layer)"""
-    xs = []
+    """metal3 from each point to a metal4 run at height level
+
+    A point is (x, y, layer). A point on metal4 is a cap landing, which has its own vias and
+    must sit at height level.
+    """
+    xs, landed = [], set()
     for x, y, layer in points:
+        xs.append(x)
+        if layer == "metal4":
+            landed.add(x)
+            continue
         if layer != "metal3":
             stack(block, x, y, layer)
         block.wire("metal3", [(x, y), (x, level)], width)
-        xs.append(x)
     if max(xs) - min(xs) > 1e-6:
-        for x in sorted(set(xs)):
+        for x in sorted(set(xs) - landed):
             stack(block, x, level, "metal3", "metal4")
         block.wire("metal4", [(min(xs), level), (max(xs), level)], width)
 
@@ -521,10 +528,10 @@ def single_pins(block, row):
     return upper, inner
 
 
-def gate_pin(block, row, net, x=None):
-    strap = row.gate_straps[net]
-    x = strap.left + PAD / 2 if x is None else x
-    return x, strap.y, "metal1"
+def side_port(block, name, left, y):
+    """a metal3 port 1 um long from left, with a via up to the metal4 run that reaches it"""
+    block.port("metal3", name, Box(left, y - TRACK / 2, left + 1.0, y + TRACK / 2))
+    stack(block, left + 0.5, y, "metal3", "metal4")
 
 
 # ldo_ota, as in cells/ldo_ota.spice: finger width and length
@@ -767,18 +774,13 @@ def draw_ota(layout):
     link(block, [(xrd[0].x, xrd[0].y, "metal1"), (s1p_x, 20.8, "metal3")], 20.8)
     link(block, [(xrd[1].x, xrd[1].y, "metal1"), (s2p_x, 21.6, "metal3")], 21.6)
 
-    # ports on the left edge
-    def port_left(name, y):
-        block.port("metal3", name, Box(0.0, y - TRACK / 2, 1.0, y + TRACK / 2))
-        stack(block, 0.5, y, "metal3", "metal4")
-
     # vref and vfb
     gate = pair.gate_straps["vref"]
     link(block, [(gate.right - 0.3, gate.y, "metal1"), (0.5, 22.4, "metal3")], 22.4)
-    port_left("vref", 22.4)
+    side_port(block, "vref", 0.0, 22.4)
     gate = pair.gate_straps["vfb"]
     link(block, [(gate.left + 0.3, gate.y, "metal1"), (0.5, 28.6, "metal3")], 28.6)
-    port_left("vfb", 28.6)
+    side_port(block, "vfb", 0.0, 28.6)
 
     # nbias: tails, source bias and vcp feed
     nbias_y = 15.4
@@ -787,7 +789,7 @@ def draw_ota(layout):
     gate = source_bias.gate_straps["nbias"]
     points.append((gate.left + 0.3, gate.y, "metal1"))
     link(block, points + [(0.5, nbias_y, "metal3")], nbias_y)
-    port_left("nbias", nbias_y)
+    side_port(block, "nbias", 0.0, nbias_y)
 
     # vcn: cap, diode, sink cascode gate, feed
     vcn_y = 14.6
@@ -822,7 +824,7 @@ def draw_ota(layout):
     gate = hold_p.gate_straps["en_int"]
     block.rect("metal1", Box(gate.x - 0.85, gate.bottom, gate.right, gate.top))
     link(block, [(gate.x - 0.6, gate.y, "metal1"), (turn, 16.2, "metal3"), (0.5, 33.1, "metal3")], 33.1)
-    port_left("en_int", 33.1)
+    side_port(block, "en_int", 0.0, 33.1)
     gate = hold.gate_straps["enb"]
     link(block, [(hold_n_enb.x, hold_n_enb.y, "metal2"), (hold_p_enb.x, hold_p_enb.y, "metal2"),
                  (gate.x, gate.y, "metal1")], 32.35)
@@ -830,7 +832,264 @@ def draw_ota(layout):
     # pbias to both feeds
     gates = [row.gate_straps["pbias"] for row in (sink_feed, vcn_feed)]
     link(block, [(gate.x, gate.y, "metal1") for gate in gates] + [(0.5, 33.85, "metal3")], 33.85)
-    port_left("pbias", 33.85)
+    side_port(block, "pbias", 0.0, 33.85)
+
+    block.port("metal3", "vss", Box(0.0, 0.0, right, 2.0))
+    block.port("metal3", "vdd", Box(0.0, top - 2.0, right, top))
+    return block
+
+
+# ldo_aux, as in cells/ldo_aux.spice: finger width and length
+AUX_TAIL = (2.0, 20.0)          # xmt
+AUX_PAIR = (4.0, 6.0)           # xm1, xm2, two fingers each in common centroid
+AUX_MIRROR = (2.0, 8.0)         # xm3, xm4, two fingers each
+AUX_CAP_SIDE = 36.0             # xci
+AUX_DRIVER = (4.0, 2.0)         # xmo
+AUX_OUTPUT = (4.0, 1.0)         # xmpa, xmpb, two fingers each
+AUX_XRO = (0.5, 34.0, 4)        # width, length and segments
+AUX_HOLD_P = (1.0, 0.13)        # xmhi
+AUX_HOLD_N = (0.5, 0.13)        # xmhn
+AUX_LOCAL_DIODE = (4.0, 2.0)    # xmpl
+AUX_LOCAL_FEED = (2.0, 2.0)     # xmnl
+AUX_REPLICA = (4.0, 2.0)        # xmrp
+AUX_REPLICA_FINGERS = 14
+AUX_PRESET_SWITCH = (4.0, 0.13)  # xmrs
+AUX_PRESET_DIODE = (4.0, 2.0)   # xmrn, four fingers
+AUX_XRRO = (2.0, 34.0, 4)
+AUX_TRANSFER_N = (2.0, 0.13)    # xmtn
+AUX_TRANSFER_P = (2.0, 0.13)    # xmtp
+
+
+def draw_aux(layout):
+    block = Drawing(layout, "ldo_aux")
+    below, above = "below", "above"
+    left = 42.0
+
+    # integrating cap on the left, its plates landed on its right
+    cap = block.device("cmim", 1.1, 3.1, w=AUX_CAP_SIDE, l=AUX_CAP_SIDE)
+    vint_landing = topmetal_tab(block, cap, "right", to="metal3")
+    vss_landing = bottom_tab(block, cap, cap.outline("metal5").bottom + 1.0, to="metal3")
+
+    # lower rows: tail, hold-down and local feed, the pair, then the transfer switch, driver and preset diode
+    tier1, tier2, tier3 = 4.2, 9.0, 16.5
+    tail = finger_row(block, "nmos", ["vss T tail"], *AUX_TAIL, left, tier1, {"T": ("nbias", below)})
+    pair_segments = ["vss x vss", "da A tail B vint B tail A da", "vss x vss"]
+    pair = finger_row(block, "nmos", pair_segments, *AUX_PAIR, left, tier2, {"A": ("vfb", below), "B": ("vref", above)})
+    right = pair.activ.right + 1.0
+    runb_x = pair.gate_straps["vref"].right + 0.9
+    hold_n = finger_row(block, "nmos", ["runb H vss"], *AUX_HOLD_N, runb_x - 0.15, tier1, {"H": ("run", below)})
+    feed = finger_row(block, "nmos", ["vss N plocal"], *AUX_LOCAL_FEED, pair.activ.right - 5.38, tier1,
+                      {"N": ("nbias", below)})
+    transfer_n = finger_row(block, "nmos", ["vint T vpre"], *AUX_TRANSFER_N, left, tier3, {"T": ("runb", below)})
+    driver = finger_row(block, "nmos", ["so O pa"], *AUX_DRIVER, transfer_n.activ.right + 1.8, tier3,
+                        {"O": ("vint", below)})
+    preset = finger_row(block, "nmos", ["sr R vpre R sr R vpre R sr"], *AUX_PRESET_DIODE, driver.activ.right + 1.8,
+                        tier3, {"R": ("vpre", below)})
+
+    # upper rows: the mirror in two rows, the replica source, the output mirror and the switches
+    upper = 32.0
+    mirror_lower = finger_row(block, "pmos", ["vdd x vdd A da", "vint B vdd x vdd"], *AUX_MIRROR, left, upper,
+                              {"A": ("da", below), "B": ("da", below)})
+    mirror_upper = finger_row(block, "pmos", ["vdd x vdd B vint", "da A vdd x vdd"], *AUX_MIRROR, left, upper + 4.0,
+                              {"A": ("da", below), "B": ("da", below)})
+    replica_nets = ["vdd" if index % 2 == 0 else "rs" for index in range(AUX_REPLICA_FINGERS + 1)]
+    replica = finger_row(block, "pmos", [" R ".join(replica_nets)], *AUX_REPLICA, left, upper + 8.0,
+                         {"R": ("plocal", below)})
+    local = finger_row(block, "pmos", ["vdd L plocal"], *AUX_LOCAL_DIODE, replica.activ.right + 1.8, upper + 8.0,
+                       {"L": ("plocal", below)})
+    output_segments = ["vdd x vdd", "pa A vdd B d B vdd A pa", "vdd x vdd"]
+    output = finger_row(block, "pmos", output_segments, *AUX_OUTPUT, left, upper + 14.5,
+                        {"A": ("pa", below), "B": ("pa", below)})
+    switch = finger_row(block, "pmos", ["vpre S rs"], *AUX_PRESET_SWITCH, output.activ.right + 2.2, upper + 14.5,
+                        {"S": ("run", below)})
+    transfer_p = finger_row(block, "pmos", ["vpre T vint"], *AUX_TRANSFER_P, switch.activ.right + 2.2, upper + 14.5,
+                            {"T": ("run", below)})
+    hold_p = finger_row(block, "pmos", ["vdd H runb"], *AUX_HOLD_P, runb_x - 0.66, upper + 14.5, {"H": ("run", below)})
+    block.rect("psd", Box(left - 0.18, upper - 0.3, mirror_lower.activ.right + 0.18, upper + 6.3))
+
+    diode_tie(block, preset, "vpre", preset.nets("vpre"))
+    diode_tie(block, local, "plocal", local.nets("plocal"))
+    diode_tie(block, output, "pa", output.nets("pa"))
+
+    # resistors right of the preset diode, either side of the runb column
+    def chain_at(spec, name, x, y):
+        width, length, segments = spec
+        chain, first, last = resistor_chain(layout, name, width, length, segments)
+        block.place(chain, x, y)
+        return shifted(chain.outline(), x, y), [shifted(first, x, y), shifted(last, x, y)]
+
+    xro_box, xro = chain_at(AUX_XRO, "ldo_aux_xro", preset.activ.right + 1.4, tier3 - 1.0)
+    xrro_box, xrro = chain_at(AUX_XRRO, "ldo_aux_xrro", runb_x + 0.8, tier3 - 1.0)
+    right = max(right, xrro_box.right + 1.0, local.activ.right + 1.0)
+
+    # supplies
+    top = upper + 21.7
+    vss_rail, vdd_rail = 1.0, top - 1.0
+    block.rect("metal3", Box(0.0, 0.0, right, 2.0))
+    tie = Box(0.5, 0.6, right - 0.5, 1.38)
+    block.tie_row(tie)
+    block.vias("metal1", "metal3", tie)
+    block.tie_row(Box(left - 0.5, 26.3, right - 0.5, 27.08))
+    well_left = left - 1.5
+    block.rect("nwell", Box(well_left, 28.3, right, top))
+    block.tap("n", Box(well_left + 1.0, 29.0, right - 1.0, 30.0))
+    well_tie = Box(well_left + 1.0, top - 1.5, right - 1.0, top - 0.5)
+    block.tap("n", well_tie)
+    block.rect("metal3", Box(0.0, top - 2.0, right, top))
+    block.vias("metal1", "metal3", well_tie)
+    block.wire("metal3", [(vss_landing.x, vss_landing.y), (vss_landing.x, vss_rail)], 1.0)
+
+    # bands over the rows
+    tail_vss = band(block, tail, "vss", 0.2, 0.6)
+    tail_drain = band(block, tail, "tail", 0.8, 1.2)
+    feed_vss = band(block, feed, "vss", 0.2, 0.6)
+    feed_plocal = band(block, feed, "plocal", 1.2, 1.6)
+    hold_n_runb, hold_n_vss = single_pins(block, hold_n)
+    pair_da = band(block, pair, "da", 0.2, 0.6)
+    pair_tail = band(block, pair, "tail", 1.2, 1.6)
+    pair_vint = band(block, pair, "vint", 2.2, 2.6)
+    pair_dummies = [block.strip_vias(pair.nets("vss")[:2], tier2 + 3.2, tier2 + 3.6),
+                    block.strip_vias(pair.nets("vss")[-2:], tier2 + 3.2, tier2 + 3.6)]
+    transfer_n_vint, transfer_n_vpre = single_pins(block, transfer_n)
+    driver_so = band(block, driver, "so", 0.2, 0.6)
+    driver_pa = band(block, driver, "pa", 1.2, 1.6)
+    preset_sr = band(block, preset, "sr", 0.2, 0.6)
+    preset_vpre = band(block, preset, "vpre", 2.6, 3.0)
+    # the vdd bands stop short of the middle, where da and vint change rows
+    vdd_bands = []
+    for row in (mirror_lower, mirror_upper):
+        strips = row.nets("vdd")
+        y = row.activ.bottom
+        vdd_bands += [block.strip_vias(strips[:2], y + 0.2, y + 0.6), block.strip_vias(strips[2:], y + 0.2, y + 0.6)]
+    lower_da = band(block, mirror_lower, "da", 1.2, 1.6)
+    lower_vint = band(block, mirror_lower, "vint", 1.2, 1.6)
+    upper_da = band(block, mirror_upper, "da", 1.2, 1.6)
+    upper_vint = band(block, mirror_upper, "vint", 1.2, 1.6)
+    replica_vdd = band(block, replica, "vdd", 0.2, 0.6)
+    replica_rs = band(block, replica, "rs", 2.6, 3.0)
+    local_vdd, _ = single_pins(block, local)
+    output_d = band(block, output, "d", 1.2, 1.6)
+    output_vdd = [block.strip_vias(output.nets("vdd")[:2], upper + 17.1, upper + 17.5),
+                  block.strip_vias(output.nets("vdd")[2:4], upper + 17.1, upper + 17.5),
+                  block.strip_vias(output.nets("vdd")[-2:], upper + 17.1, upper + 17.5)]
+    switch_vpre, switch_rs = single_pins(block, switch)
+    transfer_p_vpre, transfer_p_vint = single_pins(block, transfer_p)
+    hold_p_vdd, hold_p_runb = single_pins(block, hold_p)
+
+    # supplies
+    for pin in [tail_vss, feed_vss, hold_n_vss] + pair_dummies:
+        to_rail(block, pin.left + 0.3, pin.y, vss_rail)
+    for pin in [replica_vdd] + vdd_bands[1::2]:
+        to_rail(block, pin.right - 0.3, pin.y, vdd_rail)
+    for pin in vdd_bands[0::2]:
+        to_rail(block, pin.left + 0.3, pin.y, vdd_rail)
+    for pin in output_vdd + [local_vdd, hold_p_vdd]:
+        to_rail(block, pin.left + 0.3, pin.y, vdd_rail)
+    for end in (xro[0], xrro[1]):
+        stack(block, end.x, end.y, "metal1")
+        block.wire("metal3", [(end.x, end.y), (end.x, vss_rail)], TRACK)
+
+    # tail and nbias
+    stack(block, tail_drain.x, tail_drain.y, "metal2")
+    stack(block, tail_drain.x, pair_tail.y, "metal2")
+    block.wire("metal3", [(tail_drain.x, tail_drain.y), (tail_drain.x, pair_tail.y)], TRACK)
+    nbias_y = 2.6
+    link(block, [(row.gate_straps["nbias"].x, row.gate_straps["nbias"].y, "metal1") for row in (tail, feed)] +
+         [(right - 0.5, nbias_y, "metal3")], nbias_y)
+    side_port(block, "nbias", right - 1.0, nbias_y)
+
+    # vfb and vref
+    for net in ("vfb", "vref"):
+        gate = pair.gate_straps[net]
+        link(block, [(gate.right - 0.3, gate.y, "metal1"), (right - 0.5, gate.y, "metal3")], gate.y)
+        side_port(block, net, right - 1.0, gate.y)
+
+    # da: the pair, both mirror rows and their gates
+    da_x, da_upper_x = lower_da.x, upper_da.x
+    turn = upper + 2.6
+    for y, layer in ((pair_da.y, "metal2"), (mirror_lower.gate_straps["da"].y, "metal1"), (lower_da.y, "metal2")):
+        stack(block, da_x, y, layer)
+    for y, layer in ((mirror_upper.gate_straps["da"].y, "metal1"), (upper_da.y, "metal2")):
+        stack(block, da_upper_x, y, layer)
+    block.wire("metal3", [(da_x, pair_da.y), (da_x, turn), (da_upper_x, turn), (da_upper_x, upper_da.y)], TRACK)
+
+    # vint: the pair, both mirror rows, the cap, the driver gate and both transfer switches
+    vint_x, vint_upper_x = lower_vint.x, upper_vint.x
+    block.rect("metal2", Box(vint_x - 0.25, pair_vint.bottom, pair_vint.right, pair_vint.top))
+    stack(block, vint_x, pair_vint.y, "metal2")
+    stack(block, vint_x, lower_vint.y, "metal2")
+    block.wire("metal3", [(vint_x, pair_vint.y), (vint_x, lower_vint.y)], TRACK)
+    block.wire("metal2", [(vint_x, lower_vint.y), (vint_x, upper - 1.7 + 4.0), (vint_upper_x, upper - 1.7 + 4.0),
+                          (vint_upper_x, upper_vint.y)], TRACK)
+    stack(block, transfer_p_vint.x, transfer_p_vint.y, "metal2")
+    stack(block, transfer_p_vint.x, upper_vint.y, "metal2")
+    block.wire("metal3", [(transfer_p_vint.x, transfer_p_vint.y), (transfer_p_vint.x, upper_vint.y)], TRACK)
+    block.rect("metal2", Box(transfer_p_vint.x - 0.25, upper_vint.y - 0.25, upper_vint.right, upper_vint.y + 0.25))
+    vint_y = vint_landing.y
+    gate = driver.gate_straps["vint"]
+    link(block, [(vint_x, vint_y, "metal3"), (gate.x, gate.y, "metal1"), (vint_landing.x, vint_y, "metal4")], vint_y)
+    jog = vint_landing.x
+    block.rect("metal2", Box(jog - 0.25, transfer_n_vint.bottom, transfer_n_vint.right, transfer_n_vint.top))
+    stack(block, jog, transfer_n_vint.y, "metal2")
+    block.wire("metal3", [(jog, transfer_n_vint.y), (jog, vint_landing.bottom + 0.3)], TRACK)
+
+    # so and sr to the resistors
+    link(block, [(driver_so.x, driver_so.y, "metal2"), (xro[1].x, xro[1].y, "metal1")], 22.3)
+    link(block, [(preset_sr.left + 0.3, preset_sr.y, "metal2"), (xrro[0].x, xrro[0].y, "metal1")], 24.5)
+
+    # vpre: the preset diode, both transfer switches and the preset switch
+    vpre_x = (switch.activ.right + transfer_p.activ.left) / 2
+    block.wire("metal2", [(switch_vpre.x, switch_vpre.y), (switch_vpre.x, transfer_p_vpre.y),
+                          (transfer_p_vpre.x, transfer_p_vpre.y)], TRACK)
+    stack(block, vpre_x, transfer_p_vpre.y, "metal2")
+    stack(block, vpre_x, preset_vpre.y, "metal2")
+    block.rect("metal2", Box(preset_vpre.left, preset_vpre.bottom, vpre_x + 0.25, preset_vpre.top))
+    block.wire("metal3", [(vpre_x, transfer_p_vpre.y), (vpre_x, preset_vpre.y)], TRACK)
+    link(block, [(transfer_n_vpre.x, transfer_n_vpre.y, "metal2"), (vpre_x, 23.1, "metal3")], 23.1)
+
+    # rs between the replica and the preset switch
+    stack(block, switch_rs.x, switch_rs.y, "metal2")
+    stack(block, switch_rs.x, replica_rs.y, "metal2")
+    block.wire("metal3", [(switch_rs.x, switch_rs.y), (switch_rs.x, replica_rs.y)], TRACK)
+
+    # pa from the driver to the output mirror's gates
+    gate = output.gate_straps["pa"]
+    stack(block, driver_pa.x, driver_pa.y, "metal2")
+    stack(block, driver_pa.x, gate.y, "metal1")
+    block.wire("metal3", [(driver_pa.x, driver_pa.y), (driver_pa.x, gate.y)], TRACK)
+
+    # plocal: the feed, the local diode and the replica's gates
+    gate, diode = replica.gate_straps["plocal"], local.gate_straps["plocal"]
+    block.rect("metal1", Box(gate.right - 0.1, diode.bottom, diode.left + 0.1, diode.top))
+    plocal_x = feed_plocal.x
+    stack(block, plocal_x, feed_plocal.y, "metal2")
+    stack(block, plocal_x, diode.y, "metal1")
+    block.wire("metal3", [(plocal_x, feed_plocal.y), (plocal_x, diode.y)], TRACK)
+
+    # runb: the hold-down pair and the lower transfer switch
+    stack(block, runb_x, hold_n_runb.y, "metal2")
+    stack(block, runb_x, hold_p_runb.y, "metal2")
+    block.wire("metal3", [(runb_x, hold_n_runb.y), (runb_x, hold_p_runb.y)], TRACK)
+    gate = transfer_n.gate_straps["runb"]
+    link(block, [(gate.x, gate.y, "metal1"), (runb_x, 14.8, "metal3")], 14.8)
+
+    # run: the upper gates joined in metal1, down to the hold-down gate and out on the right
+    gates = [row.gate_straps["run"] for row in (switch, transfer_p, hold_p)]
+    run_x = xrro_box.x
+    bar = Box(gates[0].left, gates[0].bottom, run_x + 0.25, gates[0].top)
+    block.rect("metal1", bar)
+    stack(block, run_x, bar.y, "metal1")
+    gate = hold_n.gate_straps["run"]
+    block.rect("metal1", Box(gate.x - 1.25, gate.bottom, gate.right, gate.top))
+    run_y = 7.0
+    link(block, [(run_x, bar.y, "metal3"), (gate.x - 1.0, gate.y, "metal1"), (right - 0.5, run_y, "metal3")], run_y)
+    side_port(block, "run", right - 1.0, run_y)
+
+    # d out on the right, pbias passes through
+    d_y = output_d.y
+    link(block, [(output_d.x, d_y, "metal2"), (right - 0.5, d_y, "metal3")], d_y)
+    side_port(block, "d", right - 1.0, d_y)
+    side_port(block, "pbias", right - 1.0, 24.0)
 
     block.port("metal3", "vss", Box(0.0, 0.0, right, 2.0))
     block.port("metal3", "vdd", Box(0.0, top - 2.0, right, top))
@@ -1232,7 +1491,7 @@ def main():
     layout = pya.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
-    blocks = [draw_pass(layout), draw_cbuf(layout), draw_ota(layout)]
+    blocks = [draw_pass(layout), draw_cbuf(layout), draw_ota(layout), draw_aux(layout)]
     top = Drawing(layout, "ldo_loop")
     x = 0.0
     for block in blocks:

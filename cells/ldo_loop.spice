@@ -6,10 +6,4 @@ xcbuf vdd vout d vss nbias pbias ldo_cbuf
 xgain a1 lsh mgg g vin vss vdd nbias pbias en_int run ldo_gain
 xpass vin g vout vss en_int ldo_pass
 xenable vin vdd vss en_int g ldo_enable
-
-* wiring estimates
-* a1, about 100 um between the mirror, the sink, the pair and the shift
-cw_a1 a1 vss 15f
-* d, about 60 um between the mirror, the source, the auxiliary sink and the buffer
-cw_d d vss 10f
 .ends ldo_loop

@@ -2317,6 +2317,7 @@ UPPER_ROW = ["ldo_aux", "ldo_gain", "ldo_enable"]
 FLIPPED = ["ldo_cbuf"]          # its sink faces the A1 sink on ldo_ota's right edge
 BLOCK_GAP = 5.0
 BIAS_GAP = 16.0                 # the side ports of ldo_bias and ldo_ota turn up in this gap
+AUX_GAP = 9.0                   # and those of ldo_aux turn down in this one
 BUS_MARGIN = 2.0
 BUS_SPACE = 0.6
 SUPPLY_WIDTH = 4.0
@@ -2392,7 +2393,7 @@ def draw_loop(layout, blocks):
         gain_left = boxes["ldo_ota"].left
     widths = {name: (drawn[name].outline().width if name in drawn else RESERVED[name][0]) for name in UPPER_ROW}
     lefts = {"ldo_gain": gain_left,
-             "ldo_aux": gain_left - BLOCK_GAP - widths["ldo_aux"],
+             "ldo_aux": gain_left - AUX_GAP - widths["ldo_aux"],
              "ldo_enable": gain_left + widths["ldo_gain"] + BLOCK_GAP}
     for name in UPPER_ROW:
         if name in drawn:
@@ -2413,16 +2414,23 @@ def draw_loop(layout, blocks):
         top.cuts("via2", Box(x - 0.15, track.bottom, x + 0.15, track.top), 0.05)
         reach[net].append(x)
 
+    risers = []
+
     def riser(net, x, start):
         """metal4 straight from a pad to its track"""
         track = tracks[net]
-        top.rect("metal4", Box(x - 0.15, min(start, track.bottom), x + 0.15, max(start, track.top)))
+        low, high = min(start, track.bottom), max(start, track.top)
+        for other, other_x, other_low, other_high in risers:
+            if other != net and abs(other_x - x) < 0.9 and low < other_high and high > other_low:
+                raise ValueError(f"ldo_loop: the metal4 risers of {net} and {other} meet at x = {x:.2f} um")
+        risers.append((net, x, low, high))
+        top.rect("metal4", Box(x - 0.15, low, x + 0.15, high))
         top.cuts("via3", Box(x - 0.15, track.bottom, x + 0.15, track.top), 0.05)
         reach[net].append(x)
 
-    # upper row: every port is a metal2 column on the bottom edge, vin goes to the band
+    # the gain and enable cells: every port is a metal2 column on the bottom edge, vin goes to the band
     vin_columns = []
-    for name in UPPER_ROW:
+    for name in ("ldo_gain", "ldo_enable"):
         if name not in placed:
             continue
         for net in placed[name].drawing.ports:
@@ -2467,11 +2475,36 @@ def draw_loop(layout, blocks):
             stack_pad(top, layer, x, box.y)
             riser(net, x, box.y)
         _, vdd = ota.port("vdd")
-        for x in (vdd.left + 5.0, vdd.x, vdd.right - 5.0):
+        # clear of the risers that come down beside ldo_aux
+        for x in (vdd.left + 5.0, vdd.x, vdd.x + 15.0):
             stack_pad(top, "metal3", x, vdd.y)
             riser("vdd", x, vdd.y)
         _, vss = ota.port("vss")
         top.rect("metal3", Box(vss.left + 1.0, -6.0, vss.right - 1.0, vss.top))
+
+    # the auxiliary amplifier: signal ports turn down beside its right edge, vdd leaves on the left
+    if "ldo_aux" in placed:
+        aux = placed["ldo_aux"]
+        sides = sorted((net for net in aux.drawing.ports if net not in ("vss", "vdd")),
+                       key=lambda net: aux.port(net)[1].y)
+        for index, net in enumerate(sides):
+            layer, box = aux.port(net)
+            x = aux.box.right + 1.0 + index * 1.2
+            top.rect(layer, Box(box.left, box.bottom, x + 0.2, box.top))
+            stack_pad(top, layer, x, box.y, size=0.4)
+            riser(net, x, box.y)
+        _, vss = aux.port("vss")
+        for x in (vss.left + 5.0, vss.x, vss.right - 5.0):
+            stack_pad(top, "metal3", x, vss.y)
+            riser("vss", x, vss.y)
+        _, vdd = aux.port("vdd")
+        x = aux.box.left - 2.0
+        top.rect("metal3", Box(x - 1.0, vdd.bottom, vdd.right, vdd.top))
+        top.vias("metal3", "metal4", Box(x - 1.0, vdd.bottom, x + 1.0, vdd.top))
+        track = tracks["vdd"]
+        top.rect("metal4", Box(x - 1.0, track.bottom, x + 1.0, vdd.top))
+        top.cuts("via3", Box(x - 1.0, track.bottom, x + 1.0, track.top), 0.05)
+        reach["vdd"].append(x)
 
     # the current buffer, its ports inside the cell; vout's landing already reaches metal4
     if "ldo_cbuf" in placed:

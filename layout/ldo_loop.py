@@ -599,7 +599,7 @@ def draw_ota(layout):
     tails = finger_row(block, "nmos", tail_segments, *OTA_TAIL, tail_x, tier2,
                        {"A": ("nbias", below), "B": ("nbias", below)})
     pair_segments = ["vss x vss", "s1p A d", "a1 B s2p", "s2p B a1", "d A s1p", "vss x vss"]
-    pair_x = tails.activ.x - row_width(pair_segments, OTA_PAIR[1]) / 2
+    pair_x = tails.activ.x + 0.7
     pair = finger_row(block, "nmos", pair_segments, *OTA_PAIR, pair_x, tier2 + 5.0,
                       {"A": ("vref", below), "B": ("vfb", above)})
     hold = finger_row(block, "nmos", ["a1 D vss"], *OTA_HOLD, pair_x - 1.6 - 0.81, tier2 + 6.65 - OTA_HOLD[0],
@@ -609,18 +609,18 @@ def draw_ota(layout):
     # upper band: the pmos rows in one well, the mirror and its cascodes on the right
     cascode_segments = ["vdd x vdd", "d3 A d A d3", "a4 B a1 B a4", "a4 B a1 B a4", "d3 A d A d3", "vdd x vdd"]
     mirror_segments = ["vdd x vdd A d3 A vdd B a4 B vdd B a4 B vdd A d3 A vdd x vdd"]
+    fingers = interdigitated_rows(*OTA_SOURCE_FINGERS, 1)[0]
+    source_segment = finger_tokens(fingers, "vdd", {"p": "d", "d": "psrc"}, {"p": "P", "d": "R"})
     cascode_left = right - 0.8 - row_width(cascode_segments, OTA_CASCODE[1])
-    mirror_left = cascode_left - 1.0 - row_width(mirror_segments, OTA_MIRROR[1])
+    source_left = cascode_left - 1.5 - row_width([source_segment], OTA_SOURCE[1])
+    mirror_left = source_left - 1.5 - row_width(mirror_segments, OTA_MIRROR[1])
     mirror = finger_row(block, "pmos", mirror_segments, *OTA_MIRROR, mirror_left, upper,
                         {"A": ("d", below), "B": ("d", below)})
     cascodes = finger_row(block, "pmos", cascode_segments, *OTA_CASCODE, cascode_left, upper,
                           {"A": ("vcp", below), "B": ("vcp", below)})
-    fingers = interdigitated_rows(*OTA_SOURCE_FINGERS, 1)[0]
-    source_segment = finger_tokens(fingers, "vdd", {"p": "d", "d": "psrc"}, {"p": "P", "d": "R"})
-    source_left = mirror_left - 1.5 - row_width([source_segment], OTA_SOURCE[1])
     source = finger_row(block, "pmos", [source_segment], *OTA_SOURCE, source_left, upper,
                         {"P": ("psrc", below), "R": ("psrc", below)})
-    x = source_left - 2.0 - (OTA_SINK_FEED[1] + 0.68)
+    x = mirror_left - 2.0 - (OTA_SINK_FEED[1] + 0.68)
     sink_feed = finger_row(block, "pmos", ["vdd K nsink"], *OTA_SINK_FEED, x, upper, {"K": ("pbias", below)})
     x -= 2.0 + OTA_VCN_FEED[1] + 0.68
     vcn_feed = finger_row(block, "pmos", ["vdd N vcn"], *OTA_VCN_FEED, x, upper, {"N": ("pbias", below)})
@@ -704,8 +704,9 @@ def draw_ota(layout):
     cascode_a1_band = band(block, cascodes, "a1", 2.2, 2.6)
     block.strip_vias(mirror.nets("d3") + cascodes.nets("d3"), upper + 10.0, upper + 10.6)
     block.strip_vias(mirror.nets("a4") + cascodes.nets("a4"), upper + 11.2, upper + 11.8)
-    mirror_vdd = block.strip_vias(mirror.nets("vdd") + cascodes.nets("vdd")[:2], upper + 17.0, upper + 17.6)
-    dummy_vdd = block.strip_vias(cascodes.nets("vdd")[-2:], upper + 17.0, upper + 17.6)
+    mirror_vdd = block.strip_vias(mirror.nets("vdd"), upper + 17.0, upper + 17.6)
+    dummy_vdd = [block.strip_vias(cascodes.nets("vdd")[:2], upper + 17.0, upper + 17.6),
+                 block.strip_vias(cascodes.nets("vdd")[-2:], upper + 17.0, upper + 17.6)]
     source_d = band(block, source, "d", 1.0, 1.4)
     source_psrc = band(block, source, "psrc", 0.2, 0.6)
     source_vdd = band(block, source, "vdd", 2.2, 2.6)
@@ -718,13 +719,13 @@ def draw_ota(layout):
     for pin in [sink_vss, bias_vss, diode_vss, feed_vss] + tail_dummies + pair_dummies:
         to_rail(block, pin.left + 0.3, pin.y, vss_rail)
     to_rail(block, sink_vss.right - 0.3, sink_vss.y, vss_rail)
-    to_rail(block, tail_vss.right - 0.3, tail_vss.y, vss_rail)
+    to_rail(block, tail_vss.left + 0.3, tail_vss.y, vss_rail)
 
     # the hold-down pair's sources join the dummies beside them
     block.rect("metal2", Box(hold_n_vss.left, hold_n_vss.bottom + 0.05, tail_dummies[0].left + 0.5,
                              tail_dummies[0].bottom + 0.1))
     block.rect("metal2", Box(hold_vss.left, pair_dummies[0].top - 0.1, pair_dummies[0].left + 0.5, hold_vss.top))
-    for pin in [mirror_vdd, dummy_vdd, source_vdd, vcn_vdd, feed_vdd, hold_p_vdd]:
+    for pin in [mirror_vdd, source_vdd, vcn_vdd, feed_vdd, hold_p_vdd] + dummy_vdd:
         to_rail(block, pin.left + 0.3, pin.y, vdd_rail)
     to_rail(block, mirror_vdd.right - 0.3, mirror_vdd.y, vdd_rail)
     stack(block, xrp[0].x, xrp[0].y, "metal1")
@@ -735,11 +736,11 @@ def draw_ota(layout):
 
     # d: the cascode's drains, the mirror gate, the pair and the source, out on the right
     gate = mirror.gate_straps["d"]
-    stack(block, gate.left + 0.3, gate.y, "metal1", "metal2")
-    block.wire("metal2", [(gate.left + 0.3, gate.y), (gate.left + 0.3, d_line.y)], TRACK)
-    block.rect("metal2", Box(source_d.left, d_line.bottom, right, d_line.top))
+    stack(block, gate.right - 0.3, gate.y, "metal1", "metal2")
+    block.wire("metal2", [(gate.right - 0.3, gate.y), (gate.right - 0.3, d_line.y)], TRACK)
+    block.rect("metal2", Box(gate.right - 0.55, d_line.bottom, right, d_line.top))
     block.port("metal2", "d", Box(right - 1.0, d_line.bottom, right, d_line.top))
-    d_x = pair_d.right - 0.3
+    d_x = pair_d.left + 0.3
     stack(block, d_x, pair_d.y, "metal2")
     stack(block, d_x, d_line.y, "metal2")
     block.wire("metal3", [(d_x, pair_d.y), (d_x, d_line.y)], TRACK)
@@ -763,8 +764,9 @@ def draw_ota(layout):
     block.wire("metal3", [(s1_x, sink_s1.y), (s1_x, cascode_s1.y)], TRACK)
 
     # s1p and s2p: tails, pair and the degeneration ends
-    s1p_x = pair_s1p.left + 0.5
-    s2p_x = tail_s2p.x
+    s1p_x = pair_s1p.left + 0.3
+    s2p_x = pair_s2p.x
+    block.rect("metal2", Box(tail_s2p.left, tail_s2p.bottom, s2p_x + 0.25, tail_s2p.top))
     stack(block, s1p_x, tail_s1p.y, "metal2")
     stack(block, s1p_x, pair_s1p.y, "metal2")
     block.wire("metal3", [(s1p_x, tail_s1p.y), (s1p_x, pair_s1p.y)], TRACK)
@@ -776,7 +778,7 @@ def draw_ota(layout):
 
     # vref and vfb
     gate = pair.gate_straps["vref"]
-    link(block, [(gate.right - 0.3, gate.y, "metal1"), (0.5, 22.4, "metal3")], 22.4)
+    link(block, [((s1p_x + s2p_x) / 2, gate.y, "metal1"), (0.5, 22.4, "metal3")], 22.4)
     side_port(block, "vref", 0.0, 22.4)
     gate = pair.gate_straps["vfb"]
     link(block, [(gate.left + 0.3, gate.y, "metal1"), (0.5, 28.6, "metal3")], 28.6)
@@ -802,7 +804,7 @@ def draw_ota(layout):
     vcp_x = feed_vcp.x
     gate = cascodes.gate_straps["vcp"]
     link(block, [(vcp_landing.x, vcp_landing.y, "metal3"), (vcp_x, feed_vcp.y, "metal2"),
-                 (vcp_drain.x, vcp_drain.y, "metal2"), (gate.left + 0.3, gate.y, "metal1")], 31.6)
+                 (vcp_drain.x, vcp_drain.y, "metal2"), ((d_x + a1_x) / 2, gate.y, "metal1")], 31.6)
 
     # rn and rp
     link(block, [(vcn_rn.x, vcn_rn.y, "metal2"), (xrn[0].x, xrn[0].y, "metal1")], 29.35)
@@ -811,7 +813,7 @@ def draw_ota(layout):
     link(block, [(vcp_rp.x, vcp_rp.y, "metal2"), (xrp[1].x, xrp[1].y, "metal1")], 42.5)
 
     # psrc and nsink
-    link(block, [(bias_psrc.x, bias_psrc.y, "metal2"), (source_psrc.left + 0.3, source_psrc.y, "metal2")], 30.1)
+    link(block, [(bias_psrc.x, bias_psrc.y, "metal2"), (source_psrc.right - 0.3, source_psrc.y, "metal2")], 30.1)
     gate = sink.gate_straps["nsink"]
     nsink_x = diode_nsink.x
     link(block, [(nsink_x, diode_nsink.y, "metal2"), (gate.left + 0.3, gate.y, "metal1")], 2.6)
@@ -819,7 +821,7 @@ def draw_ota(layout):
 
     # enable: en_int to both inverter gates, enb to the hold-down gate
     gate = hold_n.gate_straps["en_int"]
-    turn = hold_n.activ.left - 1.0
+    turn = hold_n.activ.left - 2.0
     link(block, [(gate.x, gate.y, "metal1"), (turn, gate.y, "metal3")], 16.2)
     gate = hold_p.gate_straps["en_int"]
     block.rect("metal1", Box(gate.x - 0.85, gate.bottom, gate.right, gate.top))

@@ -364,8 +364,7 @@ TRACK = 0.5              # metal3 risers and metal4 runs
 
 
 class FingerRow:
-    def __init__(self, kind):
-        self.kind = kind
+    def __init__(self):
         self.strips = []
         self.fingers = []
         self.activs = []
@@ -374,8 +373,9 @@ class FingerRow:
     def nets(self, net):
         return [box for box, name in self.strips if name == net]
 
-    def gates(self, letter):
-        return [box for box, name in self.fingers if name == letter]
+    def centroid(self, letter):
+        gates = [box for box, name in self.fingers if name == letter]
+        return len(gates), complex(sum(box.x for box in gates), len(gates) * self.activ.y)
 
     @property
     def activ(self):
@@ -392,7 +392,7 @@ def finger_row(block, kind, segments, finger, length, x, y, gates, gap=ROW_GAP):
     dummy tied over its top end to the strips on both sides, which must be on the bulk net, so that
     the layout match drops it.
     """
-    row = FingerRow(kind)
+    row = FingerRow()
     for segment in segments:
         tokens = segment.split()
         nets, letters = tokens[0::2], tokens[1::2]
@@ -488,10 +488,23 @@ def link(block, points, level, width=TRACK):
         block.wire("metal4", [(min(xs), level), (max(xs), level)], width)
 
 
-def tie_column(block, box):
-    """substrate tie strip with its metal1 lifted to metal3"""
-    block.tie_row(box)
-    block.vias("metal1", "metal3", box)
+def report_centroids(name, rows, devices):
+    """print the finger count and centroid of each device over one or more rows"""
+    for letter, device in devices.items():
+        count, total = 0, 0j
+        for row in rows:
+            fingers, position = row.centroid(letter)
+            count, total = count + fingers, total + position
+        centre = total / count
+        print(f"{name} {device}: {count} fingers, centroid at {centre.real:.2f}, {centre.imag:.2f} um")
+
+
+def place_chain(block, spec, name, x, y):
+    """a resistor_chain placed with its lower left corner at x, y; gives its outline and both ends"""
+    width, length, segments = spec
+    chain, first, last = resistor_chain(block.layout, name, width, length, segments)
+    block.place(chain, x, y)
+    return shifted(chain.outline(), x, y), [shifted(first, x, y), shifted(last, x, y)]
 
 
 def row_width(segments, length, gap=ROW_GAP):
@@ -629,7 +642,11 @@ def draw_ota(layout):
     x -= 2.0 + OTA_HOLD_P[1] + 0.68
     hold_p = finger_row(block, "pmos", ["vdd H enb"], *OTA_HOLD_P, x, upper, {"H": ("en_int", below)})
     block.rect("psd", Box(mirror.activ.left - 0.18, upper - 0.3, cascodes.activ.right + 0.18, upper + 20.3))
-    print("ldo_ota source row:", fingers)
+    report_centroids("ldo_ota", [pair], {"A": "xm1", "B": "xm2"})
+    report_centroids("ldo_ota", [tails], {"A": "xmt1", "B": "xmt2"})
+    report_centroids("ldo_ota", [mirror], {"A": "xm3", "B": "xm4"})
+    report_centroids("ldo_ota", [cascodes], {"A": "xm3c", "B": "xm4c"})
+    report_centroids("ldo_ota", [source], {"P": "xmsd", "R": "xmsr"})
 
     # local diodes
     diode_tie(block, vcn_diode, "vcn", vcn_diode.nets("vcn"))
@@ -638,15 +655,9 @@ def draw_ota(layout):
     diode_tie(block, source, "psrc", source.nets("psrc"))
 
     # resistors: the degeneration under the caps, the two bias resistors left of the well
-    def chain_at(spec, name, x, y):
-        width, length, segments = spec
-        chain, first, last = resistor_chain(layout, name, width, length, segments)
-        block.place(chain, x, y)
-        return shifted(chain.outline(), x, y), [shifted(first, x, y), shifted(last, x, y)]
-
-    xrd_box, xrd = chain_at(OTA_XRD, "ldo_ota_xrd", 2.0, 3.0)
-    xrn_box, xrn = chain_at(OTA_XRN, "ldo_ota_xrn", 2.0, upper - 2.6)
-    xrp_box, xrp = chain_at(OTA_XRP, "ldo_ota_xrp", xrn_box.right + 1.0, upper - 2.6)
+    xrd_box, xrd = place_chain(block, OTA_XRD, "ldo_ota_xrd", 2.0, 3.0)
+    xrn_box, xrn = place_chain(block, OTA_XRN, "ldo_ota_xrn", 2.0, upper - 2.6)
+    xrp_box, xrp = place_chain(block, OTA_XRP, "ldo_ota_xrp", xrn_box.right + 1.0, upper - 2.6)
     well_left = hold_p.activ.left - 1.5
 
     # supplies: ties and straps along the bottom and top edges
@@ -707,7 +718,7 @@ def draw_ota(layout):
     mirror_vdd = block.strip_vias(mirror.nets("vdd"), upper + 17.0, upper + 17.6)
     dummy_vdd = [block.strip_vias(cascodes.nets("vdd")[:2], upper + 17.0, upper + 17.6),
                  block.strip_vias(cascodes.nets("vdd")[-2:], upper + 17.0, upper + 17.6)]
-    source_d = band(block, source, "d", 1.0, 1.4)
+    band(block, source, "d", 1.0, 1.4)
     source_psrc = band(block, source, "psrc", 0.2, 0.6)
     source_vdd = band(block, source, "vdd", 2.2, 2.6)
     vcp_rp, vcp_drain = single_pins(block, vcp_diode)
@@ -908,20 +919,17 @@ def draw_aux(layout):
                             {"T": ("run", below)})
     hold_p = finger_row(block, "pmos", ["vdd H runb"], *AUX_HOLD_P, runb_x - 0.66, upper + 14.5, {"H": ("run", below)})
     block.rect("psd", Box(left - 0.18, upper - 0.3, mirror_lower.activ.right + 0.18, upper + 6.3))
+    report_centroids("ldo_aux", [pair], {"A": "xm1", "B": "xm2"})
+    report_centroids("ldo_aux", [mirror_lower, mirror_upper], {"A": "xm3", "B": "xm4"})
+    report_centroids("ldo_aux", [output], {"A": "xmpa", "B": "xmpb"})
 
     diode_tie(block, preset, "vpre", preset.nets("vpre"))
     diode_tie(block, local, "plocal", local.nets("plocal"))
     diode_tie(block, output, "pa", output.nets("pa"))
 
     # resistors right of the preset diode, either side of the runb column
-    def chain_at(spec, name, x, y):
-        width, length, segments = spec
-        chain, first, last = resistor_chain(layout, name, width, length, segments)
-        block.place(chain, x, y)
-        return shifted(chain.outline(), x, y), [shifted(first, x, y), shifted(last, x, y)]
-
-    xro_box, xro = chain_at(AUX_XRO, "ldo_aux_xro", preset.activ.right + 1.4, tier3 - 1.0)
-    xrro_box, xrro = chain_at(AUX_XRRO, "ldo_aux_xrro", runb_x + 0.8, tier3 - 1.0)
+    xro_box, xro = place_chain(block, AUX_XRO, "ldo_aux_xro", preset.activ.right + 1.4, tier3 - 1.0)
+    xrro_box, xrro = place_chain(block, AUX_XRRO, "ldo_aux_xrro", runb_x + 0.8, tier3 - 1.0)
     right = max(right, xrro_box.right + 1.0, local.activ.right + 1.0)
 
     # supplies

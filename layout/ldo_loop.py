@@ -552,6 +552,10 @@ OTA_PAIR = (4.0, 0.13)          # xm1, xm2, two fingers each in common centroid
 OTA_TAIL = (2.0, 2.0)           # xmt1, xmt2
 OTA_MIRROR = (20.0, 0.2)        # xm3, xm4
 OTA_CASCODE = (20.0, 1.0)       # xm3c, xm4c
+OTA_PAIR_ROW = ["vss x vss", "s1p A d", "a1 B s2p", "s2p B a1", "d A s1p", "vss x vss"]
+OTA_TAIL_ROW = ["vss x vss", "s1p A vss B s2p B vss A s1p", "vss x vss"]
+OTA_MIRROR_ROW = ["vdd x vdd A d3 A vdd B a4 B vdd B a4 B vdd A d3 A vdd x vdd"]
+OTA_CASCODE_ROW = ["vdd x vdd", "d3 A d A d3", "a4 B a1 B a4", "a4 B a1 B a4", "d3 A d A d3", "vdd x vdd"]
 OTA_SOURCE = (3.0, 0.5)         # xmsd, xmsr
 OTA_SOURCE_FINGERS = (6, 2)
 OTA_SOURCE_BIAS = (2.0, 2.0)    # xmsn, two fingers
@@ -607,29 +611,25 @@ def draw_ota(layout):
     cascode_x = sink.activ.right - row_width(cascode_segment, OTA_SINK_CASCODE[1])
     sink_cascode = finger_row(block, "nmos", cascode_segment, *OTA_SINK_CASCODE, cascode_x, tier1 + 12.8,
                               {"C": ("vcn", below)})
-    tail_segments = ["vss x vss", "s1p A vss B s2p B vss A s1p", "vss x vss"]
-    tail_x = cascode_x - 3.2 - row_width(tail_segments, OTA_TAIL[1])
-    tails = finger_row(block, "nmos", tail_segments, *OTA_TAIL, tail_x, tier2,
+    tail_x = cascode_x - 3.2 - row_width(OTA_TAIL_ROW, OTA_TAIL[1])
+    tails = finger_row(block, "nmos", OTA_TAIL_ROW, *OTA_TAIL, tail_x, tier2,
                        {"A": ("nbias", below), "B": ("nbias", below)})
-    pair_segments = ["vss x vss", "s1p A d", "a1 B s2p", "s2p B a1", "d A s1p", "vss x vss"]
     pair_x = tails.activ.x + 0.7
-    pair = finger_row(block, "nmos", pair_segments, *OTA_PAIR, pair_x, tier2 + 5.0,
+    pair = finger_row(block, "nmos", OTA_PAIR_ROW, *OTA_PAIR, pair_x, tier2 + 5.0,
                       {"A": ("vref", below), "B": ("vfb", above)})
     hold = finger_row(block, "nmos", ["a1 D vss"], *OTA_HOLD, pair_x - 1.6 - 0.81, tier2 + 6.65 - OTA_HOLD[0],
                       {"D": ("enb", below)})
     hold_n = finger_row(block, "nmos", ["vss H enb"], *OTA_HOLD_N, tail_x - 3.0, tier2, {"H": ("en_int", below)})
 
     # upper band: the pmos rows in one well, the mirror and its cascodes on the right
-    cascode_segments = ["vdd x vdd", "d3 A d A d3", "a4 B a1 B a4", "a4 B a1 B a4", "d3 A d A d3", "vdd x vdd"]
-    mirror_segments = ["vdd x vdd A d3 A vdd B a4 B vdd B a4 B vdd A d3 A vdd x vdd"]
     fingers = interdigitated_rows(*OTA_SOURCE_FINGERS, 1)[0]
     source_segment = finger_tokens(fingers, "vdd", {"p": "d", "d": "psrc"}, {"p": "P", "d": "R"})
-    cascode_left = right - 0.8 - row_width(cascode_segments, OTA_CASCODE[1])
+    cascode_left = right - 0.8 - row_width(OTA_CASCODE_ROW, OTA_CASCODE[1])
     source_left = cascode_left - 1.5 - row_width([source_segment], OTA_SOURCE[1])
-    mirror_left = source_left - 1.5 - row_width(mirror_segments, OTA_MIRROR[1])
-    mirror = finger_row(block, "pmos", mirror_segments, *OTA_MIRROR, mirror_left, upper,
+    mirror_left = source_left - 1.5 - row_width(OTA_MIRROR_ROW, OTA_MIRROR[1])
+    mirror = finger_row(block, "pmos", OTA_MIRROR_ROW, *OTA_MIRROR, mirror_left, upper,
                         {"A": ("d", below), "B": ("d", below)})
-    cascodes = finger_row(block, "pmos", cascode_segments, *OTA_CASCODE, cascode_left, upper,
+    cascodes = finger_row(block, "pmos", OTA_CASCODE_ROW, *OTA_CASCODE, cascode_left, upper,
                           {"A": ("vcp", below), "B": ("vcp", below)})
     source = finger_row(block, "pmos", [source_segment], *OTA_SOURCE, source_left, upper,
                         {"P": ("psrc", below), "R": ("psrc", below)})
@@ -856,6 +856,9 @@ def draw_ota(layout):
 AUX_TAIL = (2.0, 20.0)          # xmt
 AUX_PAIR = (4.0, 6.0)           # xm1, xm2, two fingers each in common centroid
 AUX_MIRROR = (2.0, 8.0)         # xm3, xm4, two fingers each
+AUX_PAIR_ROW = ["vss x vss", "da A tail B vint B tail A da", "vss x vss"]
+AUX_MIRROR_ROWS = (["vdd x vdd A da", "vint B vdd x vdd"], ["vdd x vdd B vint", "da A vdd x vdd"])
+AUX_OUTPUT_ROW = ["vdd x vdd", "pa A vdd B d B vdd A pa", "vdd x vdd"]
 AUX_CAP_SIDE = 36.0             # xci
 AUX_DRIVER = (4.0, 2.0)         # xmo
 AUX_OUTPUT = (4.0, 1.0)         # xmpa, xmpb, two fingers each
@@ -886,8 +889,7 @@ def draw_aux(layout):
     # lower rows: tail, hold-down and local feed, the pair, then the transfer switch, driver and preset diode
     tier1, tier2, tier3 = 4.2, 9.0, 16.5
     tail = finger_row(block, "nmos", ["vss T tail"], *AUX_TAIL, left, tier1, {"T": ("nbias", below)})
-    pair_segments = ["vss x vss", "da A tail B vint B tail A da", "vss x vss"]
-    pair = finger_row(block, "nmos", pair_segments, *AUX_PAIR, left, tier2, {"A": ("vfb", below), "B": ("vref", above)})
+    pair = finger_row(block, "nmos", AUX_PAIR_ROW, *AUX_PAIR, left, tier2, {"A": ("vfb", below), "B": ("vref", above)})
     right = pair.activ.right + 1.0
     runb_x = pair.gate_straps["vref"].right + 0.9
     hold_n = finger_row(block, "nmos", ["runb H vss"], *AUX_HOLD_N, runb_x - 0.15, tier1, {"H": ("run", below)})
@@ -901,17 +903,15 @@ def draw_aux(layout):
 
     # upper rows: the mirror in two rows, the replica source, the output mirror and the switches
     upper = 32.0
-    mirror_lower = finger_row(block, "pmos", ["vdd x vdd A da", "vint B vdd x vdd"], *AUX_MIRROR, left, upper,
-                              {"A": ("da", below), "B": ("da", below)})
-    mirror_upper = finger_row(block, "pmos", ["vdd x vdd B vint", "da A vdd x vdd"], *AUX_MIRROR, left, upper + 4.0,
-                              {"A": ("da", below), "B": ("da", below)})
+    mirror_lower, mirror_upper = [finger_row(block, "pmos", segments, *AUX_MIRROR, left, upper + 4.0 * index,
+                                             {"A": ("da", below), "B": ("da", below)})
+                                  for index, segments in enumerate(AUX_MIRROR_ROWS)]
     replica_nets = ["vdd" if index % 2 == 0 else "rs" for index in range(AUX_REPLICA_FINGERS + 1)]
     replica = finger_row(block, "pmos", [" R ".join(replica_nets)], *AUX_REPLICA, left, upper + 8.0,
                          {"R": ("plocal", below)})
     local = finger_row(block, "pmos", ["vdd L plocal"], *AUX_LOCAL_DIODE, replica.activ.right + 1.8, upper + 8.0,
                        {"L": ("plocal", below)})
-    output_segments = ["vdd x vdd", "pa A vdd B d B vdd A pa", "vdd x vdd"]
-    output = finger_row(block, "pmos", output_segments, *AUX_OUTPUT, left, upper + 14.5,
+    output = finger_row(block, "pmos", AUX_OUTPUT_ROW, *AUX_OUTPUT, left, upper + 14.5,
                         {"A": ("pa", below), "B": ("pa", below)})
     switch = finger_row(block, "pmos", ["vpre S rs"], *AUX_PRESET_SWITCH, output.activ.right + 2.2, upper + 14.5,
                         {"S": ("run", below)})

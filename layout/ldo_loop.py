@@ -366,8 +366,7 @@ TRACK = 0.5              # metal3 risers and metal4 runs
 
 
 class FingerRow:
-    def __init__(self, kind):
-        self.kind = kind
+    def __init__(self):
         self.strips = []
         self.fingers = []
         self.activs = []
@@ -376,8 +375,9 @@ class FingerRow:
     def nets(self, net):
         return [box for box, name in self.strips if name == net]
 
-    def gates(self, letter):
-        return [box for box, name in self.fingers if name == letter]
+    def centroid(self, letter):
+        gates = [box for box, name in self.fingers if name == letter]
+        return len(gates), complex(sum(box.x for box in gates), len(gates) * self.activ.y)
 
     @property
     def activ(self):
@@ -394,7 +394,7 @@ def finger_row(block, kind, segments, finger, length, x, y, gates, gap=ROW_GAP):
     dummy tied over its top end to the strips on both sides, which must be on the bulk net, so that
     the layout match drops it.
     """
-    row = FingerRow(kind)
+    row = FingerRow()
     for segment in segments:
         tokens = segment.split()
         nets, letters = tokens[0::2], tokens[1::2]
@@ -490,10 +490,23 @@ def link(block, points, level, width=TRACK):
         block.wire("metal4", [(min(xs), level), (max(xs), level)], width)
 
 
-def tie_column(block, box):
-    """substrate tie strip with its metal1 lifted to metal3"""
-    block.tie_row(box)
-    block.vias("metal1", "metal3", box)
+def report_centroids(name, rows, devices):
+    """print the finger count and centroid of each device over one or more rows"""
+    for letter, device in devices.items():
+        count, total = 0, 0j
+        for row in rows:
+            fingers, position = row.centroid(letter)
+            count, total = count + fingers, total + position
+        centre = total / count
+        print(f"{name} {device}: {count} fingers, centroid at {centre.real:.2f}, {centre.imag:.2f} um")
+
+
+def place_chain(block, spec, name, x, y):
+    """a resistor_chain placed with its lower left corner at x, y; gives its outline and both ends"""
+    width, length, segments = spec
+    chain, first, last = resistor_chain(block.layout, name, width, length, segments)
+    block.place(chain, x, y)
+    return shifted(chain.outline(), x, y), [shifted(first, x, y), shifted(last, x, y)]
 
 
 def row_width(segments, length, gap=ROW_GAP):
@@ -541,6 +554,10 @@ OTA_PAIR = (4.0, 0.13)          # xm1, xm2, two fingers each in common centroid
 OTA_TAIL = (2.0, 2.0)           # xmt1, xmt2
 OTA_MIRROR = (20.0, 0.2)        # xm3, xm4
 OTA_CASCODE = (20.0, 1.0)       # xm3c, xm4c
+OTA_PAIR_ROW = ["vss x vss", "s1p A d", "a1 B s2p", "s2p B a1", "d A s1p", "vss x vss"]
+OTA_TAIL_ROW = ["vss x vss", "s1p A vss B s2p B vss A s1p", "vss x vss"]
+OTA_MIRROR_ROW = ["vdd x vdd A d3 A vdd B a4 B vdd B a4 B vdd A d3 A vdd x vdd"]
+OTA_CASCODE_ROW = ["vdd x vdd", "d3 A d A d3", "a4 B a1 B a4", "a4 B a1 B a4", "d3 A d A d3", "vdd x vdd"]
 OTA_SOURCE = (3.0, 0.5)         # xmsd, xmsr
 OTA_SOURCE_FINGERS = (6, 2)
 OTA_SOURCE_BIAS = (2.0, 2.0)    # xmsn, two fingers
@@ -596,33 +613,29 @@ def draw_ota(layout):
     cascode_x = sink.activ.right - row_width(cascode_segment, OTA_SINK_CASCODE[1])
     sink_cascode = finger_row(block, "nmos", cascode_segment, *OTA_SINK_CASCODE, cascode_x, tier1 + 12.8,
                               {"C": ("vcn", below)})
-    tail_segments = ["vss x vss", "s1p A vss B s2p B vss A s1p", "vss x vss"]
-    tail_x = cascode_x - 3.2 - row_width(tail_segments, OTA_TAIL[1])
-    tails = finger_row(block, "nmos", tail_segments, *OTA_TAIL, tail_x, tier2,
+    tail_x = cascode_x - 3.2 - row_width(OTA_TAIL_ROW, OTA_TAIL[1])
+    tails = finger_row(block, "nmos", OTA_TAIL_ROW, *OTA_TAIL, tail_x, tier2,
                        {"A": ("nbias", below), "B": ("nbias", below)})
-    pair_segments = ["vss x vss", "s1p A d", "a1 B s2p", "s2p B a1", "d A s1p", "vss x vss"]
-    pair_x = tails.activ.x - row_width(pair_segments, OTA_PAIR[1]) / 2
-    pair = finger_row(block, "nmos", pair_segments, *OTA_PAIR, pair_x, tier2 + 5.0,
+    pair_x = tails.activ.x + 0.7
+    pair = finger_row(block, "nmos", OTA_PAIR_ROW, *OTA_PAIR, pair_x, tier2 + 5.0,
                       {"A": ("vref", below), "B": ("vfb", above)})
     hold = finger_row(block, "nmos", ["a1 D vss"], *OTA_HOLD, pair_x - 1.6 - 0.81, tier2 + 6.65 - OTA_HOLD[0],
                       {"D": ("enb", below)})
     hold_n = finger_row(block, "nmos", ["vss H enb"], *OTA_HOLD_N, tail_x - 3.0, tier2, {"H": ("en_int", below)})
 
     # upper band: the pmos rows in one well, the mirror and its cascodes on the right
-    cascode_segments = ["vdd x vdd", "d3 A d A d3", "a4 B a1 B a4", "a4 B a1 B a4", "d3 A d A d3", "vdd x vdd"]
-    mirror_segments = ["vdd x vdd A d3 A vdd B a4 B vdd B a4 B vdd A d3 A vdd x vdd"]
-    cascode_left = right - 0.8 - row_width(cascode_segments, OTA_CASCODE[1])
-    mirror_left = cascode_left - 1.0 - row_width(mirror_segments, OTA_MIRROR[1])
-    mirror = finger_row(block, "pmos", mirror_segments, *OTA_MIRROR, mirror_left, upper,
-                        {"A": ("d", below), "B": ("d", below)})
-    cascodes = finger_row(block, "pmos", cascode_segments, *OTA_CASCODE, cascode_left, upper,
-                          {"A": ("vcp", below), "B": ("vcp", below)})
     fingers = interdigitated_rows(*OTA_SOURCE_FINGERS, 1)[0]
     source_segment = finger_tokens(fingers, "vdd", {"p": "d", "d": "psrc"}, {"p": "P", "d": "R"})
-    source_left = mirror_left - 1.5 - row_width([source_segment], OTA_SOURCE[1])
+    cascode_left = right - 0.8 - row_width(OTA_CASCODE_ROW, OTA_CASCODE[1])
+    source_left = cascode_left - 1.5 - row_width([source_segment], OTA_SOURCE[1])
+    mirror_left = source_left - 1.5 - row_width(OTA_MIRROR_ROW, OTA_MIRROR[1])
+    mirror = finger_row(block, "pmos", OTA_MIRROR_ROW, *OTA_MIRROR, mirror_left, upper,
+                        {"A": ("d", below), "B": ("d", below)})
+    cascodes = finger_row(block, "pmos", OTA_CASCODE_ROW, *OTA_CASCODE, cascode_left, upper,
+                          {"A": ("vcp", below), "B": ("vcp", below)})
     source = finger_row(block, "pmos", [source_segment], *OTA_SOURCE, source_left, upper,
                         {"P": ("psrc", below), "R": ("psrc", below)})
-    x = source_left - 2.0 - (OTA_SINK_FEED[1] + 0.68)
+    x = mirror_left - 2.0 - (OTA_SINK_FEED[1] + 0.68)
     sink_feed = finger_row(block, "pmos", ["vdd K nsink"], *OTA_SINK_FEED, x, upper, {"K": ("pbias", below)})
     x -= 2.0 + OTA_VCN_FEED[1] + 0.68
     vcn_feed = finger_row(block, "pmos", ["vdd N vcn"], *OTA_VCN_FEED, x, upper, {"N": ("pbias", below)})
@@ -631,7 +644,11 @@ def draw_ota(layout):
     x -= 2.0 + OTA_HOLD_P[1] + 0.68
     hold_p = finger_row(block, "pmos", ["vdd H enb"], *OTA_HOLD_P, x, upper, {"H": ("en_int", below)})
     block.rect("psd", Box(mirror.activ.left - 0.18, upper - 0.3, cascodes.activ.right + 0.18, upper + 20.3))
-    print("ldo_ota source row:", fingers)
+    report_centroids("ldo_ota", [pair], {"A": "xm1", "B": "xm2"})
+    report_centroids("ldo_ota", [tails], {"A": "xmt1", "B": "xmt2"})
+    report_centroids("ldo_ota", [mirror], {"A": "xm3", "B": "xm4"})
+    report_centroids("ldo_ota", [cascodes], {"A": "xm3c", "B": "xm4c"})
+    report_centroids("ldo_ota", [source], {"P": "xmsd", "R": "xmsr"})
 
     # local diodes
     diode_tie(block, vcn_diode, "vcn", vcn_diode.nets("vcn"))
@@ -640,15 +657,9 @@ def draw_ota(layout):
     diode_tie(block, source, "psrc", source.nets("psrc"))
 
     # resistors: the degeneration under the caps, the two bias resistors left of the well
-    def chain_at(spec, name, x, y):
-        width, length, segments = spec
-        chain, first, last = resistor_chain(layout, name, width, length, segments)
-        block.place(chain, x, y)
-        return shifted(chain.outline(), x, y), [shifted(first, x, y), shifted(last, x, y)]
-
-    xrd_box, xrd = chain_at(OTA_XRD, "ldo_ota_xrd", 2.0, 3.0)
-    xrn_box, xrn = chain_at(OTA_XRN, "ldo_ota_xrn", 2.0, upper - 2.6)
-    xrp_box, xrp = chain_at(OTA_XRP, "ldo_ota_xrp", xrn_box.right + 1.0, upper - 2.6)
+    xrd_box, xrd = place_chain(block, OTA_XRD, "ldo_ota_xrd", 2.0, 3.0)
+    xrn_box, xrn = place_chain(block, OTA_XRN, "ldo_ota_xrn", 2.0, upper - 2.6)
+    xrp_box, xrp = place_chain(block, OTA_XRP, "ldo_ota_xrp", xrn_box.right + 1.0, upper - 2.6)
     well_left = hold_p.activ.left - 1.5
 
     # supplies: ties and straps along the bottom and top edges
@@ -706,9 +717,10 @@ def draw_ota(layout):
     cascode_a1_band = band(block, cascodes, "a1", 2.2, 2.6)
     block.strip_vias(mirror.nets("d3") + cascodes.nets("d3"), upper + 10.0, upper + 10.6)
     block.strip_vias(mirror.nets("a4") + cascodes.nets("a4"), upper + 11.2, upper + 11.8)
-    mirror_vdd = block.strip_vias(mirror.nets("vdd") + cascodes.nets("vdd")[:2], upper + 17.0, upper + 17.6)
-    dummy_vdd = block.strip_vias(cascodes.nets("vdd")[-2:], upper + 17.0, upper + 17.6)
-    source_d = band(block, source, "d", 1.0, 1.4)
+    mirror_vdd = block.strip_vias(mirror.nets("vdd"), upper + 17.0, upper + 17.6)
+    dummy_vdd = [block.strip_vias(cascodes.nets("vdd")[:2], upper + 17.0, upper + 17.6),
+                 block.strip_vias(cascodes.nets("vdd")[-2:], upper + 17.0, upper + 17.6)]
+    band(block, source, "d", 1.0, 1.4)
     source_psrc = band(block, source, "psrc", 0.2, 0.6)
     source_vdd = band(block, source, "vdd", 2.2, 2.6)
     vcp_rp, vcp_drain = single_pins(block, vcp_diode)
@@ -720,13 +732,13 @@ def draw_ota(layout):
     for pin in [sink_vss, bias_vss, diode_vss, feed_vss] + tail_dummies + pair_dummies:
         to_rail(block, pin.left + 0.3, pin.y, vss_rail)
     to_rail(block, sink_vss.right - 0.3, sink_vss.y, vss_rail)
-    to_rail(block, tail_vss.right - 0.3, tail_vss.y, vss_rail)
+    to_rail(block, tail_vss.left + 0.3, tail_vss.y, vss_rail)
 
     # the hold-down pair's sources join the dummies beside them
     block.rect("metal2", Box(hold_n_vss.left, hold_n_vss.bottom + 0.05, tail_dummies[0].left + 0.5,
                              tail_dummies[0].bottom + 0.1))
     block.rect("metal2", Box(hold_vss.left, pair_dummies[0].top - 0.1, pair_dummies[0].left + 0.5, hold_vss.top))
-    for pin in [mirror_vdd, dummy_vdd, source_vdd, vcn_vdd, feed_vdd, hold_p_vdd]:
+    for pin in [mirror_vdd, source_vdd, vcn_vdd, feed_vdd, hold_p_vdd] + dummy_vdd:
         to_rail(block, pin.left + 0.3, pin.y, vdd_rail)
     to_rail(block, mirror_vdd.right - 0.3, mirror_vdd.y, vdd_rail)
     stack(block, xrp[0].x, xrp[0].y, "metal1")
@@ -737,11 +749,11 @@ def draw_ota(layout):
 
     # d: the cascode's drains, the mirror gate, the pair and the source, out on the right
     gate = mirror.gate_straps["d"]
-    stack(block, gate.left + 0.3, gate.y, "metal1", "metal2")
-    block.wire("metal2", [(gate.left + 0.3, gate.y), (gate.left + 0.3, d_line.y)], TRACK)
-    block.rect("metal2", Box(source_d.left, d_line.bottom, right, d_line.top))
+    stack(block, gate.right - 0.3, gate.y, "metal1", "metal2")
+    block.wire("metal2", [(gate.right - 0.3, gate.y), (gate.right - 0.3, d_line.y)], TRACK)
+    block.rect("metal2", Box(gate.right - 0.55, d_line.bottom, right, d_line.top))
     block.port("metal2", "d", Box(right - 1.0, d_line.bottom, right, d_line.top))
-    d_x = pair_d.right - 0.3
+    d_x = pair_d.left + 0.3
     stack(block, d_x, pair_d.y, "metal2")
     stack(block, d_x, d_line.y, "metal2")
     block.wire("metal3", [(d_x, pair_d.y), (d_x, d_line.y)], TRACK)
@@ -765,8 +777,9 @@ def draw_ota(layout):
     block.wire("metal3", [(s1_x, sink_s1.y), (s1_x, cascode_s1.y)], TRACK)
 
     # s1p and s2p: tails, pair and the degeneration ends
-    s1p_x = pair_s1p.left + 0.5
-    s2p_x = tail_s2p.x
+    s1p_x = pair_s1p.left + 0.3
+    s2p_x = pair_s2p.x
+    block.rect("metal2", Box(tail_s2p.left, tail_s2p.bottom, s2p_x + 0.25, tail_s2p.top))
     stack(block, s1p_x, tail_s1p.y, "metal2")
     stack(block, s1p_x, pair_s1p.y, "metal2")
     block.wire("metal3", [(s1p_x, tail_s1p.y), (s1p_x, pair_s1p.y)], TRACK)
@@ -778,7 +791,7 @@ def draw_ota(layout):
 
     # vref and vfb
     gate = pair.gate_straps["vref"]
-    link(block, [(gate.right - 0.3, gate.y, "metal1"), (0.5, 22.4, "metal3")], 22.4)
+    link(block, [((s1p_x + s2p_x) / 2, gate.y, "metal1"), (0.5, 22.4, "metal3")], 22.4)
     side_port(block, "vref", 0.0, 22.4)
     gate = pair.gate_straps["vfb"]
     link(block, [(gate.left + 0.3, gate.y, "metal1"), (0.5, 28.6, "metal3")], 28.6)
@@ -804,7 +817,7 @@ def draw_ota(layout):
     vcp_x = feed_vcp.x
     gate = cascodes.gate_straps["vcp"]
     link(block, [(vcp_landing.x, vcp_landing.y, "metal3"), (vcp_x, feed_vcp.y, "metal2"),
-                 (vcp_drain.x, vcp_drain.y, "metal2"), (gate.left + 0.3, gate.y, "metal1")], 31.6)
+                 (vcp_drain.x, vcp_drain.y, "metal2"), ((d_x + a1_x) / 2, gate.y, "metal1")], 31.6)
 
     # rn and rp
     link(block, [(vcn_rn.x, vcn_rn.y, "metal2"), (xrn[0].x, xrn[0].y, "metal1")], 29.35)
@@ -813,7 +826,7 @@ def draw_ota(layout):
     link(block, [(vcp_rp.x, vcp_rp.y, "metal2"), (xrp[1].x, xrp[1].y, "metal1")], 42.5)
 
     # psrc and nsink
-    link(block, [(bias_psrc.x, bias_psrc.y, "metal2"), (source_psrc.left + 0.3, source_psrc.y, "metal2")], 30.1)
+    link(block, [(bias_psrc.x, bias_psrc.y, "metal2"), (source_psrc.right - 0.3, source_psrc.y, "metal2")], 30.1)
     gate = sink.gate_straps["nsink"]
     nsink_x = diode_nsink.x
     link(block, [(nsink_x, diode_nsink.y, "metal2"), (gate.left + 0.3, gate.y, "metal1")], 2.6)
@@ -821,7 +834,7 @@ def draw_ota(layout):
 
     # enable: en_int to both inverter gates, enb to the hold-down gate
     gate = hold_n.gate_straps["en_int"]
-    turn = hold_n.activ.left - 1.0
+    turn = hold_n.activ.left - 2.0
     link(block, [(gate.x, gate.y, "metal1"), (turn, gate.y, "metal3")], 16.2)
     gate = hold_p.gate_straps["en_int"]
     block.rect("metal1", Box(gate.x - 0.85, gate.bottom, gate.right, gate.top))
@@ -845,6 +858,9 @@ def draw_ota(layout):
 AUX_TAIL = (2.0, 20.0)          # xmt
 AUX_PAIR = (4.0, 6.0)           # xm1, xm2, two fingers each in common centroid
 AUX_MIRROR = (2.0, 8.0)         # xm3, xm4, two fingers each
+AUX_PAIR_ROW = ["vss x vss", "da A tail B vint B tail A da", "vss x vss"]
+AUX_MIRROR_ROWS = (["vdd x vdd A da", "vint B vdd x vdd"], ["vdd x vdd B vint", "da A vdd x vdd"])
+AUX_OUTPUT_ROW = ["vdd x vdd", "pa A vdd B d B vdd A pa", "vdd x vdd"]
 AUX_CAP_SIDE = 36.0             # xci
 AUX_DRIVER = (4.0, 2.0)         # xmo
 AUX_OUTPUT = (4.0, 1.0)         # xmpa, xmpb, two fingers each
@@ -875,8 +891,7 @@ def draw_aux(layout):
     # lower rows: tail, hold-down and local feed, the pair, then the transfer switch, driver and preset diode
     tier1, tier2, tier3 = 4.2, 9.0, 16.5
     tail = finger_row(block, "nmos", ["vss T tail"], *AUX_TAIL, left, tier1, {"T": ("nbias", below)})
-    pair_segments = ["vss x vss", "da A tail B vint B tail A da", "vss x vss"]
-    pair = finger_row(block, "nmos", pair_segments, *AUX_PAIR, left, tier2, {"A": ("vfb", below), "B": ("vref", above)})
+    pair = finger_row(block, "nmos", AUX_PAIR_ROW, *AUX_PAIR, left, tier2, {"A": ("vfb", below), "B": ("vref", above)})
     right = pair.activ.right + 1.0
     runb_x = pair.gate_straps["vref"].right + 0.9
     hold_n = finger_row(block, "nmos", ["runb H vss"], *AUX_HOLD_N, runb_x - 0.15, tier1, {"H": ("run", below)})
@@ -890,17 +905,15 @@ def draw_aux(layout):
 
     # upper rows: the mirror in two rows, the replica source, the output mirror and the switches
     upper = 32.0
-    mirror_lower = finger_row(block, "pmos", ["vdd x vdd A da", "vint B vdd x vdd"], *AUX_MIRROR, left, upper,
-                              {"A": ("da", below), "B": ("da", below)})
-    mirror_upper = finger_row(block, "pmos", ["vdd x vdd B vint", "da A vdd x vdd"], *AUX_MIRROR, left, upper + 4.0,
-                              {"A": ("da", below), "B": ("da", below)})
+    mirror_lower, mirror_upper = [finger_row(block, "pmos", segments, *AUX_MIRROR, left, upper + 4.0 * index,
+                                             {"A": ("da", below), "B": ("da", below)})
+                                  for index, segments in enumerate(AUX_MIRROR_ROWS)]
     replica_nets = ["vdd" if index % 2 == 0 else "rs" for index in range(AUX_REPLICA_FINGERS + 1)]
     replica = finger_row(block, "pmos", [" R ".join(replica_nets)], *AUX_REPLICA, left, upper + 8.0,
                          {"R": ("plocal", below)})
     local = finger_row(block, "pmos", ["vdd L plocal"], *AUX_LOCAL_DIODE, replica.activ.right + 1.8, upper + 8.0,
                        {"L": ("plocal", below)})
-    output_segments = ["vdd x vdd", "pa A vdd B d B vdd A pa", "vdd x vdd"]
-    output = finger_row(block, "pmos", output_segments, *AUX_OUTPUT, left, upper + 14.5,
+    output = finger_row(block, "pmos", AUX_OUTPUT_ROW, *AUX_OUTPUT, left, upper + 14.5,
                         {"A": ("pa", below), "B": ("pa", below)})
     switch = finger_row(block, "pmos", ["vpre S rs"], *AUX_PRESET_SWITCH, output.activ.right + 2.2, upper + 14.5,
                         {"S": ("run", below)})
@@ -908,20 +921,17 @@ def draw_aux(layout):
                             {"T": ("run", below)})
     hold_p = finger_row(block, "pmos", ["vdd H runb"], *AUX_HOLD_P, runb_x - 0.66, upper + 14.5, {"H": ("run", below)})
     block.rect("psd", Box(left - 0.18, upper - 0.3, mirror_lower.activ.right + 0.18, upper + 6.3))
+    report_centroids("ldo_aux", [pair], {"A": "xm1", "B": "xm2"})
+    report_centroids("ldo_aux", [mirror_lower, mirror_upper], {"A": "xm3", "B": "xm4"})
+    report_centroids("ldo_aux", [output], {"A": "xmpa", "B": "xmpb"})
 
     diode_tie(block, preset, "vpre", preset.nets("vpre"))
     diode_tie(block, local, "plocal", local.nets("plocal"))
     diode_tie(block, output, "pa", output.nets("pa"))
 
     # resistors right of the preset diode, either side of the runb column
-    def chain_at(spec, name, x, y):
-        width, length, segments = spec
-        chain, first, last = resistor_chain(layout, name, width, length, segments)
-        block.place(chain, x, y)
-        return shifted(chain.outline(), x, y), [shifted(first, x, y), shifted(last, x, y)]
-
-    xro_box, xro = chain_at(AUX_XRO, "ldo_aux_xro", preset.activ.right + 1.4, tier3 - 1.0)
-    xrro_box, xrro = chain_at(AUX_XRRO, "ldo_aux_xrro", runb_x + 0.8, tier3 - 1.0)
+    xro_box, xro = place_chain(block, AUX_XRO, "ldo_aux_xro", preset.activ.right + 1.4, tier3 - 1.0)
+    xrro_box, xrro = place_chain(block, AUX_XRRO, "ldo_aux_xrro", runb_x + 0.8, tier3 - 1.0)
     right = max(right, xrro_box.right + 1.0, local.activ.right + 1.0)
 
     # supplies

@@ -310,6 +310,97 @@ right edge, which the layout match accepts.
      - metal3
      - y 47.9
 
+ldo_loop
+--------
+
+The core is 385.54 x 244.55 um. The blocks stand in two rows on either side of a bus of metal3
+tracks. The lower row holds, from the left, ``ldo_bias``, ``ldo_ota``, ``ldo_cbuf`` and
+``ldo_pass``, with their bottom edges on one line. ``ldo_cbuf`` is mirrored, so that its sink xmb
+stands 5 um from the A1 sink on the right edge of ``ldo_ota``, and its Cm lies next to
+``ldo_pass``, which it shares vout with. The upper row holds ``ldo_aux`` over ``ldo_ota``, then
+``ldo_gain`` and ``ldo_enable``. ``ldo_gain`` is placed so that its a1 column comes down on the
+column that carries a1 up from ``ldo_ota``, 2.6 um right of that cell. MD stays among the fingers of
+MP inside ``ldo_pass``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Lower left corner in the core
+     - Size
+   * - ldo_bias
+     - 0.00, 0.00 um
+     - 110.32 x 70.40 um
+   * - ldo_ota
+     - 126.32, 0.00 um
+     - 71.28 x 58.20 um
+   * - ldo_cbuf (mirrored)
+     - 202.60, 0.00 um
+     - 65.24 x 40.54 um
+   * - ldo_pass
+     - 272.84, 0.00 um
+     - 49.88 x 51.32 um
+   * - ldo_aux
+     - 104.32, 107.00 um
+     - 83.38 x 53.70 um
+   * - ldo_gain
+     - 196.70, 107.00 um
+     - 81.90 x 131.55 um
+   * - ldo_enable
+     - 283.60, 107.00 um
+     - 89.94 x 114.38 um
+
+The bus holds, from the bottom, vss and vdd as 4 um straps with every signal track of 0.5 um
+(1 um for vout and g) between them, and above vdd a band of TopMetal1 6 um wide that carries vin.
+Every connection is a straight run from a port to its track. The port columns of ``ldo_gain`` and
+``ldo_enable`` continue down in metal2. Ports inside a block or on its side rise or fall in metal4
+from a via stack on the port, after a short run in the port's own metal out to a free column
+beside the block where needed. The side ports of ``ldo_bias`` and ``ldo_ota`` turn up in a 16 um
+gap between them and those of ``ldo_aux`` turn down in a 9 um gap before ``ldo_gain``. A track
+runs only between the columns that reach it, except for the core's ports, whose tracks run on to
+the left edge.
+
+vin reaches ``ldo_pass`` on TopMetal1, as a 6 um run from the band down to a via stack on the
+pass cell's vin bar, and the band takes the vin columns of ``ldo_gain`` and ``ldo_enable``. A vss
+strap along the bottom of the core joins the bottom straps of ``ldo_bias``, ``ldo_ota`` and
+``ldo_pass``, and rises to the bus on a 4 um metal4 strap at the left edge.
+
+Every port of the core is labelled on metal3 in the top cell. All of them are track ends at the
+left edge, except vin, which is labelled on the vin bar of ``ldo_pass``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Place, from the lower left corner of the core
+   * - vss
+     - left edge, 80.40 um up, 4 um strap
+   * - vout
+     - left edge, 83.50 um up
+   * - en_int
+     - left edge, 89.25 um up
+   * - run
+     - left edge, 90.35 um up
+   * - vref
+     - left edge, 93.05 um up
+   * - vfb
+     - left edge, 94.15 um up
+   * - en
+     - left edge, 95.25 um up
+   * - vin_ok
+     - left edge, 96.35 um up
+   * - lsh
+     - left edge, 97.45 um up
+   * - mgg
+     - left edge, 98.55 um up
+   * - vdd
+     - left edge, 101.40 um up, 4 um strap
+   * - vin
+     - 283.84 um right and 41.47 um up, on the vin bar of ``ldo_pass`` under the TopMetal1 run
+
+Substrate ties lie within 16.24 um of every N+ area outside a well across the core
+(``layout/check_rules.py``, LU.b). ``make layout-png`` draws ``doc/plots/ldo_loop_layout.png``.
+
 Kit facts
 ---------
 
@@ -391,9 +482,10 @@ Checks
 
 The commands below were run on the GDS that ``make layout`` writes. The kit's deck was run as
 ``python3 run_drc.py --path=build/gds/CELL.gds --topcell=CELL --mp=1 --no_density`` and once with
-``--antenna_only``. The layout match and extraction ran through ``signoff extract`` and
-``signoff run --only drc,lvs,pex`` on a configuration of kind analog under ``build/``, with
-``layout = "build/gds/{cell}.gds"`` and ``schematic = "cells/{cell}.spice"``.
+``--antenna_only``, or through ``signoff run --only drc`` where the table says so. The layout
+match and extraction ran through ``signoff extract`` and ``signoff run --only drc,lvs,pex`` on a
+configuration of kind analog under ``build/``, with ``layout = "build/gds/{cell}.gds"`` and
+``schematic = "cells/{cell}.spice"``, and for the core through ``signoff/loop.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -406,13 +498,23 @@ The commands below were run on the GDS that ``make layout`` writes. The kit's de
    * - ldo_pass
      - 49.88 x 51.32 um
      - no error, no antenna error
-     - matches once ``cw_g`` is left out
+     - matches
      - 215 fF (g 106 fF, vin 144 fF, vout 97 fF)
    * - ldo_cbuf
-     - 37.49 x 37.04 um
-     - no error, no antenna error
+     - 65.24 x 40.54 um
+     - no error (``signoff``), antennas not run
      - matches
-     - 56 fF (x 15 fF, vcg 10 fF)
+     - 89 fF (nbias 33 fF, x 26 fF, vcg 12 fF)
+   * - ldo_gain
+     - 81.90 x 131.55 um
+     - no error (``signoff``), antennas not run
+     - matches
+     - 462 fF (vdd 62 fF, lsh 61 fF, nl 53 fF, a1 29 fF)
+   * - ldo_enable
+     - 89.94 x 114.38 um
+     - no error (``signoff``), antennas not run
+     - matches
+     - 595 fF (vin 478 fF, hold 28 fF, sw 23 fF, g 11 fF)
    * - ldo_bias
      - 110.32 x 70.40 um
      - no error, no antenna error
@@ -429,10 +531,10 @@ The commands below were run on the GDS that ``make layout`` writes. The kit's de
      - matches
      - 166 fF (vint 22.6 fF, da 23.1 fF, d 3.6 fF)
 
-``signoff run`` refuses ``cells/ldo_pass.spice`` as long as it holds the ideal capacitor
-``cw_g``, while ``signoff extract`` matches it. The layout match does not compare junction areas.
-The drawn areas and perimeters, as Magic extracts them, differ from ``cells/ldo_pass.spice`` for
-three devices. ``ldo_cbuf`` and ``ldo_bias`` agree with their netlists.
+The layout match does not compare junction areas. The drawn areas and perimeters, as Magic
+extracts them, differ from ``cells/ldo_pass.spice`` for three devices and from
+``cells/ldo_cbuf.spice`` for xmb (given in its section). ``ldo_bias``, ``ldo_gain`` and
+``ldo_enable`` agree with their netlists within 1%, summed over the fingers of each device.
 
 .. list-table::
    :header-rows: 1

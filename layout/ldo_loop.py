@@ -525,6 +525,14 @@ def finger_tokens(fingers, source, drains, letters):
     return " ".join(tokens)
 
 
+def riser(block, x, lower, upper):
+    """metal3 at x between two pins, each given as its height and layer"""
+    for y, layer in (lower, upper):
+        if layer != "metal3":
+            stack(block, x, y, layer)
+    block.wire("metal3", [(x, lower[0]), (x, upper[0])], TRACK)
+
+
 def to_rail(block, x, y, rail, layer="metal2"):
     """a metal3 drop from a pin to a supply strap"""
     stack(block, x, y, layer)
@@ -752,9 +760,7 @@ def draw_ota(layout):
     block.rect("metal2", Box(gate.right - 0.55, d_line.bottom, right, d_line.top))
     block.port("metal2", "d", Box(right - 1.0, d_line.bottom, right, d_line.top))
     d_x = pair_d.left + 0.3
-    stack(block, d_x, pair_d.y, "metal2")
-    stack(block, d_x, d_line.y, "metal2")
-    block.wire("metal3", [(d_x, pair_d.y), (d_x, d_line.y)], TRACK)
+    riser(block, d_x, (pair_d.y, "metal2"), (d_line.y, "metal2"))
 
     # a1: the cascode, the pair, the sink cascode and the hold-down, out on the right
     a1_x = cascode_x - 1.4
@@ -770,20 +776,14 @@ def draw_ota(layout):
 
     # s1 between the sink and its cascode
     s1_x = cascode_s1.left + 0.3
-    stack(block, s1_x, sink_s1.y, "metal2")
-    stack(block, s1_x, cascode_s1.y, "metal2")
-    block.wire("metal3", [(s1_x, sink_s1.y), (s1_x, cascode_s1.y)], TRACK)
+    riser(block, s1_x, (sink_s1.y, "metal2"), (cascode_s1.y, "metal2"))
 
     # s1p and s2p: tails, pair and the degeneration ends
     s1p_x = pair_s1p.left + 0.3
     s2p_x = pair_s2p.x
     block.rect("metal2", Box(tail_s2p.left, tail_s2p.bottom, s2p_x + 0.25, tail_s2p.top))
-    stack(block, s1p_x, tail_s1p.y, "metal2")
-    stack(block, s1p_x, pair_s1p.y, "metal2")
-    block.wire("metal3", [(s1p_x, tail_s1p.y), (s1p_x, pair_s1p.y)], TRACK)
-    stack(block, s2p_x, tail_s2p.y, "metal2")
-    stack(block, s2p_x, pair_s2p.y, "metal2")
-    block.wire("metal3", [(s2p_x, tail_s2p.y), (s2p_x, pair_s2p.y)], TRACK)
+    riser(block, s1p_x, (tail_s1p.y, "metal2"), (pair_s1p.y, "metal2"))
+    riser(block, s2p_x, (tail_s2p.y, "metal2"), (pair_s2p.y, "metal2"))
     link(block, [(xrd[0].x, xrd[0].y, "metal1"), (s1p_x, 20.8, "metal3")], 20.8)
     link(block, [(xrd[1].x, xrd[1].y, "metal1"), (s2p_x, 21.6, "metal3")], 21.6)
 
@@ -820,7 +820,7 @@ def draw_ota(layout):
     # rn and rp
     link(block, [(vcn_rn.x, vcn_rn.y, "metal2"), (xrn[0].x, xrn[0].y, "metal1")], 29.35)
     stack(block, xrn[1].x, xrn[1].y, "metal1")
-    block.wire("metal3", [(xrn[1].x, xrn[1].y), (xrn[1].x, vss_rail + 0.0)], TRACK)
+    block.wire("metal3", [(xrn[1].x, xrn[1].y), (xrn[1].x, vss_rail)], TRACK)
     link(block, [(vcp_rp.x, vcp_rp.y, "metal2"), (xrp[1].x, xrp[1].y, "metal1")], 42.5)
 
     # psrc and nsink
@@ -1000,9 +1000,7 @@ def draw_aux(layout):
         block.wire("metal3", [(end.x, end.y), (end.x, vss_rail)], TRACK)
 
     # tail and nbias
-    stack(block, tail_drain.x, tail_drain.y, "metal2")
-    stack(block, tail_drain.x, pair_tail.y, "metal2")
-    block.wire("metal3", [(tail_drain.x, tail_drain.y), (tail_drain.x, pair_tail.y)], TRACK)
+    riser(block, tail_drain.x, (tail_drain.y, "metal2"), (pair_tail.y, "metal2"))
     nbias_y = 2.6
     link(block, [(row.gate_straps["nbias"].x, row.gate_straps["nbias"].y, "metal1") for row in (tail, feed)] +
          [(right - 0.5, nbias_y, "metal3")], nbias_y)
@@ -1026,14 +1024,11 @@ def draw_aux(layout):
     # vint: the pair, both mirror rows, the cap, the driver gate and both transfer switches
     vint_x, vint_upper_x = lower_vint.x, upper_vint.x
     block.rect("metal2", Box(vint_x - 0.25, pair_vint.bottom, pair_vint.right, pair_vint.top))
-    stack(block, vint_x, pair_vint.y, "metal2")
-    stack(block, vint_x, lower_vint.y, "metal2")
-    block.wire("metal3", [(vint_x, pair_vint.y), (vint_x, lower_vint.y)], TRACK)
-    block.wire("metal2", [(vint_x, lower_vint.y), (vint_x, upper - 1.7 + 4.0), (vint_upper_x, upper - 1.7 + 4.0),
+    riser(block, vint_x, (pair_vint.y, "metal2"), (lower_vint.y, "metal2"))
+    between = upper + 2.3
+    block.wire("metal2", [(vint_x, lower_vint.y), (vint_x, between), (vint_upper_x, between),
                           (vint_upper_x, upper_vint.y)], TRACK)
-    stack(block, transfer_p_vint.x, transfer_p_vint.y, "metal2")
-    stack(block, transfer_p_vint.x, upper_vint.y, "metal2")
-    block.wire("metal3", [(transfer_p_vint.x, transfer_p_vint.y), (transfer_p_vint.x, upper_vint.y)], TRACK)
+    riser(block, transfer_p_vint.x, (transfer_p_vint.y, "metal2"), (upper_vint.y, "metal2"))
     block.rect("metal2", Box(transfer_p_vint.x - 0.25, upper_vint.y - 0.25, upper_vint.right, upper_vint.y + 0.25))
     vint_y = vint_landing.y
     gate = driver.gate_straps["vint"]
@@ -1051,35 +1046,25 @@ def draw_aux(layout):
     vpre_x = (switch.activ.right + transfer_p.activ.left) / 2
     block.wire("metal2", [(switch_vpre.x, switch_vpre.y), (switch_vpre.x, transfer_p_vpre.y),
                           (transfer_p_vpre.x, transfer_p_vpre.y)], TRACK)
-    stack(block, vpre_x, transfer_p_vpre.y, "metal2")
-    stack(block, vpre_x, preset_vpre.y, "metal2")
     block.rect("metal2", Box(preset_vpre.left, preset_vpre.bottom, vpre_x + 0.25, preset_vpre.top))
-    block.wire("metal3", [(vpre_x, transfer_p_vpre.y), (vpre_x, preset_vpre.y)], TRACK)
+    riser(block, vpre_x, (preset_vpre.y, "metal2"), (transfer_p_vpre.y, "metal2"))
     link(block, [(transfer_n_vpre.x, transfer_n_vpre.y, "metal2"), (vpre_x, 23.1, "metal3")], 23.1)
 
     # rs between the replica and the preset switch
-    stack(block, switch_rs.x, switch_rs.y, "metal2")
-    stack(block, switch_rs.x, replica_rs.y, "metal2")
-    block.wire("metal3", [(switch_rs.x, switch_rs.y), (switch_rs.x, replica_rs.y)], TRACK)
+    riser(block, switch_rs.x, (switch_rs.y, "metal2"), (replica_rs.y, "metal2"))
 
     # pa from the driver to the output mirror's gates
     gate = output.gate_straps["pa"]
-    stack(block, driver_pa.x, driver_pa.y, "metal2")
-    stack(block, driver_pa.x, gate.y, "metal1")
-    block.wire("metal3", [(driver_pa.x, driver_pa.y), (driver_pa.x, gate.y)], TRACK)
+    riser(block, driver_pa.x, (driver_pa.y, "metal2"), (gate.y, "metal1"))
 
     # plocal: the feed, the local diode and the replica's gates
     gate, diode = replica.gate_straps["plocal"], local.gate_straps["plocal"]
     block.rect("metal1", Box(gate.right - 0.1, diode.bottom, diode.left + 0.1, diode.top))
     plocal_x = feed_plocal.x
-    stack(block, plocal_x, feed_plocal.y, "metal2")
-    stack(block, plocal_x, diode.y, "metal1")
-    block.wire("metal3", [(plocal_x, feed_plocal.y), (plocal_x, diode.y)], TRACK)
+    riser(block, plocal_x, (feed_plocal.y, "metal2"), (diode.y, "metal1"))
 
     # runb: the hold-down pair and the lower transfer switch
-    stack(block, runb_x, hold_n_runb.y, "metal2")
-    stack(block, runb_x, hold_p_runb.y, "metal2")
-    block.wire("metal3", [(runb_x, hold_n_runb.y), (runb_x, hold_p_runb.y)], TRACK)
+    riser(block, runb_x, (hold_n_runb.y, "metal2"), (hold_p_runb.y, "metal2"))
     gate = transfer_n.gate_straps["runb"]
     link(block, [(gate.x, gate.y, "metal1"), (runb_x, 14.8, "metal3")], 14.8)
 

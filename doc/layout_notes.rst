@@ -356,47 +356,48 @@ Every connection is a straight run from a port to its track. The port columns of
 ``ldo_enable`` continue down in metal2. Ports inside a block or on its side rise or fall in metal4
 from a via stack on the port, after a short run in the port's own metal out to a free column
 beside the block where needed. The side ports of ``ldo_bias`` and ``ldo_ota`` turn up in a 16 um
-gap between them and those of ``ldo_aux`` turn down in a 9 um gap before ``ldo_gain``. A track
-runs only between the columns that reach it, except for the core's ports, whose tracks run on to
-the left edge.
+gap between them and those of ``ldo_aux`` turn down in a 9 um gap before ``ldo_gain``. vss and vdd
+run on to the left edge. Every other track runs only between the columns that reach it, because
+each signal track out to the edge added about 50 fF: with lsh, mgg, vref and vfb run out to the
+edge, the droop of the extracted core at ff_hot was 156.2 mV, and 145.7 mV without.
 
 vin reaches ``ldo_pass`` on TopMetal1, as a 6 um run from the band down to a via stack on the
 pass cell's vin bar, and the band takes the vin columns of ``ldo_gain`` and ``ldo_enable``. A vss
 strap along the bottom of the core joins the bottom straps of ``ldo_bias``, ``ldo_ota`` and
 ``ldo_pass``, and rises to the bus on a 4 um metal4 strap at the left edge.
 
-Every port of the core is labelled on metal3 in the top cell. All of them are track ends at the
-left edge, except vin, which is labelled on the vin bar of ``ldo_pass``.
+Every port of the core is labelled on metal3 in the top cell, vss and vdd at the left edge, the
+other ports at the left end of their tracks, and vin on the vin bar of ``ldo_pass``.
 
 .. list-table::
    :header-rows: 1
 
    * - Port
-     - Place, from the lower left corner of the core
+     - Label, from the lower left corner of the core
    * - vss
-     - left edge, 80.40 um up, 4 um strap
+     - 0.50, 80.40 um, 4 um strap
    * - vout
-     - left edge, 83.50 um up
+     - 276.84, 83.50 um
    * - en_int
-     - left edge, 89.25 um up
+     - 133.72, 89.25 um
    * - run
-     - left edge, 90.35 um up
+     - 134.92, 90.35 um
    * - vref
-     - left edge, 93.05 um up
+     - 141.72, 93.05 um
    * - vfb
-     - left edge, 94.15 um up
+     - 142.92, 94.15 um
    * - en
-     - left edge, 95.25 um up
+     - 131.32, 95.25 um
    * - vin_ok
-     - left edge, 96.35 um up
+     - 132.52, 96.35 um
    * - lsh
-     - left edge, 97.45 um up
+     - 217.80, 97.45 um
    * - mgg
-     - left edge, 98.55 um up
+     - 217.00, 98.55 um
    * - vdd
-     - left edge, 101.40 um up, 4 um strap
+     - 0.50, 101.40 um, 4 um strap
    * - vin
-     - 283.84 um right and 41.47 um up, on the vin bar of ``ldo_pass`` under the TopMetal1 run
+     - 293.84, 47.47 um, under the TopMetal1 run
 
 Substrate ties lie within 16.24 um of every N+ area outside a well across the core
 (``layout/check_rules.py``, LU.b). ``make layout-png`` draws ``doc/plots/ldo_loop_layout.png``.

@@ -2547,16 +2547,17 @@ def draw_loop(layout, blocks):
     top.cuts("via3", Box(side.left, bottom_strap.bottom, side.right, bottom_strap.top), 0.05)
     top.cuts("via3", Box(side.left, tracks["vss"].bottom, side.right, tracks["vss"].top), 0.05)
 
-    # tracks from the left edge, where the core's ports are
+    # supplies from the left edge, every other track only between the columns that reach it, because
+    # a signal track run out to the edge loads the gate of mg and the amplifier inputs
     for net, track in tracks.items():
-        if not reach[net] and net not in LOOP_PORTS:
+        if not reach[net]:
             continue
-        start = left if net in LOOP_PORTS else min(reach[net]) - 0.5
+        start = left if net in ("vss", "vdd") else min(reach[net]) - 0.5
         end = max(reach[net] + [left + SUPPLY_WIDTH]) + 0.5
         box = Box(start, track.bottom, end, track.top)
         top.rect("metal3", box)
         if net in LOOP_PORTS:
-            top.port("metal3", net, Box(left, track.bottom, left + 1.0, track.top))
+            top.port("metal3", net, Box(start, track.bottom, start + 1.0, track.top))
     for name, box in boxes.items():
         print(f"{name}: {box.width:.2f} x {box.height:.2f} um at {box.left:.2f}, {box.bottom:.2f}"
               + ("" if name in placed else " (reserved)"))

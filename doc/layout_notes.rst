@@ -377,27 +377,27 @@ other ports at the left end of their tracks, and vin on the vin bar of ``ldo_pas
    * - vss
      - 0.50, 80.40 um, 4 um strap
    * - vout
-     - 276.84, 83.50 um
+     - 266.84, 83.50 um
    * - en_int
-     - 133.72, 89.25 um
+     - 123.72, 89.25 um
    * - run
-     - 134.92, 90.35 um
+     - 124.92, 90.35 um
    * - vref
-     - 141.72, 93.05 um
+     - 131.72, 93.05 um
    * - vfb
-     - 142.92, 94.15 um
+     - 132.92, 94.15 um
    * - en
-     - 131.32, 95.25 um
+     - 121.32, 95.25 um
    * - vin_ok
-     - 132.52, 96.35 um
+     - 122.52, 96.35 um
    * - lsh
-     - 217.80, 97.45 um
+     - 207.80, 97.45 um
    * - mgg
-     - 217.00, 98.55 um
+     - 207.00, 98.55 um
    * - vdd
      - 0.50, 101.40 um, 4 um strap
    * - vin
-     - 293.84, 47.47 um, under the TopMetal1 run
+     - 283.84, 41.47 um, under the TopMetal1 run
 
 Substrate ties lie within 16.24 um of every N+ area outside a well across the core
 (``layout/check_rules.py``, LU.b). ``make layout-png`` draws ``doc/plots/ldo_loop_layout.png``.

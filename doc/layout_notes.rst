@@ -156,8 +156,10 @@ pmos, with xmrq and xmrr beside xmrp, whose pc they copy, and the start-up clamp
 xmpl beside its source xmcs.
 
 The ports are on the bottom edge, at these distances from the left edge: mgg 0.30 um, lsh 1.10 um,
-vin 1.90 um, g 2.70 um, a1 3.50 um, run 4.30 um, en_int 5.10 um, pbias 5.90 um, nbias 6.70 um,
-vss 7.50 um and vdd 8.30 um.
+vin 1.90 um, g 2.70 um, run 3.50 um, en_int 4.30 um, pbias 5.10 um, nbias 5.90 um, vss 6.70 um,
+a1 7.50 um and vdd 8.30 um. The a1 column runs between the two supply columns. Beside the g
+column it coupled 5.8 fF from g to a1, and 6 fF there raised the droop of the schematic at ff_hot
+from about 113 mV to 118 mV.
 
 ldo_enable
 ----------
@@ -313,7 +315,7 @@ right edge, which the layout match accepts.
 ldo_loop
 --------
 
-The core is 385.54 x 244.55 um. The blocks stand in two rows on either side of a bus of metal3
+The core is 381.54 x 244.55 um. The blocks stand in two rows on either side of a bus of metal3
 tracks. The lower row holds, from the left, ``ldo_bias``, ``ldo_ota``, ``ldo_cbuf`` and
 ``ldo_pass``, with their bottom edges on one line. ``ldo_cbuf`` is mirrored, so that its sink xmb
 stands 5 um from the A1 sink on the right edge of ``ldo_ota``, and its Cm lies next to
@@ -341,13 +343,13 @@ MP inside ``ldo_pass``.
      - 272.84, 0.00 um
      - 49.88 x 51.32 um
    * - ldo_aux
-     - 104.32, 107.00 um
+     - 100.32, 107.00 um
      - 83.38 x 53.70 um
    * - ldo_gain
-     - 196.70, 107.00 um
+     - 192.70, 107.00 um
      - 81.90 x 131.55 um
    * - ldo_enable
-     - 283.60, 107.00 um
+     - 279.60, 107.00 um
      - 89.94 x 114.38 um
 
 The bus holds, from the bottom, vss and vdd as 4 um straps with every signal track of 0.5 um
@@ -391,9 +393,9 @@ other ports at the left end of their tracks, and vin on the vin bar of ``ldo_pas
    * - vin_ok
      - 122.52, 96.35 um
    * - lsh
-     - 207.80, 97.45 um
+     - 203.80, 97.45 um
    * - mgg
-     - 207.00, 98.55 um
+     - 203.00, 98.55 um
    * - vdd
      - 0.50, 101.40 um, 4 um strap
    * - vin

@@ -2263,7 +2263,8 @@ GAIN_PMOS = [
     mos("pmos", "runb", "run", "vdd", 1.0, 0.13),             # xmci
     mos("pmos", "enb", "en_int", "vdd", 1.0, 0.13),           # xmhi
 ]
-GAIN_PORTS = ["vdd", "vss", "nbias", "pbias", "en_int", "run", "a1", "g", "vin", "lsh", "mgg"]
+# a1 runs between the supplies, away from g, whose swing it would feel through the column's side
+GAIN_PORTS = ["vdd", "a1", "vss", "nbias", "pbias", "en_int", "run", "g", "vin", "lsh", "mgg"]
 
 
 def draw_gain(layout):

@@ -159,7 +159,7 @@ The ports are on the bottom edge, at these distances from the left edge: mgg 0.3
 vin 1.90 um, g 2.70 um, run 3.50 um, en_int 4.30 um, pbias 5.10 um, nbias 5.90 um, vss 6.70 um,
 a1 7.50 um and vdd 8.30 um. The a1 column runs between the two supply columns. Beside the g
 column it coupled 5.8 fF from g to a1, and 6 fF there raised the droop of the schematic at ff_hot
-from about 113 mV to 118 mV.
+from 113.6 mV to 118.0 mV.
 
 ldo_enable
 ----------
@@ -400,6 +400,11 @@ other ports at the left end of their tracks, and vin on the vin bar of ``ldo_pas
      - 0.50, 101.40 um, 4 um strap
    * - vin
      - 283.84, 41.47 um, under the TopMetal1 run
+
+A1 is the node that the wiring must spare. On the schematic at ff_hot, 50 fF more from a1 to
+ground raised the droop from 113.6 mV to 126.3 mV, while 50 fF more on g left it at 113.6 mV. The
+extracted core carries 52.7 fF on a1, of which about 15 fF lie in ``ldo_ota`` and 29 fF in
+``ldo_gain``.
 
 Substrate ties lie within 16.24 um of every N+ area outside a well across the core
 (``layout/check_rules.py``, LU.b). ``make layout-png`` draws ``doc/plots/ldo_loop_layout.png``.

@@ -45,7 +45,9 @@ Each net of a row is joined by a metal2 band at its own height over the diffusio
 vertically and metal4 horizontally, so a net crosses every other net without a via, and the
 routes are placed on distinct columns and heights by hand. The signal ports are 0.5 um metal3
 shapes at the left or right edge, reached by metal4. vss and vdd are 2 um metal3 straps along the
-bottom and top edges, over a ptap row and an n+ tie row.
+bottom and top edges, over a ptap row and an n+ tie row. A second ptap row between the nmos and
+pmos rows and a second n+ row at the bottom of the well are joined to vss and vdd in metal, because
+a tie that reaches its supply only through the substrate or the well does little against latch-up.
 
 ldo_ota
 -------

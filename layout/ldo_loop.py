@@ -675,9 +675,10 @@ def draw_ota(layout):
     tie = Box(0.5, 0.6, right - 0.5, 1.38)
     block.tie_row(tie)
     block.vias("metal1", "metal3", tie)
-    block.tie_row(Box(xrd_box.right + 1.0, 29.5, right - 0.5, 30.28))
+    middle_tie = block.tie_row(Box(xrd_box.right + 1.0, 29.5, right - 0.5, 30.28)).activ
     block.rect("nwell", Box(well_left, 31.6, right, top))
-    block.tap("n", Box(well_left + 1.0, 32.2, right - 1.0, 33.2))
+    lower_well_tie = Box(well_left + 1.0, 32.2, right - 1.0, 33.2)
+    block.tap("n", lower_well_tie)
     well_tie = Box(well_left + 1.0, top - 1.5, right - 1.0, top - 0.5)
     block.tap("n", well_tie)
     block.rect("metal3", Box(0.0, top - 2.0, right, top))
@@ -746,6 +747,11 @@ def draw_ota(layout):
     block.rect("metal2", Box(hold_vss.left, pair_dummies[0].top - 0.1, pair_dummies[0].left + 0.5, hold_vss.top))
     for pin in [mirror_vdd, source_vdd, vcn_vdd, feed_vdd, hold_p_vdd] + dummy_vdd:
         to_rail(block, pin.left + 0.3, pin.y, vdd_rail)
+    to_rail(block, right - 1.4, lower_well_tie.y, vdd_rail, "metal1")
+
+    # the middle ties reach vss through the pair's dummies
+    for strip in (pair.nets("vss")[0], pair.nets("vss")[-1]):
+        block.rect("metal1", Box(strip.left, pair.activ.top + 0.28, strip.right, middle_tie.bottom + 0.1))
     to_rail(block, mirror_vdd.right - 0.3, mirror_vdd.y, vdd_rail)
     stack(block, xrp[0].x, xrp[0].y, "metal1")
     block.wire("metal3", [(xrp[0].x, xrp[0].y), (xrp[0].x, vdd_rail)], TRACK)
@@ -939,10 +945,11 @@ def draw_aux(layout):
     tie = Box(0.5, 0.6, right - 0.5, 1.38)
     block.tie_row(tie)
     block.vias("metal1", "metal3", tie)
-    block.tie_row(Box(left - 0.5, 26.3, right - 0.5, 27.08))
+    middle_tie = block.tie_row(Box(left - 0.5, 26.3, right - 0.5, 27.08)).activ
     well_left = left - 1.5
     block.rect("nwell", Box(well_left, 28.3, right, top))
-    block.tap("n", Box(well_left + 1.0, 29.0, right - 1.0, 30.0))
+    lower_well_tie = Box(well_left + 1.0, 29.0, right - 1.0, 30.0)
+    block.tap("n", lower_well_tie)
     well_tie = Box(well_left + 1.0, top - 1.5, right - 1.0, top - 0.5)
     block.tap("n", well_tie)
     block.rect("metal3", Box(0.0, top - 2.0, right, top))
@@ -998,6 +1005,8 @@ def draw_aux(layout):
     for end in (xro[0], xrro[1]):
         stack(block, end.x, end.y, "metal1")
         block.wire("metal3", [(end.x, end.y), (end.x, vss_rail)], TRACK)
+        block.rect("metal1", Box(end.left, end.bottom, end.right, middle_tie.bottom + 0.1))
+    to_rail(block, right - 1.8, lower_well_tie.y, vdd_rail, "metal1")
 
     # tail and nbias
     riser(block, tail_drain.x, (tail_drain.y, "metal2"), (pair_tail.y, "metal2"))

@@ -418,7 +418,7 @@ def finger_row(block, kind, segments, finger, length, x, y, gates, gap=ROW_GAP):
             for strip in (left, right):
                 block.rect("metal1", Box(strip.left, top - 0.1, strip.right, top + 0.54))
 
-        # poly bars over each run of live fingers on one gate net
+        # poly bars over live runs
         run = []
         for gate, letter in list(zip(polys, letters)) + [(None, None)]:
             if run and (letter is None or gates.get(letter) != gates[run[0][1]]):
@@ -436,7 +436,7 @@ def finger_row(block, kind, segments, finger, length, x, y, gates, gap=ROW_GAP):
                 run.append((gate, letter))
         x = activ.right + gap
 
-    # one metal1 strap for each gate net, under or over the whole row
+    # gate straps
     activ = row.activ
     for net, side in set(gates.values()):
         polys = [box for box, letter in row.fingers if gates.get(letter) == (net, side)]
@@ -449,7 +449,7 @@ def finger_row(block, kind, segments, finger, length, x, y, gates, gap=ROW_GAP):
         block.rect("metal1", strap)
         row.gate_straps[net] = strap
 
-    # one implant over the whole row
+    # one implant per row
     if kind == "pmos":
         block.rect("psd", Box(activ.left - 0.18, activ.bottom - 0.3, activ.right + 0.18, activ.top + 0.3))
     return row
@@ -555,7 +555,7 @@ def side_port(block, name, left, y):
     stack(block, left + 0.5, y, "metal3", "metal4")
 
 
-# ldo_ota, as in cells/ldo_ota.spice: finger width and length
+# ldo_ota, as in cells/ldo_ota.spice (finger width and length)
 OTA_PAIR = (4.0, 0.13)          # xm1, xm2, two fingers each in common centroid
 OTA_TAIL = (2.0, 2.0)           # xmt1, xmt2
 OTA_MIRROR = (20.0, 0.2)        # xm3, xm4
@@ -597,7 +597,7 @@ def draw_ota(layout):
     block = Drawing(layout, "ldo_ota")
     below, above = "below", "above"
 
-    # lower band: the bias devices and the a1 sink, then the hold-down, tails, pair and sink cascode
+    # lower band
     tier1, tier2, upper = 4.2, 18.0, 35.0
     x = 27.0
     vcp_feed = finger_row(block, "nmos", ["vss P vcp"], *OTA_VCP_FEED, x, tier1, {"P": ("nbias", below)})
@@ -629,7 +629,7 @@ def draw_ota(layout):
                       {"D": ("enb", below)})
     hold_n = finger_row(block, "nmos", ["vss H enb"], *OTA_HOLD_N, tail_x - 3.0, tier2, {"H": ("en_int", below)})
 
-    # upper band: the pmos rows in one well, the mirror and its cascodes on the right
+    # upper band in one well
     fingers = interdigitated_rows(*OTA_SOURCE_FINGERS, 1)[0]
     source_segment = finger_tokens(fingers, "vdd", {"p": "d", "d": "psrc"}, {"p": "P", "d": "R"})
     cascode_left = right - 0.8 - row_width(OTA_CASCODE_ROW, OTA_CASCODE[1])
@@ -662,13 +662,13 @@ def draw_ota(layout):
     diode_tie(block, vcp_diode, "vcp", vcp_diode.nets("vcp"))
     diode_tie(block, source, "psrc", source.nets("psrc"))
 
-    # resistors: the degeneration under the caps, the two bias resistors left of the well
+    # resistors
     xrd_box, xrd = place_chain(block, OTA_XRD, "ldo_ota_xrd", 2.0, 3.0)
     xrn_box, xrn = place_chain(block, OTA_XRN, "ldo_ota_xrn", 2.0, upper - 2.6)
     xrp_box, xrp = place_chain(block, OTA_XRP, "ldo_ota_xrp", xrn_box.right + 1.0, upper - 2.6)
     well_left = hold_p.activ.left - 1.5
 
-    # supplies: ties and straps along the bottom and top edges
+    # supply straps and ties
     top = upper + 23.2
     vss_rail, vdd_rail = 1.0, top - 1.0
     block.rect("metal3", Box(0.0, 0.0, right, 2.0))
@@ -684,7 +684,7 @@ def draw_ota(layout):
     block.rect("metal3", Box(0.0, top - 2.0, right, top))
     block.vias("metal1", "metal3", well_tie)
 
-    # caps over the degeneration resistor, landings on their right
+    # caps over the degeneration resistor
     cap_n = block.device("cmim", xrd_box.left + 1.0, 6.6, w=OTA_CAP_SIDE, l=OTA_CAP_SIDE)
     cap_p = block.device("cmim", xrd_box.left + 12.8, 6.6, w=OTA_CAP_SIDE, l=OTA_CAP_SIDE)
     vcn_landing = topmetal_tab(block, cap_n, "right", to="metal3")
@@ -749,7 +749,7 @@ def draw_ota(layout):
         to_rail(block, pin.left + 0.3, pin.y, vdd_rail)
     to_rail(block, right - 1.4, lower_well_tie.y, vdd_rail, "metal1")
 
-    # the middle ties reach vss through the pair's dummies
+    # middle ties to vss
     for strip in (pair.nets("vss")[0], pair.nets("vss")[-1]):
         block.rect("metal1", Box(strip.left, pair.activ.top + 0.28, strip.right, middle_tie.bottom + 0.1))
     to_rail(block, mirror_vdd.right - 0.3, mirror_vdd.y, vdd_rail)
@@ -759,7 +759,7 @@ def draw_ota(layout):
     stack(block, well_left - 0.6, vdd_landing.y, "metal3", "metal4")
     block.wire("metal3", [(well_left - 0.6, vdd_landing.y), (well_left - 0.6, vdd_rail)], TRACK)
 
-    # d: the cascode's drains, the mirror gate, the pair and the source, out on the right
+    # d
     gate = mirror.gate_straps["d"]
     stack(block, gate.right - 0.3, gate.y, "metal1", "metal2")
     block.wire("metal2", [(gate.right - 0.3, gate.y), (gate.right - 0.3, d_line.y)], TRACK)
@@ -768,7 +768,7 @@ def draw_ota(layout):
     d_x = pair_d.left + 0.3
     riser(block, d_x, (pair_d.y, "metal2"), (d_line.y, "metal2"))
 
-    # a1: the cascode, the pair, the sink cascode and the hold-down, out on the right
+    # a1
     a1_x = cascode_x - 1.4
     block.rect("metal2", Box(cascode_a1_band.left, cascode_a1_band.bottom, a1_x + 0.3, cascode_a1_band.top))
     block.rect("metal2", Box(hold_a1.left, pair_a1.bottom, a1_x + 0.3, pair_a1.top))
@@ -780,11 +780,11 @@ def draw_ota(layout):
     block.wire("metal3", [(a1_x, a1_y), (right - TRACK / 2, a1_y)], TRACK)
     block.port("metal3", "a1", Box(right - 1.0, a1_y - TRACK / 2, right, a1_y + TRACK / 2))
 
-    # s1 between the sink and its cascode
+    # sink to cascode
     s1_x = cascode_s1.left + 0.3
     riser(block, s1_x, (sink_s1.y, "metal2"), (cascode_s1.y, "metal2"))
 
-    # s1p and s2p: tails, pair and the degeneration ends
+    # s1p and s2p
     s1p_x = pair_s1p.left + 0.3
     s2p_x = pair_s2p.x
     block.rect("metal2", Box(tail_s2p.left, tail_s2p.bottom, s2p_x + 0.25, tail_s2p.top))
@@ -801,7 +801,7 @@ def draw_ota(layout):
     link(block, [(gate.left + 0.3, gate.y, "metal1"), (0.5, 28.6, "metal3")], 28.6)
     side_port(block, "vfb", 0.0, 28.6)
 
-    # nbias: tails, source bias and vcp feed
+    # nbias
     nbias_y = 15.4
     points = [(tails.gate_straps["nbias"].x, tails.gate_straps["nbias"].y, "metal1"),
               (vcp_feed.gate_straps["nbias"].left + 0.3, vcp_feed.gate_straps["nbias"].y, "metal1")]
@@ -810,14 +810,14 @@ def draw_ota(layout):
     link(block, points + [(0.5, nbias_y, "metal3")], nbias_y)
     side_port(block, "nbias", 0.0, nbias_y)
 
-    # vcn: cap, diode, sink cascode gate, feed
+    # vcn
     vcn_y = 14.6
     gate = sink_cascode.gate_straps["vcn"]
     vcn_x = vcn_drain.x
     link(block, [(vcn_landing.x, vcn_landing.y, "metal3"), (vcn_x, vcn_drain.y, "metal2"),
                  (gate.right - 0.3, gate.y, "metal1"), (vcn_drain_p.x, vcn_drain_p.y, "metal2")], vcn_y)
 
-    # vcp: cap, feed, diode, cascode gates
+    # vcp
     vcp_x = feed_vcp.x
     gate = cascodes.gate_straps["vcp"]
     link(block, [(vcp_landing.x, vcp_landing.y, "metal3"), (vcp_x, feed_vcp.y, "metal2"),
@@ -836,7 +836,7 @@ def draw_ota(layout):
     link(block, [(nsink_x, diode_nsink.y, "metal2"), (gate.left + 0.3, gate.y, "metal1")], 2.6)
     link(block, [(nsink_x, diode_nsink.y, "metal2"), (feed_nsink.x, feed_nsink.y, "metal2")], 30.85)
 
-    # enable: en_int to both inverter gates, enb to the hold-down gate
+    # en_int and enb
     gate = hold_n.gate_straps["en_int"]
     turn = hold_n.activ.left - 2.0
     link(block, [(gate.x, gate.y, "metal1"), (turn, gate.y, "metal3")], 16.2)
@@ -848,7 +848,7 @@ def draw_ota(layout):
     link(block, [(hold_n_enb.x, hold_n_enb.y, "metal2"), (hold_p_enb.x, hold_p_enb.y, "metal2"),
                  (gate.x, gate.y, "metal1")], 32.35)
 
-    # pbias to both feeds
+    # pbias
     gates = [row.gate_straps["pbias"] for row in (sink_feed, vcn_feed)]
     link(block, [(gate.x, gate.y, "metal1") for gate in gates] + [(0.5, 33.85, "metal3")], 33.85)
     side_port(block, "pbias", 0.0, 33.85)
@@ -858,7 +858,7 @@ def draw_ota(layout):
     return block
 
 
-# ldo_aux, as in cells/ldo_aux.spice: finger width and length
+# ldo_aux, as in cells/ldo_aux.spice (finger width and length)
 AUX_TAIL = (2.0, 20.0)          # xmt
 AUX_PAIR = (4.0, 6.0)           # xm1, xm2, two fingers each in common centroid
 AUX_MIRROR = (2.0, 8.0)         # xm3, xm4, two fingers each
@@ -887,12 +887,12 @@ def draw_aux(layout):
     below, above = "below", "above"
     left = 42.0
 
-    # integrating cap on the left, its plates landed on its right
+    # integrating cap
     cap = block.device("cmim", 1.1, 3.1, w=AUX_CAP_SIDE, l=AUX_CAP_SIDE)
     vint_landing = topmetal_tab(block, cap, "right", to="metal3")
     vss_landing = bottom_tab(block, cap, cap.outline("metal5").bottom + 1.0, to="metal3")
 
-    # lower rows: tail, hold-down and local feed, the pair, then the transfer switch, driver and preset diode
+    # lower rows
     tier1, tier2, tier3 = 4.2, 9.0, 16.5
     tail = finger_row(block, "nmos", ["vss T tail"], *AUX_TAIL, left, tier1, {"T": ("nbias", below)})
     pair = finger_row(block, "nmos", AUX_PAIR_ROW, *AUX_PAIR, left, tier2, {"A": ("vfb", below), "B": ("vref", above)})
@@ -907,7 +907,7 @@ def draw_aux(layout):
     preset = finger_row(block, "nmos", ["sr R vpre R sr R vpre R sr"], *AUX_PRESET_DIODE, driver.activ.right + 1.8,
                         tier3, {"R": ("vpre", below)})
 
-    # upper rows: the mirror in two rows, the replica source, the output mirror and the switches
+    # upper rows
     upper = 32.0
     mirror_lower, mirror_upper = [finger_row(block, "pmos", segments, *AUX_MIRROR, left, upper + 4.0 * index,
                                              {"A": ("da", below), "B": ("da", below)})
@@ -933,12 +933,12 @@ def draw_aux(layout):
     diode_tie(block, local, "plocal", local.nets("plocal"))
     diode_tie(block, output, "pa", output.nets("pa"))
 
-    # resistors right of the preset diode, either side of the runb column
+    # resistors beside the preset diode
     xro_box, xro = place_chain(block, AUX_XRO, "ldo_aux_xro", preset.activ.right + 1.4, tier3 - 1.0)
     xrro_box, xrro = place_chain(block, AUX_XRRO, "ldo_aux_xrro", runb_x + 0.8, tier3 - 1.0)
     right = max(right, xrro_box.right + 1.0, local.activ.right + 1.0)
 
-    # supplies
+    # supply straps and ties
     top = upper + 21.7
     vss_rail, vdd_rail = 1.0, top - 1.0
     block.rect("metal3", Box(0.0, 0.0, right, 2.0))
@@ -1021,7 +1021,7 @@ def draw_aux(layout):
         link(block, [(gate.right - 0.3, gate.y, "metal1"), (right - 0.5, gate.y, "metal3")], gate.y)
         side_port(block, net, right - 1.0, gate.y)
 
-    # da: the pair, both mirror rows and their gates
+    # da
     da_x, da_upper_x = lower_da.x, upper_da.x
     turn = upper + 2.6
     for y, layer in ((pair_da.y, "metal2"), (mirror_lower.gate_straps["da"].y, "metal1"), (lower_da.y, "metal2")):
@@ -1030,7 +1030,7 @@ def draw_aux(layout):
         stack(block, da_upper_x, y, layer)
     block.wire("metal3", [(da_x, pair_da.y), (da_x, turn), (da_upper_x, turn), (da_upper_x, upper_da.y)], TRACK)
 
-    # vint: the pair, both mirror rows, the cap, the driver gate and both transfer switches
+    # vint
     vint_x, vint_upper_x = lower_vint.x, upper_vint.x
     block.rect("metal2", Box(vint_x - 0.25, pair_vint.bottom, pair_vint.right, pair_vint.top))
     riser(block, vint_x, (pair_vint.y, "metal2"), (lower_vint.y, "metal2"))
@@ -1051,7 +1051,7 @@ def draw_aux(layout):
     link(block, [(driver_so.x, driver_so.y, "metal2"), (xro[1].x, xro[1].y, "metal1")], 22.3)
     link(block, [(preset_sr.left + 0.3, preset_sr.y, "metal2"), (xrro[0].x, xrro[0].y, "metal1")], 24.5)
 
-    # vpre: the preset diode, both transfer switches and the preset switch
+    # vpre
     vpre_x = (switch.activ.right + transfer_p.activ.left) / 2
     block.wire("metal2", [(switch_vpre.x, switch_vpre.y), (switch_vpre.x, transfer_p_vpre.y),
                           (transfer_p_vpre.x, transfer_p_vpre.y)], TRACK)
@@ -1059,25 +1059,25 @@ def draw_aux(layout):
     riser(block, vpre_x, (preset_vpre.y, "metal2"), (transfer_p_vpre.y, "metal2"))
     link(block, [(transfer_n_vpre.x, transfer_n_vpre.y, "metal2"), (vpre_x, 23.1, "metal3")], 23.1)
 
-    # rs between the replica and the preset switch
+    # rs
     riser(block, switch_rs.x, (switch_rs.y, "metal2"), (replica_rs.y, "metal2"))
 
-    # pa from the driver to the output mirror's gates
+    # pa
     gate = output.gate_straps["pa"]
     riser(block, driver_pa.x, (driver_pa.y, "metal2"), (gate.y, "metal1"))
 
-    # plocal: the feed, the local diode and the replica's gates
+    # plocal
     gate, diode = replica.gate_straps["plocal"], local.gate_straps["plocal"]
     block.rect("metal1", Box(gate.right - 0.1, diode.bottom, diode.left + 0.1, diode.top))
     plocal_x = feed_plocal.x
     riser(block, plocal_x, (feed_plocal.y, "metal2"), (diode.y, "metal1"))
 
-    # runb: the hold-down pair and the lower transfer switch
+    # runb
     riser(block, runb_x, (hold_n_runb.y, "metal2"), (hold_p_runb.y, "metal2"))
     gate = transfer_n.gate_straps["runb"]
     link(block, [(gate.x, gate.y, "metal1"), (runb_x, 14.8, "metal3")], 14.8)
 
-    # run: the upper gates joined in metal1, down to the hold-down gate and out on the right
+    # run
     gates = [row.gate_straps["run"] for row in (switch, transfer_p, hold_p)]
     run_x = xrro_box.x
     bar = Box(gates[0].left, gates[0].bottom, run_x + 0.25, gates[0].top)
@@ -1089,7 +1089,7 @@ def draw_aux(layout):
     link(block, [(run_x, bar.y, "metal3"), (gate.x - 1.0, gate.y, "metal1"), (right - 0.5, run_y, "metal3")], run_y)
     side_port(block, "run", right - 1.0, run_y)
 
-    # d out on the right, pbias passes through
+    # d, and pbias on its own
     d_y = output_d.y
     link(block, [(output_d.x, d_y, "metal2"), (right - 0.5, d_y, "metal3")], d_y)
     side_port(block, "d", right - 1.0, d_y)

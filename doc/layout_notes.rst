@@ -251,12 +251,12 @@ The commands below were run on the GDS that ``make layout`` writes. The kit's de
      - 71.28 x 58.20 um
      - no error, no antenna error
      - matches
-     - 328 fF (a1 14.5 fF, d 22.0 fF)
+     - 329 fF (a1 14.5 fF, d 22.1 fF)
    * - ldo_aux
      - 83.38 x 53.70 um
      - no error, no antenna error
      - matches
-     - 166 fF (vint 22.6 fF, da 23.1 fF, d 3.6 fF)
+     - 167 fF (vint 22.6 fF, da 23.1 fF, d 3.7 fF)
 
 ``signoff run`` refuses ``cells/ldo_pass.spice`` as long as it holds the ideal capacitor
 ``cw_g``, while ``signoff extract`` matches it. The layout match does not compare junction areas.

@@ -187,7 +187,9 @@ Each net of a row is joined by a metal2 band at its own height over the diffusio
 vertically and metal4 horizontally, so a net crosses every other net without a via, and the
 routes are placed on distinct columns and heights by hand. The signal ports are 0.5 um metal3
 shapes at the left or right edge, reached by metal4. vss and vdd are 2 um metal3 straps along the
-bottom and top edges, over a ptap row and an n+ tie row.
+bottom and top edges, over a ptap row and an n+ tie row. A second ptap row between the nmos and
+pmos rows and a second n+ row at the bottom of the well are joined to vss and vdd in metal, because
+a tie that reaches its supply only through the substrate or the well does little against latch-up.
 
 ldo_ota
 -------
@@ -532,12 +534,12 @@ configuration of kind analog under ``build/``, with ``layout = "build/gds/{cell}
      - 71.28 x 58.20 um
      - no error, no antenna error
      - matches
-     - 328 fF (a1 14.5 fF, d 22.0 fF)
+     - 329 fF (a1 14.5 fF, d 22.1 fF)
    * - ldo_aux
      - 83.38 x 53.70 um
      - no error, no antenna error
      - matches
-     - 166 fF (vint 22.6 fF, da 23.1 fF, d 3.6 fF)
+     - 167 fF (vint 22.6 fF, da 23.1 fF, d 3.7 fF)
 
 The layout match does not compare junction areas. The drawn areas and perimeters, as Magic
 extracts them, differ from ``cells/ldo_pass.spice`` for three devices and from

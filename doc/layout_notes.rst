@@ -519,7 +519,7 @@ configuration of kind analog under ``build/``, with ``layout = "build/gds/{cell}
      - 81.90 x 131.55 um
      - no error (``signoff``), antennas not run
      - matches
-     - 462 fF (vdd 62 fF, lsh 61 fF, nl 53 fF, a1 29 fF)
+     - 463 fF (vdd 62 fF, lsh 60 fF, nl 53 fF, a1 29 fF)
    * - ldo_enable
      - 89.94 x 114.38 um
      - no error (``signoff``), antennas not run
@@ -540,6 +540,11 @@ configuration of kind analog under ``build/``, with ``layout = "build/gds/{cell}
      - no error, no antenna error
      - matches
      - 167 fF (vint 22.6 fF, da 23.1 fF, d 3.7 fF)
+   * - ldo_loop
+     - 381.54 x 244.55 um
+     - no error (``signoff``), antennas not run
+     - matches
+     - 2501 fF with the blocks (vin 678 fF, vdd 342 fF, g 164 fF, a1 53 fF)
 
 The layout match does not compare junction areas. The drawn areas and perimeters, as Magic
 extracts them, differ from ``cells/ldo_pass.spice`` for three devices and from
@@ -609,5 +614,11 @@ sources. The devices not listed agree.
      - as=2.72p ps=17.36u
      - as=1.52p ps=8.76u (ad and pd agree)
 
+``signoff run signoff/loop.toml`` simulates ``benches/loop_step.sp`` on the extracted core. The
+droop is 111.6 mV at tt, 87.4 mV at ss_cold and 143.0 mV at ff_hot, against 150 mV, and the
+overshoot 107.3 mV, 84.5 mV and 136.6 mV. On the schematic the droop is 89.5 mV at tt (with the
+wiring estimates of A1 and D that the drawn core replaced), 70.3 mV at ss_cold and 113.6 mV at
+ff_hot. The planted fault ``tests/faults/loop_a1_via.patch`` fails the layout match.
+
 Not checked yet: metal current density against the process specification, density rules, and any
-simulation of the extracted blocks.
+simulation of the extracted blocks one at a time.

@@ -1925,7 +1925,7 @@ def draw_cbuf(layout):
     return block
 
 
-# rows of devices between channels of metal3 tracks, joined by metal4 risers on the right
+# rows of devices between channels of metal3 tracks, joined by metal4 risers
 TRACK_WIDTH = 0.3
 ROW_TRACK_PITCH = 0.7
 RISER_PITCH = 0.8

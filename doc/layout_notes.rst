@@ -616,9 +616,9 @@ sources. The devices not listed agree.
 
 ``signoff run signoff/loop.toml`` simulates ``benches/loop_step.sp`` on the extracted core. The
 droop is 111.6 mV at tt, 87.4 mV at ss_cold and 143.0 mV at ff_hot, against 150 mV, and the
-overshoot 107.3 mV, 84.5 mV and 136.6 mV. On the schematic the droop is 89.5 mV at tt (with the
-wiring estimates of A1 and D that the drawn core replaced), 70.3 mV at ss_cold and 113.6 mV at
-ff_hot. The planted fault ``tests/faults/loop_a1_via.patch`` fails the layout match.
+overshoot 107.3 mV, 84.5 mV and 136.6 mV. On the schematic the droop is 89.5 mV at tt and 70.3 mV at
+ss_cold with the wiring estimates of A1 and D that the drawn core replaced, and 113.6 mV at ff_hot
+without them. The planted fault ``tests/faults/loop_a1_via.patch`` fails the layout match.
 
 Not checked yet: metal current density against the process specification, density rules, and any
 simulation of the extracted blocks one at a time.

@@ -22,11 +22,13 @@ xro so vss vss rppd w=0.5u l=34u
 * preset, held until run
 xmhi runb run vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmhn runb run vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* four-fold replica of the sink at fourteen units, fed only while run is low
+* four-fold replica of the sink at fifteen units, fed only while run is low
 * it copies a local diode, so that switching it leaves pbias undisturbed
+* one unit above the nominal point, so that a held integrator errs towards a low vout, which
+* the hand-over corrects, rather than a high one
 xmpl plocal plocal vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmnl plocal nbias vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmrp rs plocal vdd vdd sg13_lv_pmos w=56u l=2u ng=14 as=11.84p ad=10.64p ps=69.92u pd=61.32u
+xmrp rs plocal vdd vdd sg13_lv_pmos w=60u l=2u ng=15 as=12p ad=12p ps=70u pd=70u
 xmrs vpre run rs vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmrn vpre vpre sr vss sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 xrro sr vss vss rppd w=2u l=34u

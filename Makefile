@@ -13,7 +13,7 @@ GDS_DIR = build/gds
 PNG_CELL ?= ldo_loop
 PNG ?= doc/plots/ldo_loop_layout.png
 
-.PHONY: all build trimdiv layout layout-png test signoff pytest clean
+.PHONY: all build trimdiv layout layout-png test signoff pytest crossings clean
 
 all: build
 	$(SIGNOFF) sim signoff/ldo.toml startup load_step --corner tt --samples 0
@@ -46,6 +46,14 @@ test: build signoff pytest
 
 signoff: build
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+# outside CI, where the specification's ranges cross
+CROSSING_BENCHES = bias_start comp trimdiv a1_block dc load_step vdd_ramp startup_vinlate
+CROSSING_CORNERS = slow_cold,fast_hot_low,ss_passives_fast,ff_passives_slow
+
+crossings: build
+	$(SIGNOFF) sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+		--samples 0 -j 4 --out build/crossings
 
 pytest:
 	$(PYTHON) -m pytest -q tests

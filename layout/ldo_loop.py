@@ -569,11 +569,9 @@ OTA_CASCODE_ROW = ["vdd x vdd", "d3 A d A d3", "a4 B a1 B a4", "a4 B a1 B a4", "
 OTA_SOURCE = (3.0, 0.5)         # xmsd, xmsr
 OTA_SOURCE_FINGERS = (6, 2)
 OTA_SOURCE_BIAS = (2.0, 2.0)    # xmsn, two fingers
-OTA_SINK = (10.0, 2.0)          # xms
-OTA_SINK_FINGERS = 11
+OTA_SINK = (2.0, 2.0)           # xms
+OTA_SINK_ROWS = (8, 9)          # fingers of xms in the lower and upper rows
 OTA_SINK_CASCODE = (11.0, 0.5)  # xmsc, three fingers
-OTA_SINK_FEED = (4.0, 2.0)      # xmkp
-OTA_SINK_DIODE = (8.0, 2.0)     # xmkn
 OTA_VCN_FEED = (4.0, 2.0)       # xmnp
 OTA_VCN_DIODE = (2.4, 0.5)      # xmnr
 OTA_VCP_DIODE = (5.3, 1.0)      # xmpr
@@ -585,6 +583,7 @@ OTA_XRD = (0.5, 300.0, 16)      # width, length and segments
 OTA_XRN = (0.5, 86.0, 4)
 OTA_XRP = (0.5, 84.0, 4)
 OTA_CAP_SIDE = 7.0              # xcn, xcp
+OTA_WIDTH = 71.28
 
 
 def diode_tie(block, row, net, strips):
@@ -606,19 +605,21 @@ def draw_ota(layout):
     x = vcp_feed.activ.right + 1.4
     vcn_diode = finger_row(block, "nmos", ["rn R vcn"], *OTA_VCN_DIODE, x, tier1, {"R": ("vcn", below)})
     x = vcn_diode.activ.right + 1.4
-    sink_diode = finger_row(block, "nmos", ["vss K nsink"], *OTA_SINK_DIODE, x, tier1, {"K": ("nsink", below)})
-    x = sink_diode.activ.right + 1.4
     source_bias = finger_row(block, "nmos", ["vss N psrc N vss"], *OTA_SOURCE_BIAS, x, tier1,
                              {"N": ("nbias", below)})
-    x = source_bias.activ.right + 1.9
-    sink_nets = ["vss" if index % 2 == 0 else "s1" for index in range(OTA_SINK_FINGERS + 1)]
-    sink_segment = " S ".join(sink_nets)
-    sink = finger_row(block, "nmos", [sink_segment], *OTA_SINK, x, tier1, {"S": ("nsink", below)})
+
+    # a1 sink in two rows at the right edge, under its cascode and as near the buffer's sink as the tails allow
+    right = OTA_WIDTH
     # the straps on the outer strips reach 0.1 um past the diffusion
-    right = sink.activ.right + 0.1
+    edge = right - 0.1
+    sinks = []
+    for fingers, y in zip(OTA_SINK_ROWS, (tier1 + 5.4, tier1 + 8.8)):
+        nets = " S ".join("vss" if index % 2 == 0 else "s1" for index in range(fingers + 1))
+        x = edge - row_width([nets], OTA_SINK[1])
+        sinks.append(finger_row(block, "nmos", [nets], *OTA_SINK, x, y, {"S": ("nbias", below)}))
 
     cascode_segment = ["s1 C a1 C s1 C a1"]
-    cascode_x = sink.activ.right - row_width(cascode_segment, OTA_SINK_CASCODE[1])
+    cascode_x = edge - row_width(cascode_segment, OTA_SINK_CASCODE[1])
     sink_cascode = finger_row(block, "nmos", cascode_segment, *OTA_SINK_CASCODE, cascode_x, tier1 + 12.8,
                               {"C": ("vcn", below)})
     tail_x = cascode_x - 3.2 - row_width(OTA_TAIL_ROW, OTA_TAIL[1])
@@ -643,9 +644,8 @@ def draw_ota(layout):
                           {"A": ("vcp", below), "B": ("vcp", below)})
     source = finger_row(block, "pmos", [source_segment], *OTA_SOURCE, source_left, upper,
                         {"P": ("psrc", below), "R": ("psrc", below)})
-    x = mirror_left - 2.0 - (OTA_SINK_FEED[1] + 0.68)
-    sink_feed = finger_row(block, "pmos", ["vdd K nsink"], *OTA_SINK_FEED, x, upper, {"K": ("pbias", below)})
-    x -= 2.0 + OTA_VCN_FEED[1] + 0.68
+    # the wide gap keeps the vcn riser of xmnp clear of the rn riser under it
+    x = mirror_left - 6.68 - (OTA_VCN_FEED[1] + 0.68)
     vcn_feed = finger_row(block, "pmos", ["vdd N vcn"], *OTA_VCN_FEED, x, upper, {"N": ("pbias", below)})
     x -= 2.0 + OTA_VCP_DIODE[1] + 0.68
     vcp_diode = finger_row(block, "pmos", ["rp P vcp"], *OTA_VCP_DIODE, x, upper, {"P": ("vcp", below)})
@@ -660,7 +660,6 @@ def draw_ota(layout):
 
     # local diodes
     diode_tie(block, vcn_diode, "vcn", vcn_diode.nets("vcn"))
-    diode_tie(block, sink_diode, "nsink", sink_diode.nets("nsink"))
     diode_tie(block, vcp_diode, "vcp", vcp_diode.nets("vcp"))
     diode_tie(block, source, "psrc", source.nets("psrc"))
 
@@ -696,8 +695,8 @@ def draw_ota(layout):
     block.wire("metal3", [(vss_landing.x, vss_landing.y), (vss_landing.x, vss_rail)], 1.0)
 
     # bands over the rows
-    sink_vss = band(block, sink, "vss", 0.5, 1.1)
-    sink_s1 = band(block, sink, "s1", 8.5, 9.1)
+    sink_vss = [band(block, row, "vss", 0.2, 0.6) for row in sinks]
+    sink_s1 = [band(block, row, "s1", 1.4, 1.8) for row in sinks]
     cascode_s1 = band(block, sink_cascode, "s1", 0.5, 1.1)
     cascode_a1 = band(block, sink_cascode, "a1", 6.0, 6.4)
     tail_s1p = band(block, tails, "s1p", 0.1, 0.5)
@@ -713,8 +712,6 @@ def draw_ota(layout):
                     block.strip_vias(pair.nets("vss")[-2:], tier2 + 5.2, tier2 + 5.6)]
     bias_vss = band(block, source_bias, "vss", 0.2, 0.6)
     bias_psrc = band(block, source_bias, "psrc", 1.2, 1.6)
-    diode_vss = band(block, sink_diode, "vss", 0.5, 0.9)
-    diode_nsink = band(block, sink_diode, "nsink", 3.0, 3.4)
     feed_vss = band(block, vcp_feed, "vss", 0.2, 0.6)
     feed_vcp = band(block, vcp_feed, "vcp", 1.2, 1.6)
     vcn_rn = band(block, vcn_diode, "rn", 0.2, 0.6)
@@ -734,20 +731,19 @@ def draw_ota(layout):
     source_vdd = band(block, source, "vdd", 2.2, 2.6)
     vcp_rp, vcp_drain = single_pins(block, vcp_diode)
     vcn_vdd, vcn_drain_p = single_pins(block, vcn_feed)
-    feed_vdd, feed_nsink = single_pins(block, sink_feed)
     hold_p_vdd, hold_p_enb = single_pins(block, hold_p)
 
     # supplies
-    for pin in [sink_vss, bias_vss, diode_vss, feed_vss] + tail_dummies + pair_dummies:
+    for pin in sink_vss + [bias_vss, feed_vss] + tail_dummies + pair_dummies:
         to_rail(block, pin.left + 0.3, pin.y, vss_rail)
-    to_rail(block, sink_vss.right - 0.3, sink_vss.y, vss_rail)
+    to_rail(block, sink_vss[0].right - 0.3, sink_vss[0].y, vss_rail)
     to_rail(block, tail_vss.left + 0.3, tail_vss.y, vss_rail)
 
     # the hold-down pair's sources join the dummies beside them
     block.rect("metal2", Box(hold_n_vss.left, hold_n_vss.bottom + 0.05, tail_dummies[0].left + 0.5,
                              tail_dummies[0].bottom + 0.1))
     block.rect("metal2", Box(hold_vss.left, pair_dummies[0].top - 0.1, pair_dummies[0].left + 0.5, hold_vss.top))
-    for pin in [mirror_vdd, source_vdd, vcn_vdd, feed_vdd, hold_p_vdd] + dummy_vdd:
+    for pin in [mirror_vdd, source_vdd, vcn_vdd, hold_p_vdd] + dummy_vdd:
         to_rail(block, pin.left + 0.3, pin.y, vdd_rail)
     to_rail(block, right - 1.4, lower_well_tie.y, vdd_rail, "metal1")
 
@@ -784,7 +780,8 @@ def draw_ota(layout):
 
     # sink to cascode
     s1_x = cascode_s1.left + 0.3
-    riser(block, s1_x, (sink_s1.y, "metal2"), (cascode_s1.y, "metal2"))
+    riser(block, s1_x, (sink_s1[0].y, "metal2"), (cascode_s1.y, "metal2"))
+    stack(block, s1_x, sink_s1[1].y, "metal2")
 
     # s1p and s2p
     s1p_x = pair_s1p.left + 0.3
@@ -807,8 +804,9 @@ def draw_ota(layout):
     nbias_y = 15.4
     points = [(tails.gate_straps["nbias"].x, tails.gate_straps["nbias"].y, "metal1"),
               (vcp_feed.gate_straps["nbias"].left + 0.3, vcp_feed.gate_straps["nbias"].y, "metal1")]
-    gate = source_bias.gate_straps["nbias"]
-    points.append((gate.left + 0.3, gate.y, "metal1"))
+    for row in [source_bias] + sinks:
+        gate = row.gate_straps["nbias"]
+        points.append((gate.left + 0.3, gate.y, "metal1"))
     link(block, points + [(0.5, nbias_y, "metal3")], nbias_y)
     side_port(block, "nbias", 0.0, nbias_y)
 
@@ -831,12 +829,8 @@ def draw_ota(layout):
     block.wire("metal3", [(xrn[1].x, xrn[1].y), (xrn[1].x, vss_rail)], TRACK)
     link(block, [(vcp_rp.x, vcp_rp.y, "metal2"), (xrp[1].x, xrp[1].y, "metal1")], 42.5)
 
-    # psrc and nsink
+    # psrc
     link(block, [(bias_psrc.x, bias_psrc.y, "metal2"), (source_psrc.right - 0.3, source_psrc.y, "metal2")], 30.1)
-    gate = sink.gate_straps["nsink"]
-    nsink_x = diode_nsink.x
-    link(block, [(nsink_x, diode_nsink.y, "metal2"), (gate.left + 0.3, gate.y, "metal1")], 2.6)
-    link(block, [(nsink_x, diode_nsink.y, "metal2"), (feed_nsink.x, feed_nsink.y, "metal2")], 30.85)
 
     # en_int and enb
     gate = hold_n.gate_straps["en_int"]
@@ -851,8 +845,8 @@ def draw_ota(layout):
                  (gate.x, gate.y, "metal1")], 32.35)
 
     # pbias
-    gates = [row.gate_straps["pbias"] for row in (sink_feed, vcn_feed)]
-    link(block, [(gate.x, gate.y, "metal1") for gate in gates] + [(0.5, 33.85, "metal3")], 33.85)
+    gate = vcn_feed.gate_straps["pbias"]
+    link(block, [(gate.x, gate.y, "metal1"), (0.5, 33.85, "metal3")], 33.85)
     side_port(block, "pbias", 0.0, 33.85)
 
     block.port("metal3", "vss", Box(0.0, 0.0, right, 2.0))
@@ -876,7 +870,7 @@ AUX_HOLD_N = (0.5, 0.13)        # xmhn
 AUX_LOCAL_DIODE = (4.0, 2.0)    # xmpl
 AUX_LOCAL_FEED = (2.0, 2.0)     # xmnl
 AUX_REPLICA = (4.0, 2.0)        # xmrp
-AUX_REPLICA_FINGERS = 14
+AUX_REPLICA_FINGERS = 15
 AUX_PRESET_SWITCH = (4.0, 0.13)  # xmrs
 AUX_PRESET_DIODE = (4.0, 2.0)   # xmrn, four fingers
 AUX_XRRO = (2.0, 34.0, 4)
@@ -917,7 +911,7 @@ def draw_aux(layout):
     replica_nets = ["vdd" if index % 2 == 0 else "rs" for index in range(AUX_REPLICA_FINGERS + 1)]
     replica = finger_row(block, "pmos", [" R ".join(replica_nets)], *AUX_REPLICA, left, upper + 8.0,
                          {"R": ("plocal", below)})
-    local = finger_row(block, "pmos", ["vdd L plocal"], *AUX_LOCAL_DIODE, replica.activ.right + 1.8, upper + 8.0,
+    local = finger_row(block, "pmos", ["vdd L plocal"], *AUX_LOCAL_DIODE, replica.activ.right + 1.7, upper + 8.0,
                        {"L": ("plocal", below)})
     output = finger_row(block, "pmos", AUX_OUTPUT_ROW, *AUX_OUTPUT, left, upper + 14.5,
                         {"A": ("pa", below), "B": ("pa", below)})

@@ -68,7 +68,8 @@ def test_dummy_beside_a_drain_is_refused():
         layout.strip_nets("pd", "vin", DRAINS)
 
 
-BIAS_SPICE = Path(__file__).resolve().parents[1] / "cells" / "ldo_bias.spice"
+CELLS = Path(__file__).resolve().parents[1] / "cells"
+BIAS_SPICE = CELLS / "ldo_bias.spice"
 
 
 def spice_value(text):
@@ -76,9 +77,9 @@ def spice_value(text):
     return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
 
 
-def bias_netlist():
+def netlist(path):
     devices = {}
-    for line in BIAS_SPICE.read_text().splitlines():
+    for line in path.read_text().splitlines():
         fields = line.split()
         if not fields or not fields[0].startswith("x"):
             continue
@@ -86,6 +87,10 @@ def bias_netlist():
         nodes = [field for field in fields[1:] if "=" not in field]
         devices[fields[0]] = (nodes[:-1], nodes[-1], {key: spice_value(value) for key, value in params.items()})
     return devices
+
+
+def bias_netlist():
+    return netlist(BIAS_SPICE)
 
 
 def test_bias_rows_hold_every_transistor_once():
@@ -129,3 +134,21 @@ def test_bias_mirror_groups_share_a_centroid():
     for group in layout.BIAS_MATCHED:
         widths = {layout.BIAS_DEVICES[name][4]["w"] for name in group}
         assert len(widths) == 1
+
+
+FINGERED = [
+    ("ldo_ota", "xms", layout.OTA_SINK, sum(layout.OTA_SINK_ROWS)),
+    ("ldo_ota", "xmsd", layout.OTA_SOURCE, layout.OTA_SOURCE_FINGERS[0]),
+    ("ldo_ota", "xmsr", layout.OTA_SOURCE, layout.OTA_SOURCE_FINGERS[1]),
+    ("ldo_aux", "xmrp", layout.AUX_REPLICA, layout.AUX_REPLICA_FINGERS),
+]
+
+
+@pytest.mark.parametrize("cell, name, finger, count", FINGERED)
+def test_fingered_devices_agree_with_the_netlist(cell, name, finger, count):
+    _, _, params = netlist(CELLS / f"{cell}.spice")[name]
+    width, length = finger
+    assert params["ng"] == count
+    assert width * count == pytest.approx(params["w"])
+    assert length == pytest.approx(params["l"])
+

@@ -194,11 +194,13 @@ a tie that reaches its supply only through the substrate or the well does little
 ldo_ota
 -------
 
-The nmos devices fill the lower half and the pmos devices share one well in the upper half. The
-a1 sink xms (11 fingers of 10 um) lies along the bottom on the right edge and its cascode xmsc
-(3 fingers of 11 um) stands above it on the same edge, so that the sink of ``ldo_cbuf`` can be
-placed beside it. The degeneration resistor xrd is 16 segments of 18.75 um at the bottom left,
-with xcn and xcp over it, and xrn and xrp (4 segments each) stand left of the well.
+The nmos devices fill the lower half and the pmos devices share one well in the upper half. The a1
+sink xms is 17 fingers of 2 um at l = 2 um, the unit of the buffer sink xmb in ``ldo_cbuf``, with
+its gates on nbias. It is drawn as two rows of 8 and 9 fingers at the right edge, directly under
+its cascode xmsc (3 fingers of 11 um), which is as close to xmb as the tails and the pair beside
+xmsc allow. In the core the upper row of xms lies 8.3 um below the lower row of xmb and 5.9 um to
+the left of it. The degeneration resistor xrd is 16 segments of 18.75 um at the bottom left, with
+xcn and xcp over it, and xrn and xrp (4 segments each) stand left of the well.
 
 The pair xm1 and xm2 is drawn as two fingers of 4 um each, in four diffusions A B B A between two
 dummy diffusions. The two devices share no net, so each finger has a diffusion of its own. The tails are one diffusion A B B A
@@ -269,7 +271,9 @@ and xm4 is two rows of two fingers of 2 um, x A | B x over x B | A x, with each 
 vdd strip, so that both devices have their centroid at the middle of the pair of rows. da and
 vint change rows there, da in metal3 and vint in metal2. The output mirror xmpa and xmpb is one
 diffusion A B B A on shared vdd strips between dummy diffusions. All three centroids agree
-exactly. xro and xrro (4 segments each) stand right of the preset diode.
+exactly. The preset replica xmrp is one diffusion of 15 fingers of 4 um above the mirror, with
+its local diode xmpl 1.7 um to its right. xro and xrro (4 segments each) stand right of the preset
+diode.
 
 pbias is a port of ``ldo_aux`` that no device uses. It is drawn as a lone metal3 port on the
 right edge, which the layout match accepts.
@@ -532,19 +536,19 @@ configuration of kind analog under ``build/``, with ``layout = "build/gds/{cell}
      - 380 fF (pbias 52 fF, nbias 44 fF, dly 18 fF, hd 12 fF)
    * - ldo_ota
      - 71.28 x 58.20 um
-     - no error, no antenna error
+     - no error (``signoff``), no antenna error
      - matches
-     - 329 fF (a1 14.5 fF, d 22.1 fF)
+     - 302 fF (a1 14.5 fF, d 22.1 fF)
    * - ldo_aux
      - 83.38 x 53.70 um
-     - no error, no antenna error
+     - no error (``signoff``), no antenna error
      - matches
-     - 167 fF (vint 22.6 fF, da 23.1 fF, d 3.7 fF)
+     - 169 fF (vint 22.6 fF, da 23.1 fF, d 3.7 fF)
    * - ldo_loop
      - 381.54 x 244.55 um
      - no error (``signoff``), antennas not run
      - matches
-     - 2501 fF with the blocks (vin 678 fF, vdd 342 fF, g 164 fF, a1 53 fF)
+     - 2479 fF with the blocks (vin 678 fF, vdd 344 fF, g 164 fF, a1 53 fF)
 
 The layout match does not compare junction areas. The drawn areas and perimeters, as Magic
 extracts them, differ from ``cells/ldo_pass.spice`` for three devices and from
@@ -569,7 +573,7 @@ extracts them, differ from ``cells/ldo_pass.spice`` for three devices and from
 
 The common-centroid rows of ``ldo_ota`` and ``ldo_aux`` split or share diffusions differently
 from their netlists, which give one finger for each pair device and the outer strips to the
-sources. The devices not listed agree.
+sources. The two rows of xms add one outer vss strip. The devices not listed agree.
 
 .. list-table::
    :header-rows: 1
@@ -598,6 +602,9 @@ sources. The devices not listed agree.
    * - ldo_ota xmsr
      - as=2.04p ps=13.36u
      - as=1.14p ps=6.76u (ad and pd agree)
+   * - ldo_ota xms
+     - as=6.76p ps=42.76u
+     - as=7.36p ps=47.36u (ad and pd agree)
    * - ldo_aux xm1 (two fingers of 4 um)
      - as=ad=2.72p ps=pd=16.68u
      - as=1.52p ps=8.76u ad=2.72p pd=17.36u
@@ -618,7 +625,9 @@ sources. The devices not listed agree.
 droop is 111.6 mV at tt, 87.4 mV at ss_cold and 143.0 mV at ff_hot, against 150 mV, and the
 overshoot 107.3 mV, 84.5 mV and 136.6 mV. On the schematic the droop is 89.5 mV at tt and 70.3 mV at
 ss_cold with the wiring estimates of A1 and D that the drawn core replaced, and 113.6 mV at ff_hot
-without them. The planted fault ``tests/faults/loop_a1_via.patch`` fails the layout match.
+without them. These droop figures were simulated before xms was copied from nbias and xmrp was
+widened to 15 units, and the bench has not been repeated on the present drawing. The planted fault
+``tests/faults/loop_a1_via.patch`` fails the layout match.
 
 Not checked yet: metal current density against the process specification, density rules, and any
 simulation of the extracted blocks one at a time.

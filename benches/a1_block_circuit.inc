@@ -1,4 +1,12 @@
 * blocks of the core at code 16, wired as in ldo_loop, so that a1 is a node of the bench
+* the blocks come from their schematics, because the netlist holds the core only as drawn
+.include ../cells/ldo_bias.spice
+.include ../cells/ldo_ota.spice
+.include ../cells/ldo_aux.spice
+.include ../cells/ldo_cbuf.spice
+.include ../cells/ldo_gain.spice
+.include ../cells/ldo_pass.spice
+.include ../cells/ldo_enable.spice
 xvin vin vdd 0 vin_ok ldo_vindet
 xsoft vdd 0 vref run vref_ss ldo_soft
 xbias vdd 0 en vin_ok en_int run nbias pbias ldo_bias

@@ -13,7 +13,6 @@ import loop_margin
 
 ROOT = Path(__file__).resolve().parents[1]
 CIRCUIT = ROOT / "benches" / "loop_gain_circuit.inc"
-PARENT = ROOT / "cells" / "ldo_loop.spice"
 SETTLE = "10u"
 
 
@@ -22,7 +21,6 @@ def deck(title, sources, control, nodesets=""):
         title,
         f'.include "{os.environ["SIGNOFF_HEADER"]}"',
         f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
-        f'.include "{PARENT}"',
         f'.include "{CIRCUIT}"',
         sources,
         nodesets,

@@ -16,16 +16,17 @@ divider at start-up. Thin-oxide circuits run from a separate 1.2 V bias rail (VD
                           ldo_gain                  │
                      MC (HV cascode)                │
                      MG ◄─ level shift ◄── A1       │
-                                             │      │
- VREF ─► ldo_ota (5T, degenerated pair) ─────┤      │
-          ▲ VFB     ▲ D ◄── ldo_cbuf: MCG ◄─ X ─ Cm ┤
-          │         └──── ldo_aux (integrator) ─► A1│
+                     (start-up clamp until run)│    │
+ VREF ─► ldo_soft ─► ldo_ota (degenerated pair)┤    │
+          (7/8 VREF   ▲ VFB  D ◄── ldo_cbuf: MCG ◄─ X ─ Cm
+           until run) │      ▲ PMOS source at D     │
+                      │      └─ ldo_aux (integrator, PMOS mirror into D, preset until run)
      ldo_trimdiv (rppd, 32 taps, TG tree) ◄─────────┤
           ▲ t0..t4                                  │
      ldo_sensediv (2/3) ◄───────────────────────────┘
           │ VSNS                  VREF (matched RC)
      ldo_comp (StrongARM) ── cmp ──► ldo_trim (SAR, rtl/) ──► t0..t4, cmp_en, ready
-     ldo_bias (constant gm, bias_ok, vdd_ok) + ldo_vindet (vin_ok) ── en_int
+     ldo_bias (constant gm, bias_ok, vdd_ok, en_int, run about 1 us later) + ldo_vindet (vin_ok)
 ```
 
 ## Results

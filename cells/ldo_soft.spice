@@ -5,7 +5,8 @@ xrs vref vref_ss vss rppd w=0.5u l=192u
 xcs vref_ss vss cap_cmim w=41u l=41u
 
 * preset to seven eighths of vref until run, so the ramp follows the hand-over
-xr1 vref tap vss rppd w=0.5u l=96u
+* the upper leg is twice the lower leg's share, because the ramp resistor lies beside it
+xr1 vref tap vss rppd w=0.5u l=192u
 xr2 tap n2 vss rppd w=0.5u l=336u
 xr3 n2 n3 vss rppd w=0.5u l=336u
 xmd n3 runb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -3,10 +3,10 @@
 * twice the capacitance at a1, which holds the gate of mg
 xcm vout x cap_cmim w=20.8u l=20.8u
 
-* current buffer, 130 uA
+* current buffer, 124 uA at tt
 * short for its pole gm/cm above 5 f_c at full load
 xmcg d vcg x vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-* twenty bias units, matched to the a1 sink
+* twenty-eight bias units, matched to the a1 sink
 xmb x nbias vss vss sg13_lv_nmos w=56u l=2u ng=28 as=11.24p ad=10.64p ps=71.24u pd=66.64u
 
 * buffer gate bias

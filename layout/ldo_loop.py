@@ -594,6 +594,24 @@ def diode_tie(block, row, net, strips):
     block.rect("metal1", strap.joined(Box(strips[0].left, strap.bottom, strips[-1].right, strap.top)))
 
 
+def supply_frame(block, right, top, middle_left, middle_y, well_left, well_bottom, well_tie_gap):
+    """vss and vdd straps in metal3, a substrate tie row at the bottom and one across the middle, and an
+    n-well over the upper half with a tie row at each end"""
+    block.rect("metal3", Box(0.0, 0.0, right, 2.0))
+    tie = Box(0.5, 0.6, right - 0.5, 1.38)
+    block.tie_row(tie)
+    block.vias("metal1", "metal3", tie)
+    middle_tie = block.tie_row(Box(middle_left, middle_y, right - 0.5, middle_y + 0.78)).activ
+    block.rect("nwell", Box(well_left, well_bottom, right, top))
+    lower_well_tie = Box(well_left + 1.0, well_bottom + well_tie_gap, right - 1.0, well_bottom + well_tie_gap + 1.0)
+    block.tap("n", lower_well_tie)
+    well_tie = Box(well_left + 1.0, top - 1.5, right - 1.0, top - 0.5)
+    block.tap("n", well_tie)
+    block.rect("metal3", Box(0.0, top - 2.0, right, top))
+    block.vias("metal1", "metal3", well_tie)
+    return tie, middle_tie, lower_well_tie, well_tie
+
+
 def draw_ota(layout):
     block = Drawing(layout, "ldo_ota")
     below, above = "below", "above"
@@ -672,18 +690,8 @@ def draw_ota(layout):
     # supply straps and ties
     top = upper + 23.2
     vss_rail, vdd_rail = 1.0, top - 1.0
-    block.rect("metal3", Box(0.0, 0.0, right, 2.0))
-    tie = Box(0.5, 0.6, right - 0.5, 1.38)
-    block.tie_row(tie)
-    block.vias("metal1", "metal3", tie)
-    middle_tie = block.tie_row(Box(xrd_box.right + 1.0, 29.5, right - 0.5, 30.28)).activ
-    block.rect("nwell", Box(well_left, 31.6, right, top))
-    lower_well_tie = Box(well_left + 1.0, 32.2, right - 1.0, 33.2)
-    block.tap("n", lower_well_tie)
-    well_tie = Box(well_left + 1.0, top - 1.5, right - 1.0, top - 0.5)
-    block.tap("n", well_tie)
-    block.rect("metal3", Box(0.0, top - 2.0, right, top))
-    block.vias("metal1", "metal3", well_tie)
+    tie, middle_tie, lower_well_tie, well_tie = supply_frame(block, right, top, xrd_box.right + 1.0, 29.5,
+                                                             well_left, 31.6, 0.6)
 
     # caps over the degeneration resistor
     cap_n = block.device("cmim", xrd_box.left + 1.0, 6.6, w=OTA_CAP_SIDE, l=OTA_CAP_SIDE)
@@ -937,19 +945,9 @@ def draw_aux(layout):
     # supply straps and ties
     top = upper + 21.7
     vss_rail, vdd_rail = 1.0, top - 1.0
-    block.rect("metal3", Box(0.0, 0.0, right, 2.0))
-    tie = Box(0.5, 0.6, right - 0.5, 1.38)
-    block.tie_row(tie)
-    block.vias("metal1", "metal3", tie)
-    middle_tie = block.tie_row(Box(left - 0.5, 26.3, right - 0.5, 27.08)).activ
     well_left = left - 1.5
-    block.rect("nwell", Box(well_left, 28.3, right, top))
-    lower_well_tie = Box(well_left + 1.0, 29.0, right - 1.0, 30.0)
-    block.tap("n", lower_well_tie)
-    well_tie = Box(well_left + 1.0, top - 1.5, right - 1.0, top - 0.5)
-    block.tap("n", well_tie)
-    block.rect("metal3", Box(0.0, top - 2.0, right, top))
-    block.vias("metal1", "metal3", well_tie)
+    tie, middle_tie, lower_well_tie, well_tie = supply_frame(block, right, top, left - 0.5, 26.3, well_left, 28.3,
+                                                             0.7)
     block.wire("metal3", [(vss_landing.x, vss_landing.y), (vss_landing.x, vss_rail)], 1.0)
 
     # bands over the rows

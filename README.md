@@ -64,14 +64,18 @@ ngspice 45, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run 
 reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is listed in
 `signoff/pending`.
 
-    make          # start-up and load step at typical, with their figures
-    make test     # what CI runs: build, signoff run on every configuration, pytest
-    make layout   # GDS of the drawn blocks and the core's top cell under build/gds
+    make            # start-up and load step at typical, with their figures
+    make test       # what CI runs: build, signoff run on every configuration, pytest
+    make layout     # GDS of the drawn blocks and the core ldo_loop under build/gds
     make layout-png PNG_CELL=ldo_pass PNG=build/ldo_pass.png   # a picture of one cell
+    make crossings  # outside CI: the shortest benches where the specification's ranges cross
 
 `make build` compiles the trim logic for ngspice's d_cosim, checks that the trim divider's
-netlist is what `cells/gen_trimdiv.py` writes, and draws the layout with KLayout from the kit's
-PCells. The GDS is never committed.
+netlist is what `cells/gen_trimdiv.py` writes, and draws the core with KLayout from the kit's
+PCells. The GDS is never committed. `signoff/ldo.toml` simulates the whole regulator with the core
+(`ldo_loop`) as extracted from that GDS, and `signoff/loop.toml` checks the core alone: DRC, LVS,
+extraction, and its load step with 200 pF outside. `doc/plots/ldo_loop_layout.png` is drawn by
+`make layout-png`.
 
 ## Layout of the repository
 
@@ -81,6 +85,6 @@ PCells. The GDS is never committed.
 | rtl/ | the trim search, `ldo_trim.sv` |
 | benches/ | ngspice testbenches, the d_cosim wrapper and the loop-margin script |
 | layout/ | the KLayout script that draws the core from the kit's PCells, a picture renderer, and `check_rules.py`, which measures the kit's LU.b and wide-metal spacing rules on a drawn cell |
-| signoff/ | `ldo.toml`, the locked `ldo.limits.toml`, and `pending` |
-| tests/ | pytest for the scripts, and the planted faults |
-| doc/ | design review and design notes |
+| signoff/ | `ldo.toml` and `loop.toml` with their locked limits, `crossings/` for the crossing runs, and `pending` |
+| tests/ | pytest for the scripts and the layout, and the planted faults |
+| doc/ | design review, design notes, layout notes, and the layout picture |

@@ -1,4 +1,6 @@
 bias generator start-up from enable and from a slow vdd ramp
+* the bias cell from its schematic, because the netlist holds the core only as drawn
+.include ../cells/ldo_bias.spice
 
 * supplies
 vdda vdda 0 {vdd}

@@ -621,12 +621,10 @@ sources. The two rows of xms add one outer vss strip. The devices not listed agr
      - as=2.72p ps=17.36u
      - as=1.52p ps=8.76u (ad and pd agree)
 
-``signoff run signoff/loop.toml`` simulates ``benches/loop_step.sp`` on the extracted core. The
-droop is 111.6 mV at tt, 87.4 mV at ss_cold and 143.0 mV at ff_hot, against 150 mV, and the
-overshoot 107.3 mV, 84.5 mV and 136.6 mV. On the schematic the droop is 89.5 mV at tt and 70.3 mV at
-ss_cold with the wiring estimates of A1 and D that the drawn core replaced, and 113.6 mV at ff_hot
-without them. These droop figures were simulated before xms was copied from nbias and xmrp was
-widened to 15 units, and the bench has not been repeated on the present drawing. The planted fault
+``signoff run signoff/loop.toml`` simulates ``benches/loop_step.sp`` on the extracted core. In the
+``.ci/run`` of commit bb50a36 the droop is 98.4 mV at tt, 81.5 mV at ss_cold and 125.8 mV at ff_hot,
+against 150 mV, and the overshoot 94.7 mV, 76.4 mV and 120.4 mV. Before the A1 sink was copied from
+nbias, the same bench gave 111.6 mV, 87.4 mV and 143.0 mV of droop. The planted fault
 ``tests/faults/loop_a1_via.patch`` fails the layout match.
 
 Not checked yet: metal current density against the process specification, density rules, and any

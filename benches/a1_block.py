@@ -19,19 +19,7 @@ MIRROR = "@n.xota.xm4c.nsg13_lv_pmos[ids]"
 
 
 def deck(title, sources, control, nodesets=""):
-    return "\n".join([
-        title,
-        f'.include "{os.environ["SIGNOFF_HEADER"]}"',
-        f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
-        f'.include "{CIRCUIT}"',
-        sources,
-        nodesets,
-        ".control",
-        control,
-        ".endc",
-        ".end",
-        "",
-    ])
+    return loop_gain.deck(title, sources, control, nodesets, circuit=CIRCUIT)
 
 
 def conductance_us(path):

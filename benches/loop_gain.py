@@ -16,12 +16,12 @@ CIRCUIT = ROOT / "benches" / "loop_gain_circuit.inc"
 SETTLE = "10u"
 
 
-def deck(title, sources, control, nodesets=""):
+def deck(title, sources, control, nodesets="", circuit=CIRCUIT):
     return "\n".join([
         title,
         f'.include "{os.environ["SIGNOFF_HEADER"]}"',
         f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
-        f'.include "{CIRCUIT}"',
+        f'.include "{circuit}"',
         sources,
         nodesets,
         ".control",

@@ -105,7 +105,7 @@ The block is 110.32 x 70.40 um. The ports are metal2, and the signal ports are t
 Rows of devices
 ---------------
 
-``ldo_gain`` and ``ldo_enable`` are drawn by one row helper (``Stack`` in the script). Devices stand
+``ldo_gain`` and ``ldo_enable`` are drawn by one row-drawing class (``Stack`` in the script). Devices stand
 in rows, bottom first, and each row lies between a channel below, which carries its gates and
 ties, and a channel above, which carries its sources and drains. Each channel holds one metal3
 track of 0.3 um for every net that reaches it, and every strip, gate strap, resistor end and cap

@@ -13,7 +13,7 @@ GDS_DIR = build/gds
 PNG_CELL ?= ldo_loop
 PNG ?= doc/plots/ldo_loop_layout.png
 
-.PHONY: all build trimdiv layout layout-png test signoff pytest crossings clean
+.PHONY: all build trimdiv layout layout-png test signoff pytest crossings logic-bench clean
 
 all: build
 	$(SIGNOFF) sim signoff/ldo.toml startup load_step --corner tt --samples 0
@@ -57,6 +57,9 @@ crossings: build
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+logic-bench:
+	$(SIGNOFF) sim signoff/ldo.toml logic --corner tt --out build/logic
 
 clean:
 	rm -rf build/signoff build/ldo_trim.vvp build/ldo_trimdiv.spice $(GDS_DIR)

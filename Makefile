@@ -13,7 +13,7 @@ GDS_DIR = build/gds
 PNG_CELL ?= ldo_loop
 PNG ?= doc/plots/ldo_loop_layout.png
 
-.PHONY: all build trimdiv layout layout-png test signoff pytest crossings clean
+.PHONY: all build trimdiv layout layout-png test signoff pytest crossings flow clean
 
 all: build
 	$(SIGNOFF) sim signoff/ldo.toml startup load_step --corner tt --samples 0
@@ -55,8 +55,12 @@ crossings: build
 	$(SIGNOFF) sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 		--samples 0 -j 4 --out build/crossings
 
+# the trim logic through the stock OpenROAD flow, with the committed pin loads
+flow:
+	flow/run.sh build/flow
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 clean:
-	rm -rf build/signoff build/ldo_trim.vvp build/ldo_trimdiv.spice $(GDS_DIR)
+	rm -rf build/signoff build/flow build/ldo_trim.vvp build/ldo_trimdiv.spice $(GDS_DIR)

@@ -2,8 +2,10 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 SIGNOFF ?= signoff
 KLAYOUT ?= klayout
+OPENVAF ?= openvaf
 
 TRIM_VVP = build/ldo_trim.vvp
+MODEL_OSDI = build/ldo.osdi
 TRIM_SOURCES = rtl/ldo_trim.sv benches/ldo_trim_cosim.sv
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -18,12 +20,16 @@ PNG ?= doc/plots/ldo_loop_layout.png
 all: build
 	$(SIGNOFF) sim signoff/ldo.toml startup load_step --corner tt --samples 0
 
-build: $(TRIM_VVP) trimdiv layout
+build: $(TRIM_VVP) $(MODEL_OSDI) trimdiv layout
 
 # ivlng cosimulates the first top-level module it finds, so name it
 $(TRIM_VVP): $(TRIM_SOURCES)
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Wall -s ldo_trim_cosim -o $@ $(TRIM_SOURCES)
+
+$(MODEL_OSDI): model/ldo.va
+	@mkdir -p $(dir $@)
+	$(OPENVAF) $< -o $@
 
 # the committed divider netlist must be what its generator writes
 trimdiv:
@@ -66,4 +72,4 @@ logic-bench:
 	$(SIGNOFF) sim signoff/ldo.toml logic --corner tt --out build/logic
 
 clean:
-	rm -rf build/signoff build/flow build/ldo_trim.vvp build/ldo_trimdiv.spice $(GDS_DIR)
+	rm -rf build/signoff build/flow build/ldo_trim.vvp $(MODEL_OSDI) build/ldo_trimdiv.spice $(GDS_DIR)

@@ -15,7 +15,7 @@ GDS_DIR = build/gds
 PNG_CELL ?= ldo_loop
 PNG ?= doc/plots/ldo_loop_layout.png
 
-.PHONY: all build trimdiv layout layout-png test signoff pytest crossings logic-bench flow clean
+.PHONY: all build trimdiv layout layout-png test signoff pytest crossings logic-bench flow plots clean
 
 all: build
 	$(SIGNOFF) sim signoff/ldo.toml startup load_step --corner tt --samples 0
@@ -64,6 +64,13 @@ crossings: build
 # the trim logic through the stock OpenROAD flow, with the committed pin loads
 flow:
 	flow/run.sh build/flow
+
+# datasheet plots, from waveforms that the benches write
+plots: build
+	$(SIGNOFF) sim signoff/ldo.toml load_step --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/plots/load
+	$(SIGNOFF) sim signoff/ldo.toml loop_gain --corner tt --samples 0 -j 5 --out build/plots/loop
+	$(SIGNOFF) sim signoff/ldo.toml startup --corner tt --samples 0 --out build/plots/startup
+	$(PYTHON) doc/plots/make_plots.py build/plots doc/plots
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -16,5 +16,8 @@ let droop = 1000 * (before_rise - lowest)
 let overshoot = 1000 * (highest - before_fall)
 echo "droop_mv = $&droop"
 echo "overshoot_mv = $&overshoot"
+
+* waveform for the datasheet
+wrdata load_step_vout.txt v(vout)
 .endc
 .end

@@ -39,4 +39,7 @@ echo "code = $&code"
 meas tran ready_at when v(ready)=$&vdd/2 rise=1
 let ready_us = 1e6 * (ready_at - t_en)
 echo "ready_us = $&ready_us"
+
+* waveforms for the datasheet
+wrdata startup_waves.txt v(vout) v(ready) v(t0) v(t1) v(t2) v(t3) v(t4)
 .endc

@@ -35,7 +35,7 @@ WORKERS = 3
 DRAW_SEED = 20261224
 
 OPEN_NETS = ("a1", "g", "d")
-SIGNED = ("mirror_ratio_slope",)
+SIGNED = ("mirror_ratio_slope", "gain_exponent", "gate_exponent")
 
 FREQUENCIES = [float(10 ** (3 + k / 3)) for k in range(19)]
 
@@ -85,16 +85,16 @@ def power_law(current_low, gm_low, current_high, swing):
     current_high over a gate swing, i = current_low (1 + (1 - p) gm_low / current_low v) ^ (1 / (1 - p)).
 
     The swing sets p rather than the gm at the high current, because the load step needs the voltage
-    that the stage must move. p is found by bisection between 0 (gm constant) and 0.999."""
+    that the stage must move. p is found by bisection between -1 and 0.999 (0 is a constant gm)."""
     if min(current_low, gm_low, swing) <= 0 or current_high <= current_low:
         raise ValueError("a gm law needs a positive gm, a rising current and a positive swing")
 
     def current(exponent):
         return current_low * (1 + (1 - exponent) * gm_low / current_low * swing) ** (1 / (1 - exponent))
 
-    low, high = 0.0, 0.999
+    low, high = -1.0, 0.999
     if not current(low) <= current_high <= current(high):
-        raise ValueError(f"no gm law between 0 and 0.999 carries {current_low:g} A to {current_high:g} A over {swing:g} V")
+        raise ValueError(f"no gm law between -1 and 0.999 carries {current_low:g} A to {current_high:g} A over {swing:g} V")
     for _ in range(60):
         middle = (low + high) / 2
         if current(middle) < current_high:

@@ -59,6 +59,13 @@ divider at start-up. Thin-oxide circuits run from a separate 1.2 V bias rail (VD
 | conductance at A1, 0.5 mA | at most 1 uS | 4.577 uS | ff_hot | missed | schematic blocks |
 | conductance at A1, 5 mA | at most 1 uS | 4.915 uS | ff_hot | missed | schematic blocks |
 | mirror current on the return edge | at least 30 uA | 36.61 uA | ss_cold | met | schematic blocks |
+| model droop against the transistors | at most 15 % | 14.89 % | tt | met | model |
+| trim yield, 1000 model draws (stretch) | at least 99 % | 100 % | tt | met | model |
+| trim logic bench failures | 0 | 0 | Icarus | met | RTL |
+| unknown outputs after reset | 0 | 0 | Icarus | met | RTL |
+| routing and DRC violations of the trim logic | 0 | 0 | routed | met | flow |
+| worst setup slack, slow and fast, 5% derate | at least 0 ns | 9.63 ns | slow | met | flow |
+| worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.081 ns | fast | met | flow |
 
 Every figure is from the `.ci/run` on a fresh clone of commit bb50a36 (`signoff run
 signoff/ldo.toml` and `signoff run signoff/loop.toml`, 20 minutes of wall time on 8 cores), at the
@@ -67,16 +74,21 @@ extracted" means that the drawn core `ldo_loop` was simulated as Magic extracted
 with its wiring capacitance, and the blocks outside it (`ldo_vindet`, `ldo_soft`, the trim divider,
 the sense divider and the comparator) from their schematics; signoff's table calls such a mixed run
 "schematic". "Schematic blocks" is the block bench on the core's schematics. The core alone
-overshoots by 94.7, 76.4 and 120.4 mV at tt, ss_cold and ff_hot (`loop_step`, printed). The model,
-logic and flow rows are not built yet. The conductance at A1 is missed with three recorded attempts,
+overshoots by 94.7, 76.4 and 120.4 mV at tt, ss_cold and ff_hot (`loop_step`, printed). The model
+row is from `signoff sim signoff/ldo.toml model --corner tt` on commit a81a998, and the logic and
+flow rows from `signoff sim` of the `logic` and `flow` benches on commit 90c52c5. The conductance at A1 is missed with three recorded attempts,
 and start-up over mismatch at ff_hot, which the row does not sample, peaks at up to 1.539 V on the schematic.
 `signoff/pending` lists every open item with its figure, and each run leaves its own table in
 `build/signoff/NAME/spec/table.md`.
 
+`doc/datasheet.rst` gives every row with its source and run, the ports and the operating
+conditions, and the trim logic's current (5.1 uA at 4 MHz, from the flow's power report).
+
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the machine, together with
-ngspice 45, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line
+ngspice 45, Icarus Verilog, OpenVAF, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` and the
+IHP SG13G2 kit under `$PDK_ROOT`. `make plots` also needs matplotlib. Only a run whose last line
 reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is listed in
 `signoff/pending`.
 
@@ -85,8 +97,12 @@ reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is liste
     make layout     # GDS of the drawn blocks and the core ldo_loop under build/gds
     make layout-png PNG_CELL=ldo_pass PNG=build/ldo_pass.png   # a picture of one cell
     make crossings  # outside CI: the shortest benches where the specification's ranges cross
+    make flow       # the trim logic through the stock OpenROAD flow, under build/flow
+    make logic-bench  # the trim logic's testbench and reset test
+    make plots      # the datasheet's plots, from signoff sim runs under build/plots
 
-`make build` compiles the trim logic for ngspice's d_cosim, checks that the trim divider's
+`make build` compiles the trim logic for ngspice's d_cosim and the Verilog-A model
+`model/ldo.va` with OpenVAF, checks that the trim divider's
 netlist is what `cells/gen_trimdiv.py` writes, and draws the core with KLayout from the kit's
 PCells. The GDS is never committed. `signoff/ldo.toml` simulates the whole regulator with the core
 (`ldo_loop`) as extracted from that GDS, and `signoff/loop.toml` checks the core alone: DRC, LVS,
@@ -99,8 +115,11 @@ extraction, and its load step with 200 pF outside. `doc/plots/ldo_loop_layout.pn
 |---|---|
 | cells/ | one analog block per SPICE file; `ldo_loop.spice` and `ldo_top.spice` only instantiate blocks |
 | rtl/ | the trim search, `ldo_trim.sv` |
+| tb/ | the trim logic's self-checking testbench and reset test |
+| model/ | the Verilog-A model of the regulator, whose parameters `benches/model.py` measures |
+| flow/ | the stock OpenROAD flow's configuration, constraints and run script for the trim logic |
 | benches/ | ngspice testbenches, the d_cosim wrapper and the loop-margin script |
 | layout/ | the KLayout script that draws the core from the kit's PCells, a picture renderer, and `check_rules.py`, which measures the kit's LU.b and wide-metal spacing rules on a drawn cell |
 | signoff/ | `ldo.toml` and `loop.toml` with their locked limits, `crossings/` for the crossing runs, and `pending` |
 | tests/ | pytest for the scripts and the layout, and the planted faults |
-| doc/ | design review, design notes, layout notes, and the layout picture |
+| doc/ | datasheet, design review, design notes, layout notes, and the plots with their script |

@@ -410,50 +410,45 @@ def mismatch_header(seed):
     return changed
 
 
-def aux_offset(folder, seed, level):
-    """Input offset of the auxiliary pair: vfb - vref at which it delivers its settled current into d."""
-    name = f"aux_{seed}"
-    (folder / f"{name}.header").write_text(mismatch_header(seed) if seed else Path(os.environ["SIGNOFF_HEADER"]).read_text())
-    text = "\n".join([
-        "auxiliary pair offset",
-        f'.include "{folder / (name + ".header")}"',
+def aux_deck(title, header, level, vfb, control):
+    """The auxiliary amplifier alone, biased and loaded at d as the settled blocks hold it."""
+    return "\n".join([
+        title,
+        f'.include "{header}"',
         f'.include "{ROOT / "cells" / "ldo_aux.spice"}"',
         "vvdd vdd 0 {vdd}",
         f"vnb nbias 0 {level['nbias']:.9g}",
         f"vpb pbias 0 {level['pbias']:.9g}",
         f"vd d 0 {level['d']:.9g}",
         f"vref vref 0 {level['vref_ss']:.9g}",
-        f"vfb vfb 0 {level['vref_ss']:.9g}",
+        f"vfb vfb 0 {vfb:.9g}",
         "vrun run 0 {vdd}",
         "xaux vdd 0 vref vfb d nbias pbias run ldo_aux",
-        ".control",
+        ".control", *control, ".endc", ".end", "",
+    ])
+
+
+def aux_current(folder, level):
+    """Current that the auxiliary amplifier sources into d at the settled point."""
+    control = ["op", "let current = -i(vd)", 'echo "current_a = $&current"']
+    text = aux_deck("auxiliary current at the settled point", os.environ["SIGNOFF_HEADER"], level, level["vfb"], control)
+    return figure(loop_gain.run(folder, "aux_current", text), "current_a")
+
+
+def aux_offset(folder, seed, level):
+    """Input offset of the auxiliary pair: vfb - vref at which it delivers its settled current into d."""
+    name = f"aux_{seed}"
+    header = folder / f"{name}.header"
+    header.write_text(mismatch_header(seed) if seed else Path(os.environ["SIGNOFF_HEADER"]).read_text())
+    control = [
         f"dc vfb {level['vref_ss'] - 0.03:.6f} {level['vref_ss'] + 0.03:.6f} 0.0001",
         "let current = -i(vd)",
         f"meas dc crossing when current={level['aux_current']:.9g}",
         "let offset = crossing - v(vref)[0]",
         'echo "offset_v = $&offset"',
-        ".endc", ".end", "",
-    ])
+    ]
+    text = aux_deck("auxiliary pair offset", header, level, level["vref_ss"], control)
     return figure(loop_gain.run(folder, name, text), "offset_v")
-
-
-def aux_current(folder, level):
-    """Current that the auxiliary amplifier sources into d at the settled point, vfb on vref."""
-    text = "\n".join([
-        "auxiliary current at the settled point",
-        f'.include "{os.environ["SIGNOFF_HEADER"]}"',
-        f'.include "{ROOT / "cells" / "ldo_aux.spice"}"',
-        "vvdd vdd 0 {vdd}",
-        f"vnb nbias 0 {level['nbias']:.9g}",
-        f"vpb pbias 0 {level['pbias']:.9g}",
-        f"vd d 0 {level['d']:.9g}",
-        f"vref vref 0 {level['vref_ss']:.9g}",
-        f"vfb vfb 0 {level['vfb']:.9g}",
-        "vrun run 0 {vdd}",
-        "xaux vdd 0 vref vfb d nbias pbias run ldo_aux",
-        ".control", "op", "let current = -i(vd)", 'echo "current_a = $&current"', ".endc", ".end", "",
-    ])
-    return figure(loop_gain.run(folder, "aux_current", text), "current_a")
 
 
 def comparator_offset(folder, seed):

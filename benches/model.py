@@ -298,7 +298,6 @@ def parameters(light, heavy):
         "gain_current": mg[0],
         "gain_gm": mg[1],
         "gain_exponent": power_law(*mg),
-        "gate_voltage": light["vin"] - light["vg"],
         "gate_current": md[0],
         "gate_gm": md[1],
         "gate_exponent": power_law(*md),

@@ -38,7 +38,6 @@ module ldo(vin, vout, vref, gnd);
   parameter real gain_exponent = 0.5 from (-1:1);
 
   // diode and pass device
-  parameter real gate_voltage = 1.3 from (0:inf);
   parameter real gate_current = 200e-6 from (0:inf);
   parameter real gate_gm = 1e-3 from (0:inf);
   parameter real gate_exponent = 0.5 from (-1:1);
@@ -94,7 +93,7 @@ module ldo(vin, vout, vref, gnd);
       base = floor_width * ln(1 + exp(floor_arg)) + 1e-12;
     i_mg = gain_current * pow(base, 1 / (1 - gain_exponent));
 
-    // diode at g, large signal from its gm law, gate holding vsg - gate_voltage
+    // diode at g, large signal from its gm law, gate holding the change of vsg
     base = 1 + (1 - gate_exponent) * gate_gm / gate_current * V(gate, gnd);
     floor_arg = base / floor_width;
     if (floor_arg < 30)
@@ -104,7 +103,7 @@ module ldo(vin, vout, vref, gnd);
     // g, with cgd of the pass device to vout
     I(gate, gnd) <+ i_md - i_mg + (gate_capacitance + gate_drain_capacitance) * ddt(V(gate, gnd))
       - gate_drain_capacitance * ddt(V(vin, vout));
-    I(gnd, vout) <+ gate_drain_capacitance * ddt(V(vin, gnd) - V(gate, gnd) - V(vout, gnd));
+    I(gnd, vout) <+ gate_drain_capacitance * ddt(V(vin, vout) - V(gate, gnd));
 
     // pass device and the standing load at vout
     I(vin, vout) <+ (mirror_ratio + mirror_ratio_slope * V(gate, gnd)) * i_md + pass_conductance * (V(vin, vout) - pass_drop);

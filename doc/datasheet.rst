@@ -83,10 +83,9 @@ Performance
 Every row below holds at the three corners unless it names one. The source says whether the figure
 comes from the extracted core (the drawn ``ldo_loop`` as Magic extracts it from the GDS, with its
 wiring capacitance, and the blocks outside it from their schematics), from the schematics, or from
-the Verilog-A model. Run A is the ``.ci/run`` on a fresh clone of commit bb50a36, whose figures the
-clean-clone run of commit 7e281d0 repeated. Run B is ``signoff sim signoff/ldo.toml model --corner
-tt`` on commit a81a998. Run C is ``signoff sim signoff/ldo.toml logic`` and run D ``signoff sim
-signoff/ldo.toml flow``, both on commit 90c52c5.
+the Verilog-A model. Every figure is from the ``.ci/run`` on a fresh clone of commit f6c5b52, which runs ``signoff run``
+on ``signoff/ldo.toml`` and ``signoff/loop.toml`` (24 min 35 s of wall time on 8 cores, with an
+empty HOME). The column Run names it A.
 
 Normal operation
 ~~~~~~~~~~~~~~~~
@@ -103,7 +102,7 @@ VOUT at 1 mA, code 16, typical                  1.19 to 1.21 V    1.202 V       
 VOUT at 1 mA, code 16                           1.17 to 1.23 V    1.204 V         ss_cold     extracted  A
 VIN rejection at 100 kHz, 5 mA                  at least 30 dB    77.56 dB        ff_hot      extracted  A
 quiescent current at 0.1 mA, both rails         at most 0.8 mA    0.7401 mA       tt          extracted  A
-trim logic current at 4 MHz                     none              5.1 uA          fast        flow       D
+trim logic current at 4 MHz                     none              5.1 uA          fast        flow       A
 conductance at A1, 0.5 mA                       at most 1 uS      4.577 uS        ff_hot      schematic  A
 conductance at A1, 5 mA                         at most 1 uS      4.915 uS        ff_hot      schematic  A
 mirror current on the 5 to 0.5 mA edge          at least 30 uA    36.61 uA        ss_cold     schematic  A
@@ -133,7 +132,7 @@ trim error with VIN arriving last               at most 20 mV     1.583 mV      
 peak VOUT with VIN arriving last                at most 1.32 V    1.239 V         ff_hot      extracted  A
 bias start-up to 90%                            at most 2 us      0.238 us        ff_hot      schematic  A
 comparator offset, 8 samples                    -4.5 to 4.5 mV    3.257 mV        tt, 2       schematic  A
-trim yield, 1000 model draws (stretch)          at least 99 %     100 %           tt          model      B
+trim yield, 1000 model draws (stretch)          at least 99 %     100 %           tt          model      A
 =============================================== ================= =============== =========== ========== ====
 
 The search runs from code 16 and keeps a bit while the comparator reads VOUT below 1.20 V, so it
@@ -164,11 +163,11 @@ Trim logic
 =============================================== ================= =============== =========== ========== ====
 Row                                             Limit             Figure          Where       Source     Run
 =============================================== ================= =============== =========== ========== ====
-self-checking bench failures                    0                 0               Icarus      RTL        C
-unknown outputs after reset, 200 trials         0                 0               Icarus      RTL        C
-routing and DRC violations                      0                 0               routed      flow       D
-worst setup slack, slow and fast, 5% derate     at least 0 ns     9.63 ns         slow        flow       D
-worst hold slack, slow and fast, 5% derate      at least 0 ns     0.081 ns        fast        flow       D
+self-checking bench failures                    0                 0               Icarus      RTL        A
+unknown outputs after reset, 200 trials         0                 0               Icarus      RTL        A
+routing and DRC violations                      0                 0               routed      flow       A
+worst setup slack, slow and fast, 5% derate     at least 0 ns     9.63 ns         slow        flow       A
+worst hold slack, slow and fast, 5% derate      at least 0 ns     0.081 ns        fast        flow       A
 =============================================== ================= =============== =========== ========== ====
 
 The bench runs 1032 searches on the divider's own tap law, solved from the netlist at the 32 codes,
@@ -184,7 +183,7 @@ Model
 =============================================== ================= =============== =========== ========== ====
 Row                                             Limit             Figure          Where       Source     Run
 =============================================== ================= =============== =========== ========== ====
-model droop against the transistors             at most 15 %      14.89 %         tt          model      B
+model droop against the transistors             at most 15 %      14.89 %         tt          model      A
 =============================================== ================= =============== =========== ========== ====
 
 The model ``model/ldo.va`` droops by 90.33 mV where the extracted transistors droop by 106.13 mV.
@@ -201,7 +200,7 @@ Row                                             Limit             Worst figure  
 =============================================== ================= =============== =========== ========== ====
 droop at typical                                at most 100 mV    106.1 mV        tt          extracted  A
 VOUT shift at VIN = 1.6 V, 5 mA                 at most 20 mV     0.2 mV          ff_hot      extracted  A
-trim yield                                      at least 99 %     100 %           tt          model      B
+trim yield                                      at least 99 %     100 %           tt          model      A
 =============================================== ================= =============== =========== ========== ====
 
 The droop at typical misses its stretch limit by 6 mV.

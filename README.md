@@ -67,16 +67,16 @@ divider at start-up. Thin-oxide circuits run from a separate 1.2 V bias rail (VD
 | worst setup slack, slow and fast, 5% derate | at least 0 ns | 9.63 ns | slow | met | flow |
 | worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.081 ns | fast | met | flow |
 
-Every figure is from the `.ci/run` on a fresh clone of commit bb50a36 (`signoff run
-signoff/ldo.toml` and `signoff run signoff/loop.toml`, 20 minutes of wall time on 8 cores), at the
+Every figure is from the `.ci/run` on a fresh clone of commit f6c5b52 (`signoff run
+signoff/ldo.toml` and `signoff run signoff/loop.toml`, 24 min 35 s of wall time on 8 cores), at the
 corners tt, ss_cold (1.08 V, -40 C, VIN 2.7 V) and ff_hot (1.32 V, 85 C, VIN 3.6 V). "Core
 extracted" means that the drawn core `ldo_loop` was simulated as Magic extracted it from the GDS,
 with its wiring capacitance, and the blocks outside it (`ldo_vindet`, `ldo_soft`, the trim divider,
 the sense divider and the comparator) from their schematics; signoff's table calls such a mixed run
 "schematic". "Schematic blocks" is the block bench on the core's schematics. The core alone
 overshoots by 94.7, 76.4 and 120.4 mV at tt, ss_cold and ff_hot (`loop_step`, printed). The model
-row is from `signoff sim signoff/ldo.toml model --corner tt` on commit a81a998, and the logic and
-flow rows from `signoff sim` of the `logic` and `flow` benches on commit 90c52c5. The conductance at A1 is missed with three recorded attempts,
+rows compare the Verilog-A model with the extracted core at tt, and the logic rows come from Icarus
+and the stock OpenROAD flow. The conductance at A1 is missed with three recorded attempts,
 and start-up over mismatch at ff_hot, which the row does not sample, peaks at up to 1.539 V on the schematic.
 `signoff/pending` lists every open item with its figure, and each run leaves its own table in
 `build/signoff/NAME/spec/table.md`.

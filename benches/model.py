@@ -13,6 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
+import a1_block
 import loop_gain
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -35,7 +36,7 @@ WORKERS = 3
 DRAW_SEED = 20261224
 
 OPEN_NETS = ("a1", "g", "d")
-SIGNED = ("mirror_ratio_slope", "gain_exponent", "gate_exponent")
+SIGNED = ("mirror_ratio_slope",)
 
 FREQUENCIES = [float(10 ** (3 + k / 3)) for k in range(19)]
 
@@ -85,16 +86,16 @@ def power_law(current_low, gm_low, current_high, swing):
     current_high over a gate swing, i = current_low (1 + (1 - p) gm_low / current_low v) ^ (1 / (1 - p)).
 
     The swing sets p rather than the gm at the high current, because the load step needs the voltage
-    that the stage must move. p is found by bisection between -1 and 0.999 (0 is a constant gm)."""
+    that the stage must move. p is found by bisection between 0 (gm constant) and 0.999."""
     if min(current_low, gm_low, swing) <= 0 or current_high <= current_low:
         raise ValueError("a gm law needs a positive gm, a rising current and a positive swing")
 
     def current(exponent):
         return current_low * (1 + (1 - exponent) * gm_low / current_low * swing) ** (1 / (1 - exponent))
 
-    low, high = -1.0, 0.999
+    low, high = 0.0, 0.999
     if not current(low) <= current_high <= current(high):
-        raise ValueError(f"no gm law between -1 and 0.999 carries {current_low:g} A to {current_high:g} A over {swing:g} V")
+        raise ValueError(f"no gm law between 0 and 0.999 carries {current_low:g} A to {current_high:g} A over {swing:g} V")
     for _ in range(60):
         middle = (low + high) / 2
         if current(middle) < current_high:
@@ -128,13 +129,7 @@ def open_core(folder):
 
 
 def settle(folder, name, load, circuit=BLOCKS):
-    sources = "\n".join([
-        "vvin vin 0 pwl(0 0 0.2u {vin})",
-        "vvdd vdd 0 pwl(0 0 0.2u {vdd})",
-        "ven en_src 0 pwl(0 0 0.5u 0 0.501u {vdd})",
-        f"iload vout 0 pwl(0 0 3u 0 3.5u {load})",
-        "vjoin lsh mgg 0",
-    ])
+    sources = a1_block.ramp(f"0 0 3u 0 3.5u {load}")
     loop_gain.run(folder, f"settle_{name}", loop_gain.deck(f"settling at {load} A", sources,
                   f"set filetype=ascii\ntran 5n 10u 0 10n uic\nwrite settle_{name}.raw", circuit=circuit))
     return loop_gain.last_voltages(folder / f"settle_{name}.raw")

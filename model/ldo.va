@@ -35,12 +35,12 @@ module ldo(vin, vout, vref, gnd);
   // gain stage, gm = gain_gm (i / gain_current) ^ gain_exponent
   parameter real gain_current = 200e-6 from (0:inf);
   parameter real gain_gm = 3.5e-3 from (0:inf);
-  parameter real gain_exponent = 0.5 from (-1:1);
+  parameter real gain_exponent = 0.5 from [0:1);
 
   // diode and pass device
   parameter real gate_current = 200e-6 from (0:inf);
   parameter real gate_gm = 1e-3 from (0:inf);
-  parameter real gate_exponent = 0.5 from (-1:1);
+  parameter real gate_exponent = 0.5 from [0:1);
   parameter real gate_capacitance = 2e-12 from (0:inf);
   parameter real gate_drain_capacitance = 0.5e-12 from [0:inf);
   parameter real mirror_ratio = 4 from (0:inf);

@@ -83,8 +83,8 @@ Performance
 Every row below holds at the three corners unless it names one. The source says whether the figure
 comes from the extracted core (the drawn ``ldo_loop`` as Magic extracts it from the GDS, with its
 wiring capacitance, and the blocks outside it from their schematics), from the schematics, or from
-the Verilog-A model. Every figure is from the ``.ci/run`` on a fresh clone of commit f6c5b52, which runs ``signoff run``
-on ``signoff/ldo.toml`` and ``signoff/loop.toml`` (24 min 35 s of wall time on 8 cores, with an
+the Verilog-A model. Every figure is from the ``.ci/run`` on a fresh clone of commit ddef5f8, which runs ``signoff run``
+on ``signoff/ldo.toml`` and ``signoff/loop.toml`` (24 min 52 s of wall time on 8 cores, with an
 empty HOME). The column Run names it A.
 
 Normal operation

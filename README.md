@@ -67,8 +67,8 @@ divider at start-up. Thin-oxide circuits run from a separate 1.2 V bias rail (VD
 | worst setup slack, slow and fast, 5% derate | at least 0 ns | 9.63 ns | slow | met | flow |
 | worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.081 ns | fast | met | flow |
 
-Every figure is from the `.ci/run` on a fresh clone of commit f6c5b52 (`signoff run
-signoff/ldo.toml` and `signoff run signoff/loop.toml`, 24 min 35 s of wall time on 8 cores), at the
+Every figure is from the `.ci/run` on a fresh clone of commit ddef5f8 (`signoff run
+signoff/ldo.toml` and `signoff run signoff/loop.toml`, 24 min 52 s of wall time on 8 cores), at the
 corners tt, ss_cold (1.08 V, -40 C, VIN 2.7 V) and ff_hot (1.32 V, 85 C, VIN 3.6 V). "Core
 extracted" means that the drawn core `ldo_loop` was simulated as Magic extracted it from the GDS,
 with its wiring capacitance, and the blocks outside it (`ldo_vindet`, `ldo_soft`, the trim divider,

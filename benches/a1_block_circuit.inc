@@ -13,7 +13,7 @@ xbias vdd 0 en vin_ok en_int run nbias pbias ldo_bias
 xota vdd 0 vref_ss vfb a1 d nbias pbias en_int ldo_ota
 xaux vdd 0 vref_ss vfb d nbias pbias run ldo_aux
 xcbuf vdd vout d 0 nbias pbias ldo_cbuf
-xgain a1 lsh mgg g vin 0 vdd nbias pbias en_int run ldo_gain
+xgain a1 lsh mgg g vin 0 vdd vref nbias pbias en_int run ldo_gain
 xpass vin g vout 0 en_int ldo_pass
 xenable vin vdd 0 en_int g ldo_enable
 xtrim vout vfb 0 vdd t0 t1 t2 t3 t4 ldo_trimdiv

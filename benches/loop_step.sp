@@ -1,5 +1,5 @@
 core load step 0.5 to 5 mA and back in 1 ns, 200 pF outside
-xloop vin vdd 0 en vin_ok vref vfb vout en_int run lsh mgg ldo_loop
+xloop vin vdd 0 en vin_ok vref vref vfb vout en_int run lsh mgg ldo_loop
 * the level shift drives mg's gate directly, as in the regulator
 vlink lsh mgg 0
 

@@ -1,23 +1,20 @@
-.subckt ldo_gain a1 lsh mgg g vin vss vdd nbias pbias en_int run
+.subckt ldo_gain a1 lsh mgg g vin vss vdd vref nbias pbias en_int run
 * level shift, about 3 uA through 52 kOhm at tt
-* the current is vdd less two short gate-source drops over 31 kOhm, so the shift grows as the
-* thresholds fall and vdd rises, as the window at a1 does
+* the shift is the current of a follower on vref, less a fixed part, so that it falls by about
+* one threshold's change, as the window at a1 does, and it does not move with vdd
 xrsh a1 lsh vss rppd w=0.5u l=100u
-xrr vdd nt vss rppd w=0.5u l=60u
-xmrt nt nt nm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmrb nm nm vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* copied at half through a pmos mirror onto a long diode
-xmrc pc nm vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmrp pc pc vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmrq nl pc vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmf pc vref nf vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrf nf nfe vss rppd w=0.5u l=70u
+xmfe nfe en_int vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmrp pc pc vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmrq nl pc vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* fixed part, seven tenths of a bias unit
+xmoff nl nbias vss vss sg13_lv_nmos w=2.6u l=2u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u
 xmrl nl nl vss vss sg13_lv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-* cascoded sink in weak inversion
-* the cascode's gate sits about 0.12 V above the sink's, from a diode at 8 times the density,
-* so the pair stays saturated with mg's gate at 0.29 V at ff_hot
-xmss ss nl vss vss sg13_lv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xmsk lsh nk ss vss sg13_lv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xmrr nk pc vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmrk nk nk vss vss sg13_lv_nmos w=5u l=4u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* sink, long and in weak inversion
+* its output resistance of some ten megohms keeps the shift within a millivolt over mg's swing, so
+* it needs no cascode, and lsh keeps the whole window down to mg's gate at light load
+xmss lsh nl vss vss sg13_lv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 * bypass, twenty times the gate of mg
 xcsh a1 lsh cap_cmim w=37u l=37u
 

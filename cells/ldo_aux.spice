@@ -12,7 +12,7 @@ xm4 vint da vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.
 xci vint vss cap_cmim w=36u l=36u
 
 * correction source at d, about five bias units
-* 18 kOhm of degeneration lowers gm and keeps vint inside the range of the pair. the pmos
+* 11 kOhm of degeneration keeps the need between the least and the most that vint can set. the pmos
 * mirror turns the sink into a source at d, so a high vout drives vint and the correction
 * up, and no state with vout high holds the integrator at the end of its range
 xmo pa vint so vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -54,8 +54,8 @@ signoff: build
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # outside CI, where the specification's ranges cross
-CROSSING_BENCHES = bias_start comp trimdiv a1_block dc load_step vdd_ramp startup_vinlate
-CROSSING_CORNERS = slow_cold,fast_hot_low,ss_passives_fast,ff_passives_slow
+CROSSING_BENCHES = window dc load_step startup
+CROSSING_CORNERS = ss_hot_low,sf_hot_low,fs_hot_low,ff_cold_high
 
 crossings: build
 	$(SIGNOFF) sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \

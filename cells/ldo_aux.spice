@@ -1,24 +1,26 @@
 .subckt ldo_aux vdd vss vref vfb d nbias pbias run
-* tail, one tenth of a bias unit
-xmt tail nbias vss vss sg13_lv_nmos w=2u l=20u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* tail, one twentieth of a bias unit
+xmt tail nbias vss vss sg13_lv_nmos w=2u l=40u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * input pair, vfb on the diode side
-* short, for a gate-source drop that leaves vint room below the correction's working range
-* its offset of a few millivolts is inside the trim range
-xm1 da vfb tail vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm2 vint vref tail vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* narrow, for a gate-source drop that leaves vint room below the correction's working range, and
+* 2 um long so that the drains' different voltages move the offset little. its few millivolts lie
+* inside the trim range
+xm1 da vfb tail vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm2 vint vref tail vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xm3 da da vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm4 vint da vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * integrating capacitor
 xci vint vss cap_cmim w=36u l=36u
 
-* correction source at d, about five bias units
-* 11 kOhm of degeneration keeps the need between the least and the most that vint can set. the pmos
-* mirror turns the sink into a source at d, so a high vout drives vint and the correction
-* up, and no state with vout high holds the integrator at the end of its range
-xmo pa vint so vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* correction source at d, from under two to seven bias units
+* a narrow driver over 5.7 kOhm sets the least current near vint's floor and the most near vdd, so
+* the need from ss_cold to ff_hot_low lies inside. the pmos mirror turns the sink into a source at d,
+* so a high vout drives vint and the correction up, and no state with vout high holds the
+* integrator at the end of its range
+xmo pa vint so vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmpa pa pa vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xmpb d pa vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xro so vss vss rppd w=0.5u l=22u
+xro so vss vss rppd w=0.5u l=11u
 
 * preset, held until run
 xmhi runb run vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -31,8 +33,8 @@ xmpl plocal plocal vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68
 xmnl plocal nbias vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmrp rs plocal vdd vdd sg13_lv_pmos w=60u l=2u ng=15 as=12p ad=12p ps=70u pd=70u
 xmrs vpre run rs vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmrn vpre vpre sr vss sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xrro sr vss vss rppd w=2u l=22u
+xmrn vpre vpre sr vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xrro sr vss vss rppd w=2u l=11u
 xmtn vint runb vpre vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmtp vint run vpre vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends ldo_aux

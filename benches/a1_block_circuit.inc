@@ -8,8 +8,9 @@
 .include ../cells/ldo_pass.spice
 .include ../cells/ldo_enable.spice
 xvin vin vdd 0 vin_ok ldo_vindet
+xmon vdd 0 en vref vin_ok supply_ok ldo_vddmon
 xsoft vdd 0 vref run vref_ss ldo_soft
-xbias vdd 0 en vin_ok en_int run nbias pbias ldo_bias
+xbias vdd 0 en supply_ok en_int run nbias pbias ldo_bias
 xota vdd 0 vref_ss vfb a1 d nbias pbias en_int ldo_ota
 xaux vdd 0 vref_ss vfb d nbias pbias run ldo_aux
 xcbuf vdd vout d 0 nbias pbias ldo_cbuf

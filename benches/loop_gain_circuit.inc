@@ -1,7 +1,8 @@
 * regulator at code 16 with the loop opened between the level shift and the gate of mg
 xvin vin vdd 0 vin_ok ldo_vindet
+xmon vdd 0 en vref vin_ok supply_ok ldo_vddmon
 xsoft vdd 0 vref run vref_ss ldo_soft
-xloop vin vdd 0 en vin_ok vref_ss vfb vout en_int run lsh mgg ldo_loop
+xloop vin vdd 0 en supply_ok vref_ss vfb vout en_int run lsh mgg ldo_loop
 xtrim vout vfb 0 vdd t0 t1 t2 t3 t4 ldo_trimdiv
 xsense vout vsns 0 ldo_sensediv
 xcomp vdd 0 clk cmp_en vsns vref cmp ldo_comp

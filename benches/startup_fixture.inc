@@ -3,9 +3,8 @@
 xdut vin vdd 0 vout vref en clk t0 t1 t2 t3 t4 cmp_en cmp en_int run ldo_top
 vref vref_src 0 0.8
 rref vref_src vref 1k
-vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 124n 250n)
+vclk clk_src 0 pulse(0 {vdd} {t_clk} 1n 1n 124n 250n)
 rclk clk_src clk 100
-ven en_src 0 pwl(0 0 {t_en} 0 {t_en+1n} {vdd} {t_off} {vdd} {t_off+1n} 0 {t_on} 0 {t_on+1n} {vdd})
 ren en_src en 1k
 rload vout 0 {r_load}
 xcl vout 0 cap_cmim w=365u l=365u

@@ -1,7 +1,8 @@
 re-enable with vout still charged
-.param t_en=0.5u t_off=11u t_on=11.3u t_stop=24u r_load=12k
+.param t_en=0.5u t_clk=0 t_off=11u t_on=11.3u t_stop=24u r_load=12k
 vvdd vdd 0 pwl(0 0 0.2u {vdd})
 vvin vin 0 pwl(0 0 0.2u {vin})
+ven en_src 0 pwl(0 0 {t_en} 0 {t_en+1n} {vdd} {t_off} {vdd} {t_off+1n} 0 {t_on} 0 {t_on+1n} {vdd})
 .include startup_fixture.inc
 .csparam t_on={t_on}
 .csparam t_stop={t_stop}

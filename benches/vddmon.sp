@@ -21,7 +21,7 @@ xoff vdd_off 0 0 vref off_high ok_off ldo_vddmon
 
 .control
 save v(vdd) v(ok) v(ok_on) i(vvon) i(vvoff)
-tran 20n 270u
+tran 100n 270u
 
 meas tran t_rise when v(ok)=0.5 rise=1
 meas tran t_fall when v(ok)=0.5 fall=1

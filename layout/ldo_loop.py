@@ -2219,7 +2219,7 @@ class Stack:
 
 # ldo_gain, as in cells/ldo_gain.spice
 SHIFT = resistor("a1", "lsh", 0.5, 100.0, 4)                   # xrsh
-REFERENCE = resistor("vdd", "nt", 0.5, 60.0, 4)               # xrr
+REFERENCE = resistor("nf", "nfe", 0.5, 70.0, 4)               # xrf
 BYPASS_SIDE = 37.0                                            # xcsh
 CASCODE_CAP_SIDE = 15.0                                       # xccas
 GAIN_CASCODE = mos("nmosHV", "g", "vcas", "smc", 40.0, 0.45, 4)  # xmc
@@ -2234,15 +2234,13 @@ GAIN_HV_PMOS = [
 ]
 GAIN_SINKS = [
     mos("nmos", "nl", "nl", "vss", 40.0, 4.0, 4),             # xmrl
-    mos("nmos", "ss", "nl", "vss", 40.0, 4.0, 4),             # xmss
-    mos("nmos", "lsh", "nk", "ss", 40.0, 4.0, 4),             # xmsk
-    mos("nmos", "nk", "nk", "vss", 5.0, 4.0),                 # xmrk
+    mos("nmos", "lsh", "nl", "vss", 40.0, 4.0, 4),            # xmss
     mos("nmos", "smc", "mgg", "vss", 64.0, 0.13, 8),          # xmg
 ]
 GAIN_NMOS = [
-    mos("nmos", "nt", "nt", "nm", 1.0, 0.13),                 # xmrt
-    mos("nmos", "nm", "nm", "vss", 1.0, 0.13),                # xmrb
-    mos("nmos", "pc", "nm", "vss", 1.0, 0.13),                # xmrc
+    mos("nmos", "pc", "vref", "nf", 2.0, 0.13),               # xmf
+    mos("nmos", "nfe", "en_int", "vss", 2.0, 0.13),           # xmfe
+    mos("nmos", "nl", "nbias", "vss", 2.6, 2.0),              # xmoff
     mos("nmos", "sr", "nbias", "vss", 2.0, 2.0),              # xmsr
     mos("nmos", "plocal", "nbias", "vss", 2.0, 2.0),          # xmnl
     mos("nmos", "p", "nbias", "vss", 2.0, 2.0),               # xmck
@@ -2252,9 +2250,8 @@ GAIN_NMOS = [
     mos("nmos", "lsh", "enb", "vss", 1.0, 0.13),              # xmhd
 ]
 GAIN_PMOS = [
-    mos("pmos", "pc", "pc", "vdd", 2.0, 2.0),                 # xmrp
-    mos("pmos", "nl", "pc", "vdd", 2.0, 4.0),                 # xmrq
-    mos("pmos", "nk", "pc", "vdd", 2.0, 4.0),                 # xmrr
+    mos("pmos", "pc", "pc", "vdd", 8.0, 1.0, 2),              # xmrp
+    mos("pmos", "nl", "pc", "vdd", 8.0, 1.0, 2),              # xmrq
     mos("pmos", "plocal", "plocal", "vdd", 4.0, 2.0),         # xmpl
     mos("pmos", "qs", "plocal", "vdd", 20.0, 2.0, 5),         # xmcs
     mos("pmos", "q", "run", "qs", 2.0, 0.13),                 # xmce
@@ -2265,7 +2262,7 @@ GAIN_PMOS = [
     mos("pmos", "enb", "en_int", "vdd", 1.0, 0.13),           # xmhi
 ]
 # a1 runs between the supplies, away from g, whose swing it would feel through the column's side
-GAIN_PORTS = ["vdd", "a1", "vss", "nbias", "pbias", "en_int", "run", "g", "vin", "lsh", "mgg"]
+GAIN_PORTS = ["vdd", "a1", "vss", "nbias", "pbias", "en_int", "run", "g", "vin", "lsh", "mgg", "vref"]
 
 
 def draw_gain(layout):
@@ -2323,9 +2320,11 @@ VIN_WIDTH = 6.0
 # bus tracks from the bottom, with their widths
 BUS = [("vss", SUPPLY_WIDTH), ("vout", 1.0), ("d", SIGNAL_WIDTH), ("a1", SIGNAL_WIDTH), ("nbias", SIGNAL_WIDTH),
        ("pbias", SIGNAL_WIDTH), ("en_int", SIGNAL_WIDTH), ("run", SIGNAL_WIDTH), ("g", 1.0),
-       ("vref", SIGNAL_WIDTH), ("vfb", SIGNAL_WIDTH), ("en", SIGNAL_WIDTH), ("vin_ok", SIGNAL_WIDTH),
+       ("vref", SIGNAL_WIDTH), ("vref_ss", SIGNAL_WIDTH), ("vfb", SIGNAL_WIDTH), ("en", SIGNAL_WIDTH), ("vin_ok", SIGNAL_WIDTH),
        ("lsh", SIGNAL_WIDTH), ("mgg", SIGNAL_WIDTH), ("vdd", SUPPLY_WIDTH)]
-LOOP_PORTS = ["vin", "vdd", "vss", "en", "vin_ok", "vref", "vfb", "vout", "en_int", "run", "lsh", "mgg"]
+LOOP_PORTS = ["vin", "vdd", "vss", "en", "vin_ok", "vref", "vref_ss", "vfb", "vout", "en_int", "run", "lsh", "mgg"]
+# the amplifiers compare against the soft-started reference, the level shift follows the pin
+SOFT_STARTED = {"vref": "vref_ss"}
 
 
 class Placed:
@@ -2464,7 +2463,7 @@ def draw_loop(layout, blocks):
             top.rect(layer, Box(x - 0.2, box.bottom, box.right, box.top))
             # en_int and pbias leave 0.75 um apart, too close for larger pads
             stack_pad(top, layer, x, box.y, size=0.4)
-            riser(net, x, box.y)
+            riser(SOFT_STARTED.get(net, net), x, box.y)
         for index, net in enumerate(("d", "a1")):
             layer, box = ota.port(net)
             x = ota.box.right + 1.2 + index * 1.4
@@ -2489,7 +2488,7 @@ def draw_loop(layout, blocks):
             x = aux.box.right + 1.0 + index * 1.2
             top.rect(layer, Box(box.left, box.bottom, x + 0.2, box.top))
             stack_pad(top, layer, x, box.y, size=0.4)
-            riser(net, x, box.y)
+            riser(SOFT_STARTED.get(net, net), x, box.y)
         _, vss = aux.port("vss")
         for x in (vss.left + 5.0, vss.x, vss.right - 5.0):
             stack_pad(top, "metal3", x, vss.y)

@@ -54,7 +54,7 @@ signoff: build
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # outside CI, where the specification's ranges cross
-CROSSING_BENCHES = window dc load_step startup
+CROSSING_BENCHES = window dc load_step startup recovery
 CROSSING_CORNERS = ss_hot_low,sf_hot_low,fs_hot_low,ff_cold_high
 
 crossings: build

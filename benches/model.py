@@ -417,7 +417,7 @@ def aux_deck(title, header, level, vfb, control):
         f"vref vref 0 {level['vref_ss']:.9g}",
         f"vfb vfb 0 {vfb:.9g}",
         "vrun run 0 {vdd}",
-        "xaux vdd 0 vref vfb d nbias pbias run ldo_aux",
+        "xaux vdd 0 vref vfb d nbias pbias run 0 ldo_aux",
         ".control", *control, ".endc", ".end", "",
     ])
 

@@ -71,11 +71,11 @@ def sources():
         # most the correction can give, from a copy of the auxiliary amplifier held high
         "vfbhigh fbhigh 0 0.85",
         "ecopy dcopy 0 d 0 1",
-        "xauxmax vdd 0 vref_ss fbhigh dcopy nbias pbias run ldo_aux",
+        "xauxmax vdd 0 vref_ss fbhigh dcopy nbias pbias run 0 ldo_aux",
         # and the least, from one held low
         "vfblow fblow 0 0.75",
         "ecopylow dlow 0 d 0 1",
-        "xauxmin vdd 0 vref_ss fblow dlow nbias pbias run ldo_aux",
+        "xauxmin vdd 0 vref_ss fblow dlow nbias pbias run 0 ldo_aux",
     ]
     lines += [f"vcode{bit} code{bit} 0 {pwl(code[bit])}" for bit in range(5)]
     return "\n".join(lines)

@@ -1,6 +1,13 @@
-.subckt ldo_aux vdd vss vref vfb d nbias pbias run
+.subckt ldo_aux vdd vss vref vfb d nbias pbias run ov
 * tail, one twentieth of a bias unit
 xmt tail nbias vss vss sg13_lv_nmos w=2u l=40u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* tail steered to vdd while ov is high, so the integrator holds through an overvoltage
+* the mirror's gate is pulled up with it, because the idle diode alone lets it leak into vint for
+* hundreds of nanoseconds
+xmsi ovb ov vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn ovb ov vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsv tail ovb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsa da ovb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * input pair, vfb on the diode side
 * narrow, for a gate-source drop that leaves vint room below the correction's working range, and
 * 2 um long so that the drains' different voltages move the offset little. its few millivolts lie

@@ -46,7 +46,7 @@ DEVICES = {
     "mp": "@n.xpass.xmp.nsg13_hv_pmos",
     "mirror": "@n.xota.xm4c.nsg13_lv_pmos",
     "mcg": "@n.xcbuf.xmcg.nsg13_lv_nmos",
-    "shift": "@n.xgain.xmsk.nsg13_lv_nmos",
+    "shift": "@n.xgain.xmss.nsg13_lv_nmos",
     "mc": "@n.xgain.xmc.nsg13_hv_nmos",
 }
 

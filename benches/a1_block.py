@@ -14,7 +14,6 @@ import loop_gain
 
 ROOT = Path(__file__).resolve().parents[1]
 CIRCUIT = ROOT / "benches" / "a1_block_circuit.inc"
-SETTLE = "10u"
 MIRROR = "@n.xota.xm4c.nsg13_lv_pmos[ids]"
 
 
@@ -55,7 +54,7 @@ def ramp(load_steps):
 
 def level(folder, name, load):
     loop_gain.run(folder, f"settle_{name}", deck(f"a1 at {load} A, settling from power-up",
-                  ramp(f"0 0 3u 0 3.5u {load}"), f"set filetype=ascii\ntran 5n {SETTLE} 0 10n uic\nwrite settle_{name}.raw"))
+                  ramp(f"0 0 3u 0 3.5u {load}"), loop_gain.settle_control(f"settle_{name}.raw")))
     voltages = loop_gain.last_voltages(folder / f"settle_{name}.raw")
     steady = "\n".join(["vvin vin 0 {vin}", "vvdd vdd 0 {vdd}", "ven en_src 0 {vdd}", f"iload vout 0 {load}",
                         "lopen lsh mgg 1e12", "copen mgg 0 1", "iinject 0 a1 dc 0 ac 1"])
@@ -69,24 +68,28 @@ def level(folder, name, load):
     log = loop_gain.run(folder, f"ac_{name}", deck(f"a1 admittance at {load} A", steady, control, loop_gain.nodesets(voltages)))
     if "Transient op" in log:
         print(f"note: the operating point at {load} A converged only by ngspice's transient fallback")
-    return conductance_us(folder / f"a1_{name}.txt"), figure(log, "mirror_ua")
+    return conductance_us(folder / f"a1_{name}.txt"), figure(log, "mirror_ua"), voltages
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    light, mirror = level(folder, "light", "0.5m")
-    heavy, _ = level(folder, "heavy", "5m")
+    light, mirror, _ = level(folder, "light", "0.5m")
+    heavy, _, settled = level(folder, "heavy", "5m")
 
-    # return edge, 5 to 0.5 mA in 1 ns
+    # return edge, 5 to 0.5 mA in 1 ns, from the operating point that the heavy level settled to
+    steady = "\n".join(["vvin vin 0 {vin}", "vvdd vdd 0 {vdd}", "ven en_src 0 {vdd}",
+                        "iload vout 0 pwl(0 5m 0.1u 5m 0.101u 0.5m)", "vjoin lsh mgg 0"])
     control = "\n".join([
         f"save v(vout) {MIRROR}",
-        "tran 0.1n 8.5u 0 0.5n uic",
-        f"meas tran lowest min {MIRROR} from=7.99u to=8.5u",
+        "tran 0.1n 0.6u 0 0.5n",
+        f"meas tran lowest min {MIRROR} from=0.09u to=0.6u",
         "let edge = 1e6 * lowest",
         'echo "mirror_edge_ua = $&edge"',
     ])
-    log = loop_gain.run(folder, "edge", deck("mirror current on the return edge",
-                        ramp("0 0 3u 0 3.5u 5m 8u 5m 8.001u 0.5m"), control))
+    log = loop_gain.run(folder, "edge", deck("mirror current on the return edge", steady, control,
+                        loop_gain.nodesets(settled)))
+    if "Transient op" in log:
+        print("note: the operating point before the return edge converged only by ngspice's transient fallback")
 
     print(f"a1_light_us = {light:.4f}")
     print(f"a1_heavy_us = {heavy:.4f}")

@@ -13,7 +13,14 @@ import loop_margin
 
 ROOT = Path(__file__).resolve().parents[1]
 CIRCUIT = ROOT / "benches" / "loop_gain_circuit.inc"
-SETTLE = "10u"
+
+
+def settle_control(raw, stop_us=5):
+    """A power-up transient that writes only its last 0.1 us, whose last point is read back.
+
+    The load is on from 3.5 us, so at 5 us the circuit is close enough to seed an operating point. Runs that
+    take the voltages themselves as a bias settle for longer."""
+    return f"set filetype=ascii\ntran 5n {stop_us}u {stop_us - 0.1:g}u 20n uic\nwrite {raw}"
 
 
 def deck(title, sources, control, nodesets="", circuit=CIRCUIT):
@@ -90,8 +97,7 @@ def main():
         "ven en_src 0 pwl(0 0 0.5u 0 0.501u {vdd})",
         f"iload vout 0 pwl(0 0 3u 0 3.5u {load})",
     ])
-    run(folder, "settle", deck("loop gain, settling from power-up", ramped,
-                               f"set filetype=ascii\ntran 5n {SETTLE} 0 10n uic\nwrite settle.raw"))
+    run(folder, "settle", deck("loop gain, settling from power-up", ramped, settle_control("settle.raw")))
     voltages = last_voltages(folder / "settle.raw")
 
     steady = "\n".join(["vvin vin 0 {vin}", "vvdd vdd 0 {vdd}", "ven en_src 0 {vdd}", f"iload vout 0 {load}"])

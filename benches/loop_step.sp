@@ -44,17 +44,30 @@ xcl24 vout 0 cap_cmim w=71.55u l=71.55u
 xcl25 vout 0 cap_cmim w=71.55u l=71.55u
 xcl26 vout 0 cap_cmim w=71.55u l=71.55u
 
-* each level is held until the auxiliary integrator has settled
-iload vout 0 pwl(0 0 3u 0 3.5u 0.5m 8u 0.5m 8.001u 5m 14u 5m 14.001u 0.5m)
+* 3 us after each edge, as in the regulator's load step
+.param t_rise=6u t_fall=9u t_stop=12u
+iload vout 0 pwl(0 0 3u 0 3.5u 0.5m {t_rise} 0.5m {t_rise+1n} 5m {t_fall} 5m {t_fall+1n} 0.5m)
 
+* breakpoint grids, because every pwl corner is a time point. They cap the step at 8 ns for
+* 120 ns after each edge, where droop and overshoot peak, and at 16 ns through the ringing
+* that follows. Before the first edge the 20 ns maximum step applies.
+vfine_rise fine_rise 0 pwl(0 0 8n 0 16n 0 24n 0 32n 0 40n 0 48n 0 56n 0 64n 0 72n 0 80n 0 88n 0 96n 0 104n 0 112n 0 120n 0 td={t_rise})
+vfine_fall fine_fall 0 pwl(0 0 8n 0 16n 0 24n 0 32n 0 40n 0 48n 0 56n 0 64n 0 72n 0 80n 0 88n 0 96n 0 104n 0 112n 0 120n 0 td={t_fall})
+vring ring 0 pwl(0 0 16n 0 r=0 td={t_rise})
+
+.csparam t_rise={t_rise}
+.csparam t_fall={t_fall}
+.csparam t_stop={t_stop}
 .control
 save v(vout) v(run)
-tran 0.1n 19u 0 0.5n uic
+tran 1n $&t_stop 0 20n uic
+let rise_from = t_rise - 0.2u
+let fall_from = t_fall - 0.2u
 meas tran run_at when v(run)=0.6 rise=1
-meas tran before_rise avg v(vout) from=7.8u to=8u
-meas tran lowest min v(vout) from=8u to=14u
-meas tran before_fall avg v(vout) from=13.8u to=14u
-meas tran highest max v(vout) from=14u to=19u
+meas tran before_rise avg v(vout) from=$&rise_from to=$&t_rise
+meas tran lowest min v(vout) from=$&t_rise to=$&t_fall
+meas tran before_fall avg v(vout) from=$&fall_from to=$&t_fall
+meas tran highest max v(vout) from=$&t_fall to=$&t_stop
 let droop = 1000 * (before_rise - lowest)
 let overshoot = 1000 * (highest - before_fall)
 let run_us = 1e6 * run_at

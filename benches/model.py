@@ -131,7 +131,7 @@ def open_core(folder):
 def settle(folder, name, load, circuit=BLOCKS):
     sources = a1_block.ramp(f"0 0 3u 0 3.5u {load}")
     loop_gain.run(folder, f"settle_{name}", loop_gain.deck(f"settling at {load} A", sources,
-                  f"set filetype=ascii\ntran 5n 10u 0 10n uic\nwrite settle_{name}.raw", circuit=circuit))
+                  loop_gain.settle_control(f"settle_{name}.raw", stop_us=10), circuit=circuit))
     return loop_gain.last_voltages(folder / f"settle_{name}.raw")
 
 
@@ -370,13 +370,15 @@ def transistor_step(folder):
         "vvin vin 0 pwl(0 0 0.2u {vin})",
         "vvdd vdd 0 pwl(0 0 0.2u {vdd})",
         "ven en_src 0 pwl(0 0 0.5u 0 0.501u {vdd})",
-        f"iload vout 0 pwl(0 0 3u 0 3.5u {LIGHT} 8u {LIGHT} 8.001u {HEAVY} 9u {HEAVY})",
+        f"iload vout 0 pwl(0 0 3u 0 3.5u {LIGHT} 6u {LIGHT} 6.001u {HEAVY} 7u {HEAVY})",
+        # pwl corners are breakpoints, and these keep the step under a few ns while the droop passes
+        "vfine fine 0 pwl(0 0 " + " ".join(f"{8 * k}n 0" for k in range(1, 16)) + " td=6u)",
     ])
     control = "\n".join([
         "save v(vout)",
-        "tran 0.1n 9u 0 0.5n uic",
-        "meas tran before avg v(vout) from=7.8u to=8u",
-        "meas tran lowest min v(vout) from=8u to=9u",
+        "tran 1n 7u 0 20n uic",
+        "meas tran before avg v(vout) from=5.8u to=6u",
+        "meas tran lowest min v(vout) from=6u to=7u",
         "let droop = 1000 * (before - lowest)",
         'echo "droop_mv = $&droop"',
         'echo "vout_v = $&before"',

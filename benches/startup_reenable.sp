@@ -1,5 +1,5 @@
 re-enable with vout still charged
-.param t_en=0.5u t_clk=0 t_off=11u t_on=11.3u t_stop=24u r_load=12k
+.param t_en=0.5u t_clk=0 t_off=10u t_on=10.3u t_stop=20u r_load=12k
 vvdd vdd 0 pwl(0 0 0.2u {vdd})
 vvin vin 0 pwl(0 0 0.2u {vin})
 ven en_src 0 pwl(0 0 {t_en} 0 {t_en+1n} {vdd} {t_off} {vdd} {t_off+1n} 0 {t_on} 0 {t_on+1n} {vdd})
@@ -8,7 +8,7 @@ ven en_src 0 pwl(0 0 {t_en} 0 {t_en+1n} {vdd} {t_off} {vdd} {t_off+1n} 0 {t_on} 
 .csparam t_stop={t_stop}
 .control
 save v(vout) v(ready) v(t0) v(t1) v(t2) v(t3) v(t4)
-tran 2n $&t_stop 0 5n uic
+tran 2n $&t_stop 0 20n uic
 
 * vout when en returns, then its peak and the trim error after the second search
 meas tran charged find v(vout) at=$&t_on

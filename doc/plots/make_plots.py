@@ -17,8 +17,8 @@ import loop_margin  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 LOADS = ("0.0001", "0.0003", "0.001", "0.002", "0.005")
-STEP_AT = 8e-6
-RETURN_AT = 14e-6
+STEP_AT = 6e-6
+RETURN_AT = 9e-6
 
 
 def columns(path, count):

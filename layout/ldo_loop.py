@@ -413,8 +413,8 @@ def finger_row(block, kind, segments, finger, length, x, y, gates, gap=ROW_GAP):
                 raise ValueError(f"dummy between two nets in '{segment}'")
             gate, left, right = polys[index], strips[index], strips[index + 1]
             top = activ.top
-            block.rect("poly", Box(min(gate.left, gate.x - 0.15), top + 0.18, max(gate.right, gate.x + 0.15),
-                                   top + 0.64))
+            block.rect("poly", Box(min(gate.left, gate.x - 0.15), min(top + 0.18, gate.top),
+                                   max(gate.right, gate.x + 0.15), top + 0.64))
             block.rect("cont", around(gate.x, top + 0.41, 0.16, 0.16))
             block.rect("metal1", Box(left.left, top + 0.28, right.right, top + 0.54))
             for strip in (left, right):
@@ -428,7 +428,9 @@ def finger_row(block, kind, segments, finger, length, x, y, gates, gap=ROW_GAP):
                 edge = activ.bottom if side == "below" else activ.top
                 sign = -1 if side == "below" else 1
                 first, last = run[0][0], run[-1][0]
-                near, far = edge + sign * 0.18, edge + sign * 0.64
+                # a narrow finger's gate ends closer to its diffusion than the contacted heads
+                near = first.bottom if side == "below" else first.top
+                far = edge + sign * 0.64
                 block.rect("poly", Box(min(first.left, first.x - 0.15), min(near, far),
                                        max(last.right, last.x + 0.15), max(near, far)))
                 for poly, _ in run:
@@ -551,6 +553,28 @@ def single_pins(block, row):
     return upper, inner
 
 
+def strip_pad(block, strip, activ):
+    """one via1 on a strip of a narrow finger, its metal1 run past the diffusion for the cut's enclosure"""
+    band = Box(strip.x - 0.105, activ.bottom - 0.08, strip.x + 0.105, activ.top + 0.08)
+    block.rect("metal1", band)
+    block.cuts("via1", band, 0.01, 0.05)
+    pad = Box(strip.x - 0.145, band.bottom, strip.x + 0.145, band.top)
+    block.rect("metal2", pad)
+    return pad
+
+
+def pad_bar(block, pads, y, reach=None):
+    """metal2 from each pad straight to a bar at height y, which runs on to reach if given"""
+    for pad in pads:
+        block.rect("metal2", Box(pad.left, min(pad.bottom, y - 0.15), pad.right, max(pad.top, y + 0.15)))
+    xs = [pad.left for pad in pads] + [pad.right for pad in pads]
+    if reach is not None:
+        xs += [reach - 0.25, reach + 0.25]
+    bar = Box(min(xs), y - 0.15, max(xs), y + 0.15)
+    block.rect("metal2", bar)
+    return bar
+
+
 def side_port(block, name, left, y):
     """a metal3 port 1 um long from left, with a via up to the metal4 run that reaches it"""
     block.port("metal3", name, Box(left, y - TRACK / 2, left + 1.0, y + TRACK / 2))
@@ -558,14 +582,18 @@ def side_port(block, name, left, y):
 
 
 # ldo_ota, as in cells/ldo_ota.spice (finger width and length)
-OTA_PAIR = (4.0, 0.13)          # xm1, xm2, two fingers each in common centroid
-OTA_TAIL = (2.0, 2.0)           # xmt1, xmt2
+OTA_PAIR = (0.25, 0.13)         # xm1, xm2, two fingers each in common centroid
+OTA_TAIL = (4.0, 1.0)           # xmt1, xmt2, xmtd, four fingers each
 OTA_MIRROR = (20.0, 0.2)        # xm3, xm4
-OTA_CASCODE = (20.0, 1.0)       # xm3c, xm4c
+OTA_CASCODE = (20.0, 0.5)       # xm3c, xm4c, eight fingers each
 OTA_PAIR_ROW = ["vss x vss", "s1p A d", "a1 B s2p", "s2p B a1", "d A s1p", "vss x vss"]
-OTA_TAIL_ROW = ["vss x vss", "s1p A vss B s2p B vss A s1p", "vss x vss"]
+# the tails' diode takes the ends of the row, two fingers on each side
+OTA_TAIL_ROW = ["vss x vss D ntail D vss", "s1p A vss B s2p B vss A s1p A vss B s2p B vss A s1p",
+                "vss D ntail D vss x vss"]
 OTA_MIRROR_ROW = ["vdd x vdd A d3 A vdd B a4 B vdd B a4 B vdd A d3 A vdd x vdd"]
-OTA_CASCODE_ROW = ["vdd x vdd", "d3 A d A d3", "a4 B a1 B a4", "a4 B a1 B a4", "d3 A d A d3", "vdd x vdd"]
+OTA_CASCODE_ROW = ["vdd x vdd", "d3 A d A d3 A d A d3", "a4 B a1 B a4 B a1 B a4", "a4 B a1 B a4 B a1 B a4",
+                   "d3 A d A d3 A d A d3", "vdd x vdd"]
+OTA_TAIL_FEED = (4.0, 2.0)      # xmtp, two fingers
 OTA_SOURCE = (3.0, 0.5)         # xmsd, xmsr
 OTA_SOURCE_FINGERS = (6, 2)
 OTA_SOURCE_BIAS = (2.0, 2.0)    # xmsn, two fingers
@@ -574,7 +602,7 @@ OTA_SINK_ROWS = (8, 9)          # fingers of xms in the lower and upper rows
 OTA_SINK_CASCODE = (11.0, 0.5)  # xmsc, three fingers
 OTA_VCN_FEED = (4.0, 2.0)       # xmnp
 OTA_VCN_DIODE = (2.4, 0.5)      # xmnr
-OTA_VCP_DIODE = (5.3, 1.0)      # xmpr
+OTA_VCP_DIODE = (10.0, 0.5)     # xmpr
 OTA_VCP_FEED = (2.0, 2.0)       # xmpn
 OTA_HOLD_P = (1.0, 0.13)        # xmhi
 OTA_HOLD_N = (0.5, 0.13)        # xmhn
@@ -583,7 +611,7 @@ OTA_XRD = (0.5, 300.0, 16)      # width, length and segments
 OTA_XRN = (0.5, 86.0, 4)
 OTA_XRP = (0.5, 84.0, 4)
 OTA_CAP_SIDE = 7.0              # xcn, xcp
-OTA_WIDTH = 71.28
+OTA_WIDTH = 73.28
 
 
 def diode_tie(block, row, net, strips):
@@ -642,11 +670,12 @@ def draw_ota(layout):
                               {"C": ("vcn", below)})
     tail_x = cascode_x - 3.2 - row_width(OTA_TAIL_ROW, OTA_TAIL[1])
     tails = finger_row(block, "nmos", OTA_TAIL_ROW, *OTA_TAIL, tail_x, tier2,
-                       {"A": ("nbias", below), "B": ("nbias", below)})
-    pair_x = tails.activ.x + 0.7
-    pair = finger_row(block, "nmos", OTA_PAIR_ROW, *OTA_PAIR, pair_x, tier2 + 5.0,
+                       {"A": ("ntail", below), "B": ("ntail", below), "D": ("ntail", below)})
+    pair_y = tier2 + 7.0
+    pair_x = tails.activ.x - 3.6
+    pair = finger_row(block, "nmos", OTA_PAIR_ROW, *OTA_PAIR, pair_x, pair_y,
                       {"A": ("vref", below), "B": ("vfb", above)})
-    hold = finger_row(block, "nmos", ["a1 D vss"], *OTA_HOLD, pair_x - 1.6 - 0.81, tier2 + 6.65 - OTA_HOLD[0],
+    hold = finger_row(block, "nmos", ["a1 D vss"], *OTA_HOLD, pair_x - 1.6 - 0.81, pair_y + 1.65 - OTA_HOLD[0],
                       {"D": ("enb", below)})
     hold_n = finger_row(block, "nmos", ["vss H enb"], *OTA_HOLD_N, tail_x - 3.0, tier2, {"H": ("en_int", below)})
 
@@ -665,13 +694,15 @@ def draw_ota(layout):
     # the wide gap keeps the vcn riser of xmnp clear of the rn riser under it
     x = mirror_left - 6.68 - (OTA_VCN_FEED[1] + 0.68)
     vcn_feed = finger_row(block, "pmos", ["vdd N vcn"], *OTA_VCN_FEED, x, upper, {"N": ("pbias", below)})
+    tail_feed = finger_row(block, "pmos", ["vdd P ntail P vdd"], *OTA_TAIL_FEED, source_left + 3.4, upper + 4.6,
+                           {"P": ("pbias", below)})
     x -= 2.0 + OTA_VCP_DIODE[1] + 0.68
     vcp_diode = finger_row(block, "pmos", ["rp P vcp"], *OTA_VCP_DIODE, x, upper, {"P": ("vcp", below)})
     x -= 2.0 + OTA_HOLD_P[1] + 0.68
     hold_p = finger_row(block, "pmos", ["vdd H enb"], *OTA_HOLD_P, x, upper, {"H": ("en_int", below)})
     block.rect("psd", Box(mirror.activ.left - 0.18, upper - 0.3, cascodes.activ.right + 0.18, upper + 20.3))
     report_centroids("ldo_ota", [pair], {"A": "xm1", "B": "xm2"})
-    report_centroids("ldo_ota", [tails], {"A": "xmt1", "B": "xmt2"})
+    report_centroids("ldo_ota", [tails], {"A": "xmt1", "B": "xmt2", "D": "xmtd"})
     report_centroids("ldo_ota", [mirror], {"A": "xm3", "B": "xm4"})
     report_centroids("ldo_ota", [cascodes], {"A": "xm3c", "B": "xm4c"})
     report_centroids("ldo_ota", [source], {"P": "xmsd", "R": "xmsr"})
@@ -680,6 +711,7 @@ def draw_ota(layout):
     diode_tie(block, vcn_diode, "vcn", vcn_diode.nets("vcn"))
     diode_tie(block, vcp_diode, "vcp", vcp_diode.nets("vcp"))
     diode_tie(block, source, "psrc", source.nets("psrc"))
+    diode_tie(block, tails, "ntail", tails.nets("ntail"))
 
     # resistors
     xrd_box, xrd = place_chain(block, OTA_XRD, "ldo_ota_xrd", 2.0, 3.0)
@@ -707,17 +739,19 @@ def draw_ota(layout):
     sink_s1 = [band(block, row, "s1", 1.4, 1.8) for row in sinks]
     cascode_s1 = band(block, sink_cascode, "s1", 0.5, 1.1)
     cascode_a1 = band(block, sink_cascode, "a1", 6.0, 6.4)
-    tail_s1p = band(block, tails, "s1p", 0.1, 0.5)
-    tail_vss = block.strip_vias(tails.nets("vss")[2:4], tier2 + 0.8, tier2 + 1.2)
-    tail_s2p = band(block, tails, "s2p", 1.5, 1.9)
-    tail_dummies = [block.strip_vias(tails.nets("vss")[:2], tier2 + 1.5, tier2 + 1.9),
-                    block.strip_vias(tails.nets("vss")[-2:], tier2 + 1.5, tier2 + 1.9)]
-    pair_s1p = band(block, pair, "s1p", 0.2, 0.6)
-    pair_d = band(block, pair, "d", 1.2, 1.6)
-    pair_a1 = band(block, pair, "a1", 2.2, 2.6)
-    pair_s2p = band(block, pair, "s2p", 3.2, 3.6)
-    pair_dummies = [block.strip_vias(pair.nets("vss")[:2], tier2 + 5.2, tier2 + 5.6),
-                    block.strip_vias(pair.nets("vss")[-2:], tier2 + 5.2, tier2 + 5.6)]
+    tail_s1p = band(block, tails, "s1p", 0.2, 0.6)
+    tail_vss = band(block, tails, "vss", 1.2, 1.6)
+    tail_s2p = band(block, tails, "s2p", 2.2, 2.6)
+    tail_ntail = band(block, tails, "ntail", 3.2, 3.6)
+
+    # the pair's strips are too short for bands: each gets one via, and the nets part above and below
+    pads = {net: [strip_pad(block, strip, pair.activ) for strip in pair.nets(net)] for net in ("s1p", "d", "a1", "s2p")}
+    pair_s1p = pad_bar(block, pads["s1p"], pair_y - 2.0)
+    pair_d = pad_bar(block, pads["d"], pair_y - 1.3)
+    pair_s2p = pad_bar(block, pads["s2p"], pair_y + 1.6)
+    pair_a1 = pad_bar(block, pads["a1"], pair_y + 2.4)
+    pair_dummies = [block.strip_vias(pair.nets("vss")[:2], pair_y - 0.08, pair_y + 0.38),
+                    block.strip_vias(pair.nets("vss")[-2:], pair_y - 0.08, pair_y + 0.38)]
     bias_vss = band(block, source_bias, "vss", 0.2, 0.6)
     bias_psrc = band(block, source_bias, "psrc", 1.2, 1.6)
     feed_vss = band(block, vcp_feed, "vss", 0.2, 0.6)
@@ -741,17 +775,22 @@ def draw_ota(layout):
     vcn_vdd, vcn_drain_p = single_pins(block, vcn_feed)
     hold_p_vdd, hold_p_enb = single_pins(block, hold_p)
 
+    feed_vdd = band(block, tail_feed, "vdd", 0.2, 0.6)
+    feed_ntail = band(block, tail_feed, "ntail", 1.2, 1.6)
+
     # supplies
-    for pin in sink_vss + [bias_vss, feed_vss] + tail_dummies + pair_dummies:
+    for pin in sink_vss + [bias_vss, feed_vss, tail_vss]:
         to_rail(block, pin.left + 0.3, pin.y, vss_rail)
     to_rail(block, sink_vss[0].right - 0.3, sink_vss[0].y, vss_rail)
-    to_rail(block, tail_vss.left + 0.3, tail_vss.y, vss_rail)
+    for pin in pair_dummies:
+        riser(block, pin.left + 0.3, (tail_vss.y, "metal2"), (pin.y, "metal2"))
 
     # the hold-down pair's sources join the dummies beside them
-    block.rect("metal2", Box(hold_n_vss.left, hold_n_vss.bottom + 0.05, tail_dummies[0].left + 0.5,
-                             tail_dummies[0].bottom + 0.1))
-    block.rect("metal2", Box(hold_vss.left, pair_dummies[0].top - 0.1, pair_dummies[0].left + 0.5, hold_vss.top))
-    for pin in [mirror_vdd, source_vdd, vcn_vdd, hold_p_vdd] + dummy_vdd:
+    block.rect("metal2", Box(hold_n_vss.left, hold_n_vss.bottom + 0.05, tail_vss.left + 0.5, tail_vss.top))
+    block.rect("metal2", Box(hold_vss.left, hold_vss.bottom, pair_dummies[0].left + 0.5, hold_vss.top))
+    block.rect("metal2", Box(pair_dummies[0].left, pair_dummies[0].top - 0.1, pair_dummies[0].left + 0.5,
+                             hold_vss.top))
+    for pin in [mirror_vdd, source_vdd, vcn_vdd, hold_p_vdd, feed_vdd] + dummy_vdd:
         to_rail(block, pin.left + 0.3, pin.y, vdd_rail)
     to_rail(block, right - 1.4, lower_well_tie.y, vdd_rail, "metal1")
 
@@ -771,7 +810,7 @@ def draw_ota(layout):
     block.wire("metal2", [(gate.right - 0.3, gate.y), (gate.right - 0.3, d_line.y)], TRACK)
     block.rect("metal2", Box(gate.right - 0.55, d_line.bottom, right, d_line.top))
     block.port("metal2", "d", Box(right - 1.0, d_line.bottom, right, d_line.top))
-    d_x = pair_d.left + 0.3
+    d_x = pair_d.right - 0.25
     riser(block, d_x, (pair_d.y, "metal2"), (d_line.y, "metal2"))
 
     # a1
@@ -792,8 +831,10 @@ def draw_ota(layout):
     stack(block, s1_x, sink_s1[1].y, "metal2")
 
     # s1p and s2p
-    s1p_x = pair_s1p.left + 0.3
+    s1p_x = pair_s1p.left + 0.15
     s2p_x = pair_s2p.x
+    # as tall as the riser's pad, which would leave notches beside the strips' columns
+    block.rect("metal2", pair_s2p.grown(0.0, 0.1))
     block.rect("metal2", Box(tail_s2p.left, tail_s2p.bottom, s2p_x + 0.25, tail_s2p.top))
     riser(block, s1p_x, (tail_s1p.y, "metal2"), (pair_s1p.y, "metal2"))
     riser(block, s2p_x, (tail_s2p.y, "metal2"), (pair_s2p.y, "metal2"))
@@ -802,16 +843,23 @@ def draw_ota(layout):
 
     # vref and vfb
     gate = pair.gate_straps["vref"]
-    link(block, [((s1p_x + s2p_x) / 2, gate.y, "metal1"), (0.5, 22.4, "metal3")], 22.4)
+    link(block, [(s2p_x - 1.1, gate.y, "metal1"), (0.5, 22.4, "metal3")], 22.4)
     side_port(block, "vref", 0.0, 22.4)
+    # the vfb strap runs out past the pair's d and s1p columns to a via of its own
     gate = pair.gate_straps["vfb"]
-    link(block, [(gate.left + 0.3, gate.y, "metal1"), (0.5, 28.6, "metal3")], 28.6)
+    vfb_x = pair_x + 1.35
+    block.rect("metal1", Box(vfb_x - 0.35, gate.bottom, gate.right, gate.top))
+    link(block, [(vfb_x, gate.y, "metal1"), (0.5, 28.6, "metal3")], 28.6)
     side_port(block, "vfb", 0.0, 28.6)
+
+    # ntail
+    ntail_x = feed_ntail.x
+    block.rect("metal2", Box(min(ntail_x - 0.25, tail_ntail.left), tail_ntail.bottom, tail_ntail.right, tail_ntail.top))
+    riser(block, ntail_x, (tail_ntail.y, "metal2"), (feed_ntail.y, "metal2"))
 
     # nbias
     nbias_y = 15.4
-    points = [(tails.gate_straps["nbias"].x, tails.gate_straps["nbias"].y, "metal1"),
-              (vcp_feed.gate_straps["nbias"].left + 0.3, vcp_feed.gate_straps["nbias"].y, "metal1")]
+    points = [(vcp_feed.gate_straps["nbias"].left + 0.3, vcp_feed.gate_straps["nbias"].y, "metal1")]
     for row in [source_bias] + sinks:
         gate = row.gate_straps["nbias"]
         points.append((gate.left + 0.3, gate.y, "metal1"))
@@ -854,7 +902,9 @@ def draw_ota(layout):
 
     # pbias
     gate = vcn_feed.gate_straps["pbias"]
-    link(block, [(gate.x, gate.y, "metal1"), (0.5, 33.85, "metal3")], 33.85)
+    feed_gate = tail_feed.gate_straps["pbias"]
+    link(block, [(gate.x, gate.y, "metal1"), (feed_gate.right - 0.3, feed_gate.y, "metal1"),
+                 (0.5, 33.85, "metal3")], 33.85)
     side_port(block, "pbias", 0.0, 33.85)
 
     block.port("metal3", "vss", Box(0.0, 0.0, right, 2.0))
@@ -863,16 +913,16 @@ def draw_ota(layout):
 
 
 # ldo_aux, as in cells/ldo_aux.spice (finger width and length)
-AUX_TAIL = (2.0, 20.0)          # xmt
-AUX_PAIR = (4.0, 6.0)           # xm1, xm2, two fingers each in common centroid
+AUX_TAIL = (2.0, 40.0)          # xmt
+AUX_PAIR = (0.25, 2.0)          # xm1, xm2, two fingers each in common centroid
 AUX_MIRROR = (2.0, 8.0)         # xm3, xm4, two fingers each
 AUX_PAIR_ROW = ["vss x vss", "da A tail B vint B tail A da", "vss x vss"]
 AUX_MIRROR_ROWS = (["vdd x vdd A da", "vint B vdd x vdd"], ["vdd x vdd B vint", "da A vdd x vdd"])
 AUX_OUTPUT_ROW = ["vdd x vdd", "pa A vdd B d B vdd A pa", "vdd x vdd"]
 AUX_CAP_SIDE = 36.0             # xci
-AUX_DRIVER = (4.0, 2.0)         # xmo
+AUX_DRIVER = (2.0, 2.0)         # xmo
 AUX_OUTPUT = (4.0, 1.0)         # xmpa, xmpb, two fingers each
-AUX_XRO = (0.5, 34.0, 4)        # width, length and segments
+AUX_XRO = (0.5, 11.0, 2)        # width, length and segments
 AUX_HOLD_P = (1.0, 0.13)        # xmhi
 AUX_HOLD_N = (0.5, 0.13)        # xmhn
 AUX_LOCAL_DIODE = (4.0, 2.0)    # xmpl
@@ -880,8 +930,8 @@ AUX_LOCAL_FEED = (2.0, 2.0)     # xmnl
 AUX_REPLICA = (4.0, 2.0)        # xmrp
 AUX_REPLICA_FINGERS = 15
 AUX_PRESET_SWITCH = (4.0, 0.13)  # xmrs
-AUX_PRESET_DIODE = (4.0, 2.0)   # xmrn, four fingers
-AUX_XRRO = (2.0, 34.0, 4)
+AUX_PRESET_DIODE = (4.0, 2.0)   # xmrn, two fingers
+AUX_XRRO = (2.0, 11.0, 2)
 AUX_TRANSFER_N = (2.0, 0.13)    # xmtn
 AUX_TRANSFER_P = (2.0, 0.13)    # xmtp
 
@@ -896,19 +946,20 @@ def draw_aux(layout):
     vint_landing = topmetal_tab(block, cap, "right", to="metal3")
     vss_landing = bottom_tab(block, cap, cap.outline("metal5").bottom + 1.0, to="metal3")
 
-    # lower rows
+    # lower rows, the long tail under the pair, the run inverter and the local diode's feed
     tier1, tier2, tier3 = 4.2, 9.0, 16.5
-    tail = finger_row(block, "nmos", ["vss T tail"], *AUX_TAIL, left, tier1, {"T": ("nbias", below)})
-    pair = finger_row(block, "nmos", AUX_PAIR_ROW, *AUX_PAIR, left, tier2, {"A": ("vfb", below), "B": ("vref", above)})
-    right = pair.activ.right + 1.0
-    runb_x = pair.gate_straps["vref"].right + 0.9
-    hold_n = finger_row(block, "nmos", ["runb H vss"], *AUX_HOLD_N, runb_x - 0.15, tier1, {"H": ("run", below)})
-    feed = finger_row(block, "nmos", ["vss N plocal"], *AUX_LOCAL_FEED, pair.activ.right - 5.38, tier1,
-                      {"N": ("nbias", below)})
+    tail = finger_row(block, "nmos", ["tail T vss"], *AUX_TAIL, left, tier1, {"T": ("nbias", below)})
+    pair_y = tier2 + 1.5
+    pair = finger_row(block, "nmos", AUX_PAIR_ROW, *AUX_PAIR, left, pair_y,
+                      {"A": ("vfb", below), "B": ("vref", above)})
+    right = tail.activ.right + 1.0
+    runb_x = left + 24.41
+    hold_n = finger_row(block, "nmos", ["runb H vss"], *AUX_HOLD_N, runb_x - 0.15, tier2, {"H": ("run", below)})
+    feed = finger_row(block, "nmos", ["vss N plocal"], *AUX_LOCAL_FEED, left + 35.0, tier2, {"N": ("nbias", below)})
     transfer_n = finger_row(block, "nmos", ["vint T vpre"], *AUX_TRANSFER_N, left, tier3, {"T": ("runb", below)})
     driver = finger_row(block, "nmos", ["so O pa"], *AUX_DRIVER, transfer_n.activ.right + 1.8, tier3,
                         {"O": ("vint", below)})
-    preset = finger_row(block, "nmos", ["sr R vpre R sr R vpre R sr"], *AUX_PRESET_DIODE, driver.activ.right + 1.8,
+    preset = finger_row(block, "nmos", ["sr R vpre R sr"], *AUX_PRESET_DIODE, driver.activ.right + 1.8,
                         tier3, {"R": ("vpre", below)})
 
     # upper rows
@@ -938,7 +989,8 @@ def draw_aux(layout):
     diode_tie(block, output, "pa", output.nets("pa"))
 
     # resistors beside the preset diode
-    xro_box, xro = place_chain(block, AUX_XRO, "ldo_aux_xro", preset.activ.right + 1.4, tier3 - 1.0)
+    # xro keeps clear of the vpre riser beside the preset diode
+    xro_box, xro = place_chain(block, AUX_XRO, "ldo_aux_xro", preset.activ.right + 6.16, tier3 - 1.0)
     xrro_box, xrro = place_chain(block, AUX_XRRO, "ldo_aux_xrro", runb_x + 0.8, tier3 - 1.0)
     right = max(right, xrro_box.right + 1.0, local.activ.right + 1.0)
 
@@ -956,11 +1008,10 @@ def draw_aux(layout):
     feed_vss = band(block, feed, "vss", 0.2, 0.6)
     feed_plocal = band(block, feed, "plocal", 1.2, 1.6)
     hold_n_runb, hold_n_vss = single_pins(block, hold_n)
-    pair_da = band(block, pair, "da", 0.2, 0.6)
-    pair_tail = band(block, pair, "tail", 1.2, 1.6)
-    pair_vint = band(block, pair, "vint", 2.2, 2.6)
-    pair_dummies = [block.strip_vias(pair.nets("vss")[:2], tier2 + 3.2, tier2 + 3.6),
-                    block.strip_vias(pair.nets("vss")[-2:], tier2 + 3.2, tier2 + 3.6)]
+    # one via on each of the pair's short strips, da and the tail below it, vint above
+    pads = {net: [strip_pad(block, strip, pair.activ) for strip in pair.nets(net)] for net in ("da", "tail", "vint")}
+    pair_dummies = [block.strip_vias(pair.nets("vss")[:2], pair_y - 0.08, pair_y + 0.38),
+                    block.strip_vias(pair.nets("vss")[-2:], pair_y - 0.08, pair_y + 0.38)]
     transfer_n_vint, transfer_n_vpre = single_pins(block, transfer_n)
     driver_so = band(block, driver, "so", 0.2, 0.6)
     driver_pa = band(block, driver, "pa", 1.2, 1.6)
@@ -976,6 +1027,9 @@ def draw_aux(layout):
     lower_vint = band(block, mirror_lower, "vint", 1.2, 1.6)
     upper_da = band(block, mirror_upper, "da", 1.2, 1.6)
     upper_vint = band(block, mirror_upper, "vint", 1.2, 1.6)
+    pair_da = pad_bar(block, pads["da"], pair_y - 2.0, reach=lower_da.x)
+    pair_tail = pad_bar(block, pads["tail"], pair_y - 1.3)
+    pair_vint = pad_bar(block, pads["vint"], pair_y + 1.6, reach=lower_vint.x)
     replica_vdd = band(block, replica, "vdd", 0.2, 0.6)
     replica_rs = band(block, replica, "rs", 2.6, 3.0)
     local_vdd, _ = single_pins(block, local)
@@ -988,6 +1042,9 @@ def draw_aux(layout):
     hold_p_vdd, hold_p_runb = single_pins(block, hold_p)
 
     # supplies
+    # the tail's source is at the right edge, where the side ports are, so it drops 2 um further in
+    tail_vss = Box(tail_vss.left - 2.0, tail_vss.bottom, tail_vss.right, tail_vss.top)
+    block.rect("metal2", tail_vss)
     for pin in [tail_vss, feed_vss, hold_n_vss] + pair_dummies:
         to_rail(block, pin.left + 0.3, pin.y, vss_rail)
     for pin in [replica_vdd] + vdd_bands[1::2]:
@@ -1003,7 +1060,8 @@ def draw_aux(layout):
     to_rail(block, right - 1.8, lower_well_tie.y, vdd_rail, "metal1")
 
     # tail and nbias
-    riser(block, tail_drain.x, (tail_drain.y, "metal2"), (pair_tail.y, "metal2"))
+    block.rect("metal2", Box(tail_drain.left, tail_drain.bottom, pair_tail.x + 0.25, tail_drain.top))
+    riser(block, pair_tail.x, (tail_drain.y, "metal2"), (pair_tail.y, "metal2"))
     nbias_y = 2.6
     link(block, [(row.gate_straps["nbias"].x, row.gate_straps["nbias"].y, "metal1") for row in (tail, feed)] +
          [(right - 0.5, nbias_y, "metal3")], nbias_y)
@@ -1026,7 +1084,6 @@ def draw_aux(layout):
 
     # vint
     vint_x, vint_upper_x = lower_vint.x, upper_vint.x
-    block.rect("metal2", Box(vint_x - 0.25, pair_vint.bottom, pair_vint.right, pair_vint.top))
     riser(block, vint_x, (pair_vint.y, "metal2"), (lower_vint.y, "metal2"))
     between = upper + 2.3
     block.wire("metal2", [(vint_x, lower_vint.y), (vint_x, between), (vint_upper_x, between),

@@ -5,8 +5,9 @@ xmt tail nbias vss vss sg13_lv_nmos w=2u l=40u ng=1 as=0.68p ad=0.68p ps=4.68u p
 * narrow, for a gate-source drop that leaves vint room below the correction's working range, and
 * 2 um long so that the drains' different voltages move the offset little. its few millivolts lie
 * inside the trim range
-xm1 da vfb tail vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm2 vint vref tail vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* two fingers of 0.25 um each, the narrowest split that still draws the pair in common centroid
+xm1 da vfb tail vss sg13_lv_nmos w=0.5u l=2u ng=2 as=0.17p ad=0.095p ps=2.36u pd=1.26u
+xm2 vint vref tail vss sg13_lv_nmos w=0.5u l=2u ng=2 as=0.17p ad=0.095p ps=2.36u pd=1.26u
 xm3 da da vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm4 vint da vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * integrating capacitor

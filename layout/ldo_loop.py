@@ -2362,9 +2362,10 @@ def draw_enable(layout):
 
 # ldo_loop, as in cells/ldo_loop.spice
 # blocks still to come are given their expected size, so that the others keep their places
-RESERVED = {"ldo_ota": (60.0, 60.0), "ldo_aux": (60.0, 50.0), "ldo_bias": (80.0, 60.0)}
+RESERVED = {"ldo_ota": (60.0, 60.0), "ldo_aux": (60.0, 50.0), "ldo_bias": (80.0, 60.0), "ldo_ovp": (60.0, 60.0)}
 LOWER_ROW = ["ldo_bias", "ldo_ota", "ldo_cbuf", "ldo_pass"]
-UPPER_ROW = ["ldo_aux", "ldo_gain", "ldo_enable"]
+# the overvoltage sink stands left of ldo_aux, whose switches it drives through ov
+UPPER_ROW = ["ldo_ovp", "ldo_aux", "ldo_gain", "ldo_enable"]
 FLIPPED = ["ldo_cbuf"]          # its sink faces the A1 sink on ldo_ota's right edge
 BLOCK_GAP = 5.0
 BIAS_GAP = 16.0                 # the side ports of ldo_bias and ldo_ota turn up in this gap
@@ -2377,8 +2378,9 @@ VIN_WIDTH = 6.0
 # bus tracks from the bottom, with their widths
 BUS = [("vss", SUPPLY_WIDTH), ("vout", 1.0), ("d", SIGNAL_WIDTH), ("a1", SIGNAL_WIDTH), ("nbias", SIGNAL_WIDTH),
        ("pbias", SIGNAL_WIDTH), ("en_int", SIGNAL_WIDTH), ("run", SIGNAL_WIDTH), ("g", 1.0),
-       ("vref", SIGNAL_WIDTH), ("vref_ss", SIGNAL_WIDTH), ("vfb", SIGNAL_WIDTH), ("en", SIGNAL_WIDTH), ("vin_ok", SIGNAL_WIDTH),
-       ("lsh", SIGNAL_WIDTH), ("mgg", SIGNAL_WIDTH), ("vdd", SUPPLY_WIDTH)]
+       ("vref", SIGNAL_WIDTH), ("vref_ss", SIGNAL_WIDTH), ("vfb", SIGNAL_WIDTH), ("en", SIGNAL_WIDTH),
+       ("vin_ok", SIGNAL_WIDTH), ("ov", SIGNAL_WIDTH), ("lsh", SIGNAL_WIDTH), ("mgg", SIGNAL_WIDTH),
+       ("vdd", SUPPLY_WIDTH)]
 LOOP_PORTS = ["vin", "vdd", "vss", "en", "vin_ok", "vref", "vref_ss", "vfb", "vout", "en_int", "run", "lsh", "mgg"]
 # the amplifiers compare against the soft-started reference, the level shift follows the pin
 SOFT_STARTED = {"vref": "vref_ss"}
@@ -2448,6 +2450,7 @@ def draw_loop(layout, blocks):
     lefts = {"ldo_gain": gain_left,
              "ldo_aux": gain_left - AUX_GAP - widths["ldo_aux"],
              "ldo_enable": gain_left + widths["ldo_gain"] + BLOCK_GAP}
+    lefts["ldo_ovp"] = lefts["ldo_aux"] - BLOCK_GAP - widths["ldo_ovp"]
     for name in UPPER_ROW:
         if name in drawn:
             placed[name] = Placed(top, drawn[name], lefts[name], upper_bottom)

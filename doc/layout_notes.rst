@@ -145,21 +145,21 @@ A row holds one or more groups side by side, each of one kind:
 ldo_gain
 --------
 
-The cell is 81.90 x 131.55 um and has four rows. The bottom row holds the passives: the bypass cap
+The cell is 82.70 x 128.75 um and has four rows. The bottom row holds the passives: the bypass cap
 xcsh (37 um), the cascode gate cap xccas (15 um), the level shift xrsh as four straight segments of
-25 um and the reference resistor xrr as four of 15 um. The second row holds the cascoded sink,
-with the mirror xmrl, its copy xmss and the cascode xmsk side by side, all of 4 fingers of 10 um
-at l = 4 um, then xmrk and MG (8 fingers of 8 um). The third row holds the small thin nmos devices,
-then the thick-oxide nmos group (MC and the cascode gate stack) in its ring and the two
-thick-oxide pmos of the gate stack in a vin well with both rings. The top row holds every thin
-pmos, with xmrq and xmrr beside xmrp, whose pc they copy, and the start-up clamp's local diode
-xmpl beside its source xmcs.
+25 um and the follower's resistor xrf as four of 17.5 um. The second row holds the shift's sink,
+with the diode xmrl and its copy xmss side by side, both 4 fingers of 10 um at l = 4 um, then MG
+(8 fingers of 8 um). The third row holds the small thin nmos devices, among them the follower xmf,
+its enable foot xmfe and the fixed part xmoff, then the thick-oxide nmos group (MC and the cascode
+gate stack) in its ring and the two thick-oxide pmos of the gate stack in a vin well with both
+rings. The top row holds every thin pmos, with the mirror xmrp and xmrq (2 fingers of 4 um each)
+side by side, and the start-up clamp's local diode xmpl beside its source xmcs.
 
-The ports are on the bottom edge, at these distances from the left edge: mgg 0.30 um, lsh 1.10 um,
-vin 1.90 um, g 2.70 um, run 3.50 um, en_int 4.30 um, pbias 5.10 um, nbias 5.90 um, vss 6.70 um,
-a1 7.50 um and vdd 8.30 um. The a1 column runs between the two supply columns. Beside the g
-column it coupled 5.8 fF from g to a1, and 6 fF there raised the droop of the schematic at ff_hot
-from 113.6 mV to 118.0 mV.
+The ports are on the bottom edge, at these distances from the left edge: vref 0.30 um, mgg
+1.10 um, lsh 1.90 um, vin 2.70 um, g 3.50 um, run 4.30 um, en_int 5.10 um, pbias 5.90 um, nbias
+6.70 um, vss 7.50 um, a1 8.30 um and vdd 9.10 um. The a1 column runs between the two supply
+columns. Beside the g column it coupled 5.8 fF from g to a1, and 6 fF there raised the droop of the
+schematic at ff_hot from 113.6 mV to 118.0 mV.
 
 ldo_enable
 ----------
@@ -191,6 +191,13 @@ bottom and top edges, over a ptap row and an n+ tie row. A second ptap row betwe
 pmos rows and a second n+ row at the bottom of the well are joined to vss and vdd in metal, because
 a tie that reaches its supply only through the substrate or the well does little against latch-up.
 
+Both input pairs are fingers of 0.25 um, which the PCell draws with contact heads of 0.3 um, and
+their strips are too short for a band. Each strip gets one via of its own, with its metal1 run
+0.08 um past the heads, and a metal2 column from it to a bar of its net above or below the row.
+The nets that leave on the same side are nested, the inner strips on the nearer bar, so no column
+crosses a bar of another net. The gate of such a finger ends 0.155 um from the heads instead of
+0.18 um, and ``finger_row`` starts the poly bar at the gate's end.
+
 ldo_ota
 -------
 
@@ -202,20 +209,24 @@ xmsc allow. In the core the upper row of xms lies 8.3 um below the lower row of 
 the left of it. The degeneration resistor xrd is 16 segments of 18.75 um at the bottom left, with
 xcn and xcp over it, and xrn and xrp (4 segments each) stand left of the well.
 
-The pair xm1 and xm2 is drawn as two fingers of 4 um each, in four diffusions A B B A between two
-dummy diffusions. The two devices share no net, so each finger has a diffusion of its own. The tails are one diffusion A B B A
-that shares its vss strips, between dummy diffusions. The mirror xm3 and xm4 is one diffusion
-x AA BB BB AA x on shared vdd strips, and the cascodes are two-finger diffusions AA BB BB AA on
-shared drains, so that d and a1 each have two strips. The source row xmsd and xmsr (six and two
-fingers of 3 um) is ``interdigitated_rows(6, 2, 1)`` and sits between the mirror and its
-cascodes, which keeps the d run short. The script prints the centroids. The pair, tails, mirror
-and cascodes agree exactly, and xmsr is 1.17 um from xmsd along the row.
+The pair xm1 and xm2 is two fingers of 0.25 um each, in four diffusions A B B A between two dummy
+diffusions. The two devices share no net, so each finger has a diffusion of its own. The tails
+xmt1 and xmt2 (4 fingers of 4 um at l = 1 um) are one diffusion ABBAABBA on shared vss strips,
+and their diode xmtd takes two fingers at each end of the same row, beside the dummies, so that
+all three share one centroid. Its feed xmtp (2 fingers of 4 um) stands in the well above the
+source row. The mirror xm3 and xm4 is one diffusion x AA BB BB AA x on shared vdd strips, and the
+cascodes (8 fingers of 20 um at l = 0.5 um) are four diffusions of four fingers, A B B A, on
+shared drains. The source row xmsd and xmsr (six and two fingers of 3 um) is
+``interdigitated_rows(6, 2, 1)`` and sits between the mirror and its cascodes, which keeps the d
+run short. The script prints the centroids. The pair, tails, mirror and cascodes agree exactly,
+and xmsr is 1.17 um from xmsd along the row.
 
-The pair is placed at the right end of the tails, next to the a1 riser between the tails and xmsc.
+The pair stands 3 um above the middle of the tails. s1p and d leave it below, a1 and s2p above.
 a1 joins the cascodes, the pair, xmsc and the hold-down xmhd, and leaves on the right edge in
 metal3. d runs in metal2 along the bottom of the upper rows from the mirror's gate strap over the
 source row and the cascodes to the right edge. Most of their wiring capacitance is inside the
-rows, where 20 um drain strips run beside the gates.
+rows, where 20 um drain strips run beside the gates. The cell is 73.28 um wide, 2 um more than
+before the cascodes were doubled, which keeps the columns of the left half where they were.
 
 .. list-table::
    :header-rows: 1
@@ -265,15 +276,19 @@ ldo_aux
 -------
 
 The integrating cap xci takes the left side, with its plates landed on its right, and the
-devices stand in rows beside it, nmos below and pmos above. The pair xm1 and xm2 is one diffusion
-A B B A on shared tail strips, two fingers of 4 um each, between dummy diffusions. The mirror xm3
-and xm4 is two rows of two fingers of 2 um, x A | B x over x B | A x, with each dummy sharing a
-vdd strip, so that both devices have their centroid at the middle of the pair of rows. da and
-vint change rows there, da in metal3 and vint in metal2. The output mirror xmpa and xmpb is one
-diffusion A B B A on shared vdd strips between dummy diffusions. All three centroids agree
-exactly. The preset replica xmrp is one diffusion of 15 fingers of 4 um above the mirror, with
-its local diode xmpl 1.7 um to its right. xro and xrro (4 segments each) stand right of the preset
-diode.
+devices stand in rows beside it, nmos below and pmos above. The tail xmt, one finger of 40 um,
+takes the bottom row, with its drain at the left end under the pair and its source at the right
+edge. The pair xm1 and xm2 is one diffusion A B B A on shared tail strips, two fingers of
+0.25 um at l = 2 um each, between dummy diffusions, on the row above. da and the tail leave it
+below and vint above. The run inverter's nmos xmhn and the local diode's feed xmnl stand on the
+pair's row to the right. The mirror xm3 and xm4 is two rows of two fingers of 2 um, x A | B x
+over x B | A x, with each dummy sharing a vdd strip, so that both devices have their centroid at
+the middle of the pair of rows. da and vint change rows there, da in metal3 and vint in metal2.
+The output mirror xmpa and xmpb is one diffusion A B B A on shared vdd strips between dummy
+diffusions. All three centroids agree exactly. The preset replica xmrp is one diffusion of 15
+fingers of 4 um above the mirror, with its local diode xmpl 1.7 um to its right. The preset diode
+xmrn is two fingers of 4 um. xro and xrro are two straight segments of 5.5 um each and stand right
+of the preset diode, clear of the vpre riser beside it.
 
 pbias is a port of ``ldo_aux`` that no device uses. It is drawn as a lone metal3 port on the
 right edge, which the layout match accepts.
@@ -304,11 +319,11 @@ right edge, which the layout match accepts.
    * - vfb
      - right
      - metal3
-     - y 8.36
+     - y 9.86
    * - vref
      - right
      - metal3
-     - y 13.64
+     - y 11.44
    * - pbias
      - right
      - metal3
@@ -321,14 +336,15 @@ right edge, which the layout match accepts.
 ldo_loop
 --------
 
-The core is 381.54 x 244.55 um. The blocks stand in two rows on either side of a bus of metal3
+The core is 383.54 x 243.95 um. The blocks stand in two rows on either side of a bus of metal3
 tracks. The lower row holds, from the left, ``ldo_bias``, ``ldo_ota``, ``ldo_cbuf`` and
 ``ldo_pass``, with their bottom edges on one line. ``ldo_cbuf`` is mirrored, so that its sink xmb
 stands 5 um from the A1 sink on the right edge of ``ldo_ota``, and its Cm lies next to
 ``ldo_pass``, which it shares vout with. The upper row holds ``ldo_aux`` over ``ldo_ota``, then
 ``ldo_gain`` and ``ldo_enable``. ``ldo_gain`` is placed so that its a1 column comes down on the
 column that carries a1 up from ``ldo_ota``, 2.6 um right of that cell. MD stays among the fingers of
-MP inside ``ldo_pass``.
+MP inside ``ldo_pass``. A place of 60 x 60 um left of ``ldo_aux`` is kept for the overvoltage sink
+``ldo_ovp``, which is not drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -341,21 +357,24 @@ MP inside ``ldo_pass``.
      - 110.32 x 70.40 um
    * - ldo_ota
      - 126.32, 0.00 um
-     - 71.28 x 58.20 um
+     - 73.28 x 58.20 um
    * - ldo_cbuf (mirrored)
-     - 202.60, 0.00 um
+     - 204.60, 0.00 um
      - 65.24 x 40.54 um
    * - ldo_pass
-     - 272.84, 0.00 um
+     - 274.84, 0.00 um
      - 49.88 x 51.32 um
+   * - ldo_ovp (kept free)
+     - 36.22, 109.20 um
+     - 60.00 x 60.00 um
    * - ldo_aux
-     - 100.32, 107.00 um
-     - 83.38 x 53.70 um
+     - 101.22, 109.20 um
+     - 83.68 x 53.70 um
    * - ldo_gain
-     - 192.70, 107.00 um
-     - 81.90 x 131.55 um
+     - 193.90, 109.20 um
+     - 82.70 x 128.75 um
    * - ldo_enable
-     - 279.60, 107.00 um
+     - 281.60, 109.20 um
      - 89.94 x 114.38 um
 
 The bus holds, from the bottom, vss and vdd as 4 um straps with every signal track of 0.5 um
@@ -368,6 +387,11 @@ gap between them and those of ``ldo_aux`` turn down in a 9 um gap before ``ldo_g
 run on to the left edge. Every other track runs only between the columns that reach it, because
 each signal track out to the edge added about 50 fF: with lsh, mgg, vref and vfb run out to the
 edge, the droop of the extracted core at ff_hot was 156.2 mV, and 145.7 mV without.
+
+The amplifiers compare against the soft-started reference, so the vref ports of ``ldo_ota`` and
+``ldo_aux`` go to the vref_ss track, and the level shift's follower in ``ldo_gain`` takes vref on
+a track of its own. A track for ov lies between vin_ok and lsh. It is left without metal until
+``ldo_ovp`` and the switches of ``ldo_aux`` reach it.
 
 vin reaches ``ldo_pass`` on TopMetal1, as a 6 um run from the band down to a via stack on the
 pass cell's vin bar, and the band takes the vin columns of ``ldo_gain`` and ``ldo_enable``. A vss
@@ -385,27 +409,29 @@ other ports at the left end of their tracks, and vin on the vin bar of ``ldo_pas
    * - vss
      - 0.50, 80.40 um, 4 um strap
    * - vout
-     - 266.84, 83.50 um
+     - 268.84, 83.50 um
    * - en_int
      - 123.72, 89.25 um
    * - run
      - 124.92, 90.35 um
    * - vref
-     - 131.72, 93.05 um
+     - 204.20, 93.05 um
+   * - vref_ss
+     - 131.72, 94.15 um
    * - vfb
-     - 132.92, 94.15 um
+     - 132.92, 95.25 um
    * - en
-     - 121.32, 95.25 um
+     - 121.32, 96.35 um
    * - vin_ok
-     - 122.52, 96.35 um
+     - 122.52, 97.45 um
    * - lsh
-     - 203.80, 97.45 um
+     - 205.80, 99.65 um
    * - mgg
-     - 203.00, 98.55 um
+     - 205.00, 100.75 um
    * - vdd
-     - 0.50, 101.40 um, 4 um strap
+     - 0.50, 103.60 um, 4 um strap
    * - vin
-     - 283.84, 41.47 um, under the TopMetal1 run
+     - 285.84, 41.47 um, under the TopMetal1 run
 
 A1 is the node that the wiring must spare. On the schematic at ff_hot, 50 fF more from a1 to
 ground raised the droop from 113.6 mV to 126.3 mV, while 50 fF more on g left it at 113.6 mV. The
@@ -520,10 +546,10 @@ configuration of kind analog under ``build/``, with ``layout = "build/gds/{cell}
      - matches
      - 89 fF (nbias 33 fF, x 26 fF, vcg 12 fF)
    * - ldo_gain
-     - 81.90 x 131.55 um
-     - no error (``signoff``), antennas not run
-     - matches
-     - 463 fF (vdd 62 fF, lsh 60 fF, nl 53 fF, a1 29 fF)
+     - 82.70 x 128.75 um
+     - no error in the core (``signoff``), antennas not run
+     - matches in the core
+     - not extracted alone since the level shift was referred to vref
    * - ldo_enable
      - 89.94 x 114.38 um
      - no error (``signoff``), antennas not run
@@ -535,17 +561,17 @@ configuration of kind analog under ``build/``, with ``layout = "build/gds/{cell}
      - matches
      - 380 fF (pbias 52 fF, nbias 44 fF, dly 18 fF, hd 12 fF)
    * - ldo_ota
-     - 71.28 x 58.20 um
-     - no error (``signoff``), no antenna error
-     - matches
-     - 302 fF (a1 14.5 fF, d 22.1 fF)
+     - 73.28 x 58.20 um
+     - no error, antennas not run since the redraw
+     - matches in the core
+     - not extracted alone since the redraw
    * - ldo_aux
-     - 83.38 x 53.70 um
-     - no error (``signoff``), no antenna error
-     - matches
-     - 169 fF (vint 22.6 fF, da 23.1 fF, d 3.7 fF)
+     - 83.68 x 53.70 um
+     - no error, antennas not run since the redraw
+     - matches in the core
+     - not extracted alone since the redraw
    * - ldo_loop
-     - 381.54 x 244.55 um
+     - 383.54 x 243.95 um
      - no error (``signoff``), antennas not run
      - matches
      - 2479 fF with the blocks (vin 678 fF, vdd 344 fF, g 164 fF, a1 53 fF)
@@ -572,8 +598,9 @@ extracts them, differ from ``cells/ldo_pass.spice`` for three devices and from
      - as=6.8p ps=41.36u (ad and pd agree)
 
 The common-centroid rows of ``ldo_ota`` and ``ldo_aux`` split or share diffusions differently
-from their netlists, which give one finger for each pair device and the outer strips to the
-sources. The two rows of xms add one outer vss strip. The devices not listed agree.
+from their netlists, which give the outer strips to the sources. The two rows of xms add one outer
+vss strip. The table holds the devices that kept their rows when the pairs, the tails and the
+cascodes were redrawn; the redrawn ones have not been compared yet.
 
 .. list-table::
    :header-rows: 1
@@ -581,21 +608,9 @@ sources. The two rows of xms add one outer vss strip. The devices not listed agr
    * - Device
      - Netlist
      - Drawn
-   * - ldo_ota xm1, xm2 (two fingers of 4 um)
-     - ps=pd=16.68u
-     - ps=pd=17.36u (areas agree)
-   * - ldo_ota xmt1
-     - as=1.36p ps=9.36u ad=0.76p pd=4.76u
-     - as=0.76p ps=4.76u ad=1.36p pd=9.36u
-   * - ldo_ota xmt2
-     - as=1.36p ps=9.36u
-     - as=0.76p ps=4.76u (ad and pd agree)
    * - ldo_ota xm3, xm4
      - as=21.2p ps=122.1u
      - as=15.2p ps=81.52u (ad and pd agree)
-   * - ldo_ota xm3c, xm4c
-     - as=21.2p ps=122.1u
-     - as=27.2p ps=162.7u (ad and pd agree)
    * - ldo_ota xmsd
      - as=4.32p ps=26.88u
      - as=3.42p ps=20.28u (ad and pd agree)
@@ -605,12 +620,6 @@ sources. The two rows of xms add one outer vss strip. The devices not listed agr
    * - ldo_ota xms
      - as=6.76p ps=42.76u
      - as=7.36p ps=47.36u (ad and pd agree)
-   * - ldo_aux xm1 (two fingers of 4 um)
-     - as=ad=2.72p ps=pd=16.68u
-     - as=1.52p ps=8.76u ad=2.72p pd=17.36u
-   * - ldo_aux xm2 (two fingers of 4 um)
-     - as=ad=2.72p ps=pd=16.68u
-     - as=ad=1.52p ps=pd=8.76u
    * - ldo_aux xm3, xm4 (two fingers of 2 um)
      - as=ad=1.36p ps=pd=8.68u
      - as=0.76p ps=4.76u ad=1.36p pd=9.36u

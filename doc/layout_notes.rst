@@ -435,8 +435,8 @@ other ports at the left end of their tracks, and vin on the vin bar of ``ldo_pas
 
 A1 is the node that the wiring must spare. On the schematic at ff_hot, 50 fF more from a1 to
 ground raised the droop from 113.6 mV to 126.3 mV, while 50 fF more on g left it at 113.6 mV. The
-extracted core carries 52.7 fF on a1, of which about 15 fF lie in ``ldo_ota`` and 29 fF in
-``ldo_gain``.
+extracted core carries 60.0 fF on a1 (commit 6d70a8e), against 52.7 fF before the redraw, of which
+about 15 fF lay in ``ldo_ota`` and 29 fF in ``ldo_gain``.
 
 Substrate ties lie within 16.24 um of every N+ area outside a well across the core
 (``layout/check_rules.py``, LU.b). ``make layout-png`` draws ``doc/plots/ldo_loop_layout.png``.
@@ -574,7 +574,8 @@ configuration of kind analog under ``build/``, with ``layout = "build/gds/{cell}
      - 383.54 x 243.95 um
      - no error (``signoff``), antennas not run
      - matches
-     - 2479 fF with the blocks (vin 678 fF, vdd 344 fF, g 164 fF, a1 53 fF)
+     - 2448 fF with the blocks (vin 678 fF, vdd 335 fF, g 165 fF, a1 60 fF), summed over the
+       netlist that ``signoff sim`` extracted at commit 6d70a8e
 
 The layout match does not compare junction areas. The drawn areas and perimeters, as Magic
 extracts them, differ from ``cells/ldo_pass.spice`` for three devices and from
@@ -630,11 +631,13 @@ cascodes were redrawn; the redrawn ones have not been compared yet.
      - as=2.72p ps=17.36u
      - as=1.52p ps=8.76u (ad and pd agree)
 
-``signoff run signoff/loop.toml`` simulates ``benches/loop_step.sp`` on the extracted core. In the
-``.ci/run`` of commit bb50a36 the droop is 98.4 mV at tt, 81.5 mV at ss_cold and 125.8 mV at ff_hot,
-against 150 mV, and the overshoot 94.7 mV, 76.4 mV and 120.4 mV. Before the A1 sink was copied from
-nbias, the same bench gave 111.6 mV, 87.4 mV and 143.0 mV of droop. The planted fault
-``tests/faults/loop_a1_via.patch`` fails the layout match.
+``signoff run signoff/loop.toml`` simulates ``benches/loop_step.sp`` on the extracted core. On the
+core as redrawn for the level shift on vref (``signoff sim signoff/loop.toml loop_step``, commit
+6d70a8e) the droop is 104.96 mV at tt, 89.74 mV at ss_cold, 125.47 mV at ff_hot and 137.36 mV at
+ff_hot_low, against 150 mV, and the overshoot 100.28 mV, 86.46 mV, 119.40 mV and 137.25 mV. The
+planted fault ``tests/faults/loop_a1_via.patch`` fails the layout match.
 
-Not checked yet: metal current density against the process specification, density rules, and any
-simulation of the extracted blocks one at a time.
+Not checked yet: metal current density against the process specification, density rules, any
+simulation of the extracted blocks one at a time, the antenna rules and the wiring capacitance of
+the redrawn ``ldo_ota``, ``ldo_aux`` and ``ldo_gain`` on their own, and the drawn junctions of
+their redrawn rows against their netlists.

@@ -18,7 +18,7 @@ vring ring 0 pwl(0 0 16n 0 r=0 td={t_rise})
 .csparam t_stop={t_stop}
 .control
 save v(vout)
-tran 1n $&t_stop 0 20n uic
+tran 1n $&t_stop 0 5n uic
 
 * levels over the last 0.2 us before each edge and before the end
 let rise_from = t_rise - 0.2u

@@ -1,7 +1,8 @@
 .subckt ldo_cbuf vdd vout d vss nbias pbias
-* miller capacitor, about 0.65 pF
-* twice the capacitance at a1, which holds the gate of mg
-xcm vout x cap_cmim w=20.8u l=20.8u
+* miller capacitor, about 0.8 pF
+* as large as the phase margin at ss_cold and 5 mA allows, because the droop at ff and 85 c with
+* 1.08 V falls by about 10 mV for each 0.1 pF
+xcm vout x cap_cmim w=23.1u l=23.1u
 
 * current buffer, 124 uA at tt
 * short for its pole gm/cm above 5 f_c at full load

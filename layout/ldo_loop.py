@@ -1818,7 +1818,7 @@ def draw_bias(layout):
 
 
 # ldo_cbuf, as in cells/ldo_cbuf.spice
-MILLER_SIDE = 20.8        # xcm
+MILLER_SIDE = 23.1        # xcm
 BIAS_CAP_SIDE = 10.0      # xcb
 BUFFER = dict(w=20.0, l=0.13, ng=2)        # xmcg
 SINK = dict(w=28.0, l=2.0, ng=14)          # xmb, one of two rows in parallel

@@ -48,19 +48,15 @@ xcl26 vout 0 cap_cmim w=71.55u l=71.55u
 .param t_rise=6u t_fall=9u t_stop=12u
 iload vout 0 pwl(0 0 3u 0 3.5u 0.5m {t_rise} 0.5m {t_rise+1n} 5m {t_fall} 5m {t_fall+1n} 0.5m)
 
-* breakpoint grids, because every pwl corner is a time point. They cap the step at 8 ns for
-* 120 ns after each edge, where droop and overshoot peak, and at 16 ns through the ringing
-* that follows. Before the first edge the 20 ns maximum step applies.
-vfine_rise fine_rise 0 pwl(0 0 8n 0 16n 0 24n 0 32n 0 40n 0 48n 0 56n 0 64n 0 72n 0 80n 0 88n 0 96n 0 104n 0 112n 0 120n 0 td={t_rise})
-vfine_fall fine_fall 0 pwl(0 0 8n 0 16n 0 24n 0 32n 0 40n 0 48n 0 56n 0 64n 0 72n 0 80n 0 88n 0 96n 0 104n 0 112n 0 120n 0 td={t_fall})
-vring ring 0 pwl(0 0 16n 0 r=0 td={t_rise})
+* the power-up before the first edge needs a step of 5 ns at most, which also resolves the
+* droop and overshoot after the 1 ns edges
 
 .csparam t_rise={t_rise}
 .csparam t_fall={t_fall}
 .csparam t_stop={t_stop}
 .control
 save v(vout) v(run)
-tran 1n $&t_stop 0 20n uic
+tran 1n $&t_stop 0 5n uic
 let rise_from = t_rise - 0.2u
 let fall_from = t_fall - 0.2u
 meas tran run_at when v(run)=0.6 rise=1

@@ -3,7 +3,7 @@
 .csparam vdd={vdd}
 .control
 save v(vout) v(vin) v(xdut.xloop.g) v(cmp_en) v(ready) v(t0) v(t1) v(t2) v(t3) v(t4)
-tran 2n $&t_stop 0 20n uic
+tran 2n $&t_stop 0 5n uic
 
 * settling, from the last sample outside 1.20 V +-20 mV
 let outside = abs(v(vout) - 1.2) gt 0.02

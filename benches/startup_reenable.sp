@@ -8,7 +8,7 @@ ven en_src 0 pwl(0 0 {t_en} 0 {t_en+1n} {vdd} {t_off} {vdd} {t_off+1n} 0 {t_on} 
 .csparam t_stop={t_stop}
 .control
 save v(vout) v(ready) v(t0) v(t1) v(t2) v(t3) v(t4)
-tran 2n $&t_stop 0 20n uic
+tran 2n $&t_stop 0 5n uic
 
 * vout when en returns, then its peak and the trim error after the second search
 meas tran charged find v(vout) at=$&t_on

@@ -46,7 +46,6 @@ DEVICES = {
     "mp": "@n.xpass.xmp.nsg13_hv_pmos",
     "mirror": "@n.xota.xm4c.nsg13_lv_pmos",
     "mcg": "@n.xcbuf.xmcg.nsg13_lv_nmos",
-    "shift": "@n.xgain.xmss.nsg13_lv_nmos",
     "mc": "@n.xgain.xmc.nsg13_hv_nmos",
 }
 
@@ -130,8 +129,9 @@ def open_core(folder):
 
 def settle(folder, name, load, circuit=BLOCKS):
     sources = a1_block.ramp(f"0 0 3u 0 3.5u {load}")
-    loop_gain.run(folder, f"settle_{name}", loop_gain.deck(f"settling at {load} A", sources,
-                  loop_gain.settle_control(f"settle_{name}.raw", stop_us=10), circuit=circuit))
+    # steps of at most 10 ns, because with 20 ns the blocks' power-up stops at vin_ok at ss_cold
+    control = f"set filetype=ascii\ntran 5n 10u 9.9u 10n uic\nwrite settle_{name}.raw"
+    loop_gain.run(folder, f"settle_{name}", loop_gain.deck(f"settling at {load} A", sources, control, circuit=circuit))
     return loop_gain.last_voltages(folder / f"settle_{name}.raw")
 
 
@@ -143,6 +143,7 @@ def measure_level(folder, name, load, core):
     forward: vout driven, a1 held, current into a1 (error amplifier, cm path and the integrator)
     a1: vout held, current injected at a1 (conductance and capacitance at a1, level shift)
     gate: vout and a1 held, current injected at g (diode, gate capacitance, pass gm and cgd)
+    lsh: vout and a1 held, current injected at lsh (the shift's conductance and capacitance)
     The holding and driving capacitors are 1 F, so every run keeps the loop's own dc point."""
     steady = ["vvin vin 0 {vin}", "vvdd vdd 0 {vdd}", "ven en_src 0 {vdd}", f"iload vout 0 {load}",
               "vjoin mgg lsh dc 0 ac 0"]
@@ -168,7 +169,7 @@ def measure_level(folder, name, load, core):
         "vdrive drive 0 dc 0 ac 0", "cdrive drive vout 1e-18",
         "cvout vout vh 1e-18", "vhold vh 0 0",
         "ca1 a1 ah 1e-18", "vha ah 0 0",
-        "ia1 0 a1 dc 0 ac 0", "ig 0 g dc 0 ac 0",
+        "ia1 0 a1 dc 0 ac 0", "ig 0 g dc 0 ac 0", "ilsh 0 lsh dc 0 ac 0",
         "cg g gh 1e-18", "vgh gh 0 0",
     ])
     points = f"ac dec 3 {FREQUENCIES[0]:g} {FREQUENCIES[-1]:g}"
@@ -180,7 +181,9 @@ def measure_level(folder, name, load, core):
         f"wrdata a1_{name}.txt v(a1) v(lsh)",
         "alter ca1 = 1", "alter @ia1[acmag]=0", "alter @ig[acmag]=1", points,
         f"wrdata gate_{name}.txt v(g) i(vhold)",
-        "alter @ig[acmag]=0", "alter cg = 1", "alter @vjoin[acmag]=1", points,
+        "alter @ig[acmag]=0", "alter @ilsh[acmag]=1", points,
+        f"wrdata lsh_{name}.txt v(lsh)",
+        "alter @ilsh[acmag]=0", "alter cg = 1", "alter @vjoin[acmag]=1", points,
         f"wrdata cascode_{name}.txt i(vgh)",
     ]
     voltages = settle(folder, f"core_{name}", load, core)
@@ -195,6 +198,7 @@ def measure_level(folder, name, load, core):
     gate = admittance(folder / f"gate_{name}.txt", ["v", "i"])
     level["gate"] = 1 / gate["v"]
     level["transfer"] = gate["i"] / gate["v"]
+    level["lsh"] = 1 / admittance(folder / f"lsh_{name}.txt", ["v"])["v"]
     level["cascode"] = admittance(folder / f"cascode_{name}.txt", ["i"])["i"]
     return level
 
@@ -228,44 +232,60 @@ def fit_forward(forward, top=1.01e8):
     return amplifier, miller, lag, aux, tau
 
 
-def fit_shift(ratio):
-    """Time constants of the level shift, v(lsh)/v(a1) = (1 + j w tau_z) / (1 + j w tau_p).
+def shift_transfer(network, omega):
+    """v(lsh)/v(a1) of the lumped shift: resistance and bypass from a1 to lsh, conductance and
+    capacitance from lsh to ground."""
+    resistance, conductance, bypass, gate = network
+    return (1 / resistance + 1j * omega * bypass) / (1 / resistance + conductance + 1j * omega * (bypass + gate))
 
-    tau_z / tau_p is the ratio above the transition (the top decade), and tau_p is searched on a grid
-    of 60 points a decade for the least squares fit over every frequency."""
-    ratio = np.asarray(ratio)
+
+def shift_admittance(network, omega):
+    """Admittance that the lumped shift adds at a1, lsh in series to ground."""
+    resistance, conductance, bypass, gate = network
+    return 1 / (1 / (1 / resistance + 1j * omega * bypass) + 1 / (conductance + 1j * omega * gate))
+
+
+def shift_network(ratio, admittance, top=1.01e8, tolerance=0.01):
+    """Level shift as a resistance and its bypass from a1 to lsh, and the sink's conductance and mg's
+    gate from lsh to ground.
+
+    The admittance at lsh with a1 held gives the sums, the conductance at 1 kHz and the capacitance
+    as its mean up to top. v(lsh)/v(a1) with a1 driven splits them, at 1 kHz for the conductances
+    and over the top decade for the capacitances. The lumped transfer must then follow the measured
+    one within tolerance up to top. Returns resistance, conductance, bypass and gate capacitance."""
+    ratio, admittance = np.asarray(ratio), np.asarray(admittance)
     omega = 2 * np.pi * np.array(FREQUENCIES)
-    top = omega >= omega[-1] / 10
-    divider = float(np.mean(ratio[top].real))
+    use = omega <= 2 * np.pi * top
+    passed = float(ratio[0].real)
+    divider = float(np.mean(ratio[omega >= omega[-1] / 10].real))
+    if not 0 < passed < 1:
+        raise ValueError(f"the level shift passes {passed:.3f} of a1 at low frequency")
     if not 0 < divider < 1:
         raise ValueError(f"the level shift passes {divider:.3f} of a1 at high frequency")
-    best = None
-    for tau in np.logspace(-9, -4, 301):
-        fitted = (1 + 1j * omega * divider * tau) / (1 + 1j * omega * tau)
-        residual = float(np.sum(np.abs(fitted - ratio) ** 2))
-        if best is None or residual < best[0]:
-            best = (residual, tau)
-    residual, tau = best
-    if residual > 1e-3 * len(omega):
-        raise ValueError(f"the level shift does not fit a single pole and zero (residual {residual:.3g})")
-    return divider * tau, tau
+    total = float(admittance[0].real)
+    capacitance = float(np.mean(admittance[use].imag / omega[use]))
+    if total <= 0 or capacitance <= 0:
+        raise ValueError(f"lsh shows {total:.3g} S and {capacitance:.3g} F to ground with a1 held")
+    network = (1 / (passed * total), (1 - passed) * total, divider * capacitance, (1 - divider) * capacitance)
+    deviation = float(np.max(np.abs(shift_transfer(network, omega[use]) - ratio[use])))
+    if deviation > tolerance:
+        raise ValueError(f"the level shift departs from its lumped network by {deviation:.4f} of a1")
+    return network
 
 
 def parameters(light, heavy):
     """Model parameters from the two operating points, at the light load where the step starts."""
     beta = light["vfb"] / light["vout"]
     omega = 2 * math.pi * np.array(FREQUENCIES)
-    mid, high = at(1e6), at(1e7)
+    high = at(1e7)
 
     amplifier, miller, lag, aux, aux_time = fit_forward(light["forward"])
     buffer_gm = light["mcg_gm"] + light["mcg_gmb"] + light["mcg_gds"]
 
-    # level shift, from its resistor's current and the mean of both loads' time constants
-    zero, pole = np.mean([fit_shift(level["shift"]) for level in (light, heavy)], axis=0)
-    resistance = (light["va1"] - light["vlsh"]) / abs(light["shift_ids"])
-    shift_capacitance = zero / resistance
-    gain_capacitance = (pole - zero) / resistance
-    a1_capacitance = light["a1"][at(1e8)].imag / omega[at(1e8)] - gain_capacitance * zero / pole
+    # level shift, the mean of both loads, and a1 less the shift's own path
+    network = np.mean([shift_network(level["shift"], level["lsh"]) for level in (light, heavy)], axis=0)
+    a1 = light["a1"] - shift_admittance(network, omega)
+    a1_capacitance = a1[at(1e8)].imag / omega[at(1e8)]
 
     # g swings across both loads, so its capacitances are the mean of the two
     gate_total = np.mean([level["gate"][high].imag for level in (light, heavy)]) / omega[high]
@@ -279,11 +299,12 @@ def parameters(light, heavy):
         "feedback_ratio": beta,
         "reference_nominal": REFERENCE,
         "amplifier_gm": amplifier / beta,
-        "a1_conductance": light["a1"][at(1e3)].real,
+        "a1_conductance": a1[at(1e3)].real,
         "a1_capacitance": a1_capacitance,
-        "shift_resistance": resistance,
-        "shift_capacitance": shift_capacitance,
-        "gain_capacitance": gain_capacitance,
+        "shift_resistance": network[0],
+        "shift_conductance": network[1],
+        "shift_capacitance": network[2],
+        "gain_capacitance": network[3],
         "mirror_current": abs(light["mirror_ids"]),
         "miller_capacitance": miller,
         "buffer_gm": buffer_gm,

@@ -27,9 +27,10 @@ module ldo(vin, vout, vref, gnd);
   parameter real aux_gm = 1e-3 from (0:inf);
   parameter real aux_time = 10e-6 from (0:inf);
 
-  // level shift to the gain stage's gate
+  // level shift to the gain stage's gate, and the sink's output conductance there
   parameter real shift_resistance = 50e3 from (0:inf);
   parameter real shift_capacitance = 2e-12 from (0:inf);
+  parameter real shift_conductance = 1.5e-6 from [0:inf);
   parameter real gain_capacitance = 0.15e-12 from (0:inf);
 
   // gain stage, gm = gain_gm (i / gain_current) ^ gain_exponent
@@ -82,9 +83,9 @@ module ldo(vin, vout, vref, gnd);
     I(gnd, a1) <+ -amplifier_gm * error + i_mirror - mirror_current;
     I(a1, gnd) <+ a1_conductance * V(a1, gnd) + a1_capacitance * ddt(V(a1, gnd));
 
-    // level shift, mg following a1 at dc
+    // level shift, mg following a1 at dc less the share lost to the sink
     I(a1, mg) <+ V(a1, mg) / shift_resistance + shift_capacitance * ddt(V(a1, mg));
-    I(mg, gnd) <+ gain_capacitance * ddt(V(mg, gnd));
+    I(mg, gnd) <+ shift_conductance * V(mg, gnd) + gain_capacitance * ddt(V(mg, gnd));
 
     // gain stage, large signal from its gm law, mg at 0 V for gain_current
     base = 1 + (1 - gain_exponent) * gain_gm / gain_current * V(mg, gnd);

@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -8,6 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import model  # noqa: E402
 
+ROOT = Path(__file__).resolve().parents[1]
 OMEGA = 2 * np.pi * np.array(model.FREQUENCIES)
 
 
@@ -63,17 +65,49 @@ def test_fit_forward_refuses_a_reversed_path():
         model.fit_forward(-forward(4e-6, 0.66e-12, 0.9e-9, 0.8e-3, 8e-6) ** 2 * 1e3)
 
 
-def test_fit_shift_known_answer():
-    zero, pole = 0.9 * 120e-9, 120e-9
-    ratio = (1 + 1j * OMEGA * zero) / (1 + 1j * OMEGA * pole)
-    found = model.fit_shift(ratio)
-    assert found[0] == pytest.approx(zero, rel=0.05)
-    assert found[1] == pytest.approx(pole, rel=0.05)
+NETWORK = (51e3, 1.5e-6, 2.0e-12, 0.15e-12)
 
 
-def test_fit_shift_refuses_a_gain():
+def shift_measurements(network):
+    resistance, conductance, bypass, gate = network
+    lsh = 1 / resistance + conductance + 1j * OMEGA * (bypass + gate)
+    return model.shift_transfer(network, OMEGA), lsh
+
+
+def test_shift_network_known_answer():
+    found = model.shift_network(*shift_measurements(NETWORK))
+    for value, expected in zip(found, NETWORK):
+        assert value == pytest.approx(expected, rel=1e-3)
+
+
+def test_shift_network_sees_the_sink():
+    # a sink of 10 MOhm in place of 0.67 MOhm passes more of a1 at dc
+    ratio, lsh = shift_measurements((51e3, 0.1e-6, 2.0e-12, 0.15e-12))
+    found = model.shift_network(ratio, lsh)
+    assert found[1] == pytest.approx(0.1e-6, rel=1e-3)
+    assert ratio[0].real == pytest.approx(1 / (1 + 51e3 * 0.1e-6), rel=1e-6)
+
+
+def test_shift_admittance_is_the_series_path():
+    resistance, conductance, bypass, gate = NETWORK
+    found = model.shift_admittance(NETWORK, OMEGA)
+    assert found[0].real == pytest.approx(1 / (resistance + 1 / conductance), rel=1e-3)
+    assert found[-1].imag / OMEGA[-1] == pytest.approx(bypass * gate / (bypass + gate), rel=0.01)
+
+
+def test_shift_network_refuses_a_gain():
+    ratio, lsh = shift_measurements(NETWORK)
     with pytest.raises(ValueError):
-        model.fit_shift(np.full(len(OMEGA), 1.5 + 0j))
+        model.shift_network(np.full(len(OMEGA), 1.5 + 0j), lsh)
+    with pytest.raises(ValueError):
+        model.shift_network(ratio, -lsh)
+
+
+def test_shift_network_refuses_a_second_pole():
+    # a pole at 3 MHz after the shift is no longer the lumped network
+    ratio, lsh = shift_measurements(NETWORK)
+    with pytest.raises(ValueError):
+        model.shift_network(ratio / (1 + 1j * OMEGA / (2 * np.pi * 3e6)), lsh)
 
 
 def write_columns(path, columns):
@@ -166,3 +200,31 @@ def test_open_core_brings_out_nets(tmp_path, monkeypatch):
     netlist.write_text(".subckt ldo_comp a b\n.ends\n")
     with pytest.raises(ValueError):
         model.open_core(tmp_path)
+
+
+def synthetic_level(load, sign):
+    """One operating point with the small-signal runs of a known a1 and shift."""
+    ratio, lsh = shift_measurements(NETWORK)
+    a1 = 3.3e-6 + 1j * OMEGA * 0.13e-12 + model.shift_admittance(NETWORK, OMEGA)
+    devices = {"mg_ids": 1.92e-4 + sign * 1.1e-3, "md_ids": 1.92e-4 + sign * 1.1e-3, "md_gm": 1.76e-3,
+               "mp_ids": 8.2e-4 + sign * 4.5e-3, "mp_gds": 3.6e-5, "mirror_ids": 8.7e-5,
+               "mcg_gm": 1.87e-3, "mcg_gmb": 1.75e-4, "mcg_gds": 1.4e-4}
+    return dict(devices, load=load, vout=1.193, vfb=0.7953, vin=3.3, vg=2.521 - sign * 0.317,
+                vlsh=0.424 + sign * 0.152, forward=forward(1.05e-5 * 0.6667, 0.63e-12, 0.9e-9, 1e-3, 1.4e-5),
+                a1=a1, shift=ratio, lsh=lsh, gate=1e-3 + 1j * OMEGA * 1.3e-12, transfer=1j * OMEGA * 0.27e-12,
+                cascode=np.full(len(OMEGA), -3.1e-3 + 0j))
+
+
+def test_parameters_take_a1_less_the_shift():
+    values = model.parameters(synthetic_level(0.5e-3, 0), synthetic_level(5e-3, 1))
+    assert values["a1_conductance"] == pytest.approx(3.3e-6, rel=1e-3)
+    assert values["a1_capacitance"] == pytest.approx(0.13e-12, rel=1e-3)
+    for name, expected in zip(("shift_resistance", "shift_conductance", "shift_capacitance", "gain_capacitance"), NETWORK):
+        assert values[name] == pytest.approx(expected, rel=1e-3)
+
+
+def test_every_parameter_is_declared_in_the_model():
+    declared = set(re.findall(r"parameter real (\w+)", (ROOT / "model" / "ldo.va").read_text()))
+    values = model.parameters(synthetic_level(0.5e-3, 0), synthetic_level(5e-3, 1))
+    values["trim_step"] = 2.5e-3
+    assert set(values) <= declared

@@ -20,7 +20,7 @@ def settle_control(raw, stop_us=5):
 
     The load is on from 3.5 us, so at 5 us the circuit is close enough to seed an operating point. Runs that
     take the voltages themselves as a bias settle for longer."""
-    return f"set filetype=ascii\ntran 5n {stop_us}u {stop_us - 0.1:g}u 20n uic\nwrite {raw}"
+    return f"set filetype=ascii\ntran 5n {stop_us}u {stop_us - 0.1:g}u 5n uic\nwrite {raw}"
 
 
 def deck(title, sources, control, nodesets="", circuit=CIRCUIT):

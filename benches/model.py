@@ -392,12 +392,10 @@ def transistor_step(folder):
         "vvdd vdd 0 pwl(0 0 0.2u {vdd})",
         "ven en_src 0 pwl(0 0 0.5u 0 0.501u {vdd})",
         f"iload vout 0 pwl(0 0 3u 0 3.5u {LIGHT} 6u {LIGHT} 6.001u {HEAVY} 7u {HEAVY})",
-        # pwl corners are breakpoints, and these keep the step under a few ns while the droop passes
-        "vfine fine 0 pwl(0 0 " + " ".join(f"{8 * k}n 0" for k in range(1, 16)) + " td=6u)",
     ])
     control = "\n".join([
         "save v(vout)",
-        "tran 1n 7u 0 20n uic",
+        "tran 1n 7u 0 5n uic",
         "meas tran before avg v(vout) from=5.8u to=6u",
         "meas tran lowest min v(vout) from=6u to=7u",
         "let droop = 1000 * (before - lowest)",

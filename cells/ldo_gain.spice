@@ -11,9 +11,8 @@ xmrq nl pc vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.
 * fixed part, seven tenths of a bias unit
 xmoff nl nbias vss vss sg13_lv_nmos w=2.6u l=2u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u
 xmrl nl nl vss vss sg13_lv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-* sink, long and in weak inversion
-* its output resistance of some ten megohms keeps the shift within a millivolt over mg's swing, so
-* it needs no cascode, and lsh keeps the whole window down to mg's gate at light load
+* sink, long and in weak inversion, without a cascode so that lsh keeps the whole window down to
+* mg's gate at light load. its 0.6 MOhm lets the shift grow by about 12 mV from 0.5 to 5 mA
 xmss lsh nl vss vss sg13_lv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 * bypass, twenty times the gate of mg
 xcsh a1 lsh cap_cmim w=37u l=37u

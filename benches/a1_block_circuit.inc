@@ -16,7 +16,7 @@ xota vdd 0 vref_ss vfb a1 d nbias pbias en_int ldo_ota
 xaux vdd 0 vref_ss vfb d nbias pbias run ov ldo_aux
 xcbuf vdd vout d 0 nbias pbias ldo_cbuf
 xgain a1 lsh mgg g vin 0 vdd vref nbias pbias en_int run ldo_gain
-xovp vdd 0 vref vfb a1 lsh nbias pbias en_int ov ldo_ovp
+xovp vdd 0 vref vfb a1 lsh nbias en_int ov ldo_ovp
 xpass vin g vout 0 en_int ldo_pass
 xenable vin vdd 0 en_int g ldo_enable
 xtrim vout vfb 0 vdd t0 t1 t2 t3 t4 ldo_trimdiv

@@ -18,7 +18,7 @@ CIRCUIT = f"""\
 .include "{ROOT}/cells/ldo_bias.spice"
 .include "{ROOT}/cells/ldo_ovp.spice"
 xbias vdd 0 en supply_ok en_int run nbias pbias ldo_bias
-xovp vdd_ovp 0 vref vfb a1 lsh nbias pbias en_int ov ldo_ovp
+xovp vdd_ovp 0 vref vfb a1 lsh nbias en_int ov ldo_ovp
 """
 
 # a1 and mg's gate sit at their tt levels behind 100 kOhm, so the hold can move them

@@ -1,4 +1,4 @@
-.subckt ldo_ovp vdd vss vref vfb a1 lsh nbias pbias en_int ov
+.subckt ldo_ovp vdd vss vref vfb a1 lsh nbias en_int ov
 * detector pair in weak inversion, vref on the diode side
 * vref's side seven fingers to vfb's one and its mirror copied four times, so that the pair trips
 * with vfb about 120 mV above vref at tt, a step that rises with temperature

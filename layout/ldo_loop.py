@@ -146,6 +146,7 @@ class Drawing:
         self.cell = layout.create_cell(name)
         self.name = name
         self.ports = {}
+        self.columns = {}
 
     def rect(self, layer, box, datatype=None):
         number, kind = LAYER[layer]
@@ -934,6 +935,8 @@ AUX_PRESET_DIODE = (4.0, 2.0)   # xmrn, two fingers
 AUX_XRRO = (2.0, 11.0, 2)
 AUX_TRANSFER_N = (2.0, 0.13)    # xmtn
 AUX_TRANSFER_P = (2.0, 0.13)    # xmtp
+AUX_STEER_P = (1.0, 0.13)       # xmsi, xmsv, xmsa
+AUX_STEER_N = (0.5, 0.13)       # xmsn
 
 
 def draw_aux(layout):
@@ -1145,6 +1148,58 @@ def draw_aux(layout):
     link(block, [(output_d.x, d_y, "metal2"), (right - 0.5, d_y, "metal3")], d_y)
     side_port(block, "d", right - 1.0, d_y)
     side_port(block, "pbias", right - 1.0, 24.0)
+
+    # ov steering over the integrating cap: xmsi and xmsn invert ov, xmsa and xmsv pull da and the tail up
+    steer_x, steer_y = 33.0, 48.4
+    inverter_p = finger_row(block, "pmos", ["vdd I ovb"], *AUX_STEER_P, steer_x, steer_y, {"I": ("ov", below)})
+    pulls = finger_row(block, "pmos", ["da A vdd V tail"], *AUX_STEER_P, steer_x + 2.5, steer_y,
+                       {"A": ("ovb", below), "V": ("ovb", below)})
+    inverter_n = finger_row(block, "nmos", ["vss N ovb"], *AUX_STEER_N, steer_x, steer_y - 4.4,
+                            {"N": ("ov", above)})
+    block.rect("nwell", Box(steer_x - 0.5, steer_y - 0.7, well_left + 0.1, top))
+    steer_tap = Box(steer_x - 0.1, well_tie.bottom, well_tie.left, well_tie.top)
+    block.tap("n", steer_tap)
+    block.vias("metal1", "metal3", steer_tap)
+    for strip in (inverter_p.nets("vdd") + pulls.nets("vdd")):
+        block.rect("metal1", Box(strip.left, inverter_p.activ.top - 0.1, strip.right, steer_tap.bottom + 0.1))
+
+    # ov from the top edge to both gates
+    upper_gate, lower_gate = inverter_p.gate_straps["ov"], inverter_n.gate_straps["ov"]
+    block.rect("metal1", Box(upper_gate.left, lower_gate.bottom, upper_gate.right, upper_gate.top))
+    ov_x, ov_y = steer_x - 0.7, (lower_gate.top + upper_gate.bottom) / 2
+    block.rect("metal1", Box(ov_x - 0.2, ov_y - 0.15, upper_gate.right, ov_y + 0.15))
+    stack(block, ov_x, ov_y, "metal1", "metal2", size=0.4)
+    block.rect("metal2", Box(ov_x - 0.15, ov_y, ov_x + 0.15, top))
+    block.port("metal2", "ov", Box(ov_x - 0.15, top - 1.0, ov_x + 0.15, top))
+
+    # ovb from both drains to the pulls' gates
+    drains = [strip_pad(block, row.nets("ovb")[0], row.activ) for row in (inverter_p, inverter_n)]
+    block.rect("metal2", Box(drains[1].left, drains[1].bottom, drains[0].right, drains[0].top))
+    gate = pulls.gate_straps["ovb"]
+    ovb_y = gate.bottom - 0.5
+    block.rect("metal1", Box(gate.x - 0.15, ovb_y - 0.2, gate.x + 0.15, gate.bottom + 0.1))
+    stack(block, gate.x, ovb_y, "metal1", "metal2", size=0.3)
+    block.rect("metal2", Box(drains[0].left, ovb_y - 0.15, gate.x + 0.15, ovb_y + 0.15))
+
+    # xmsn's source to the middle tie, with a tie of its own beside it
+    source = inverter_n.nets("vss")[0]
+    vss_y, vss_x = inverter_n.activ.bottom - 1.0, steer_x + 6.3
+    block.rect("metal1", Box(source.left, vss_y - 0.15, source.right, inverter_n.activ.bottom + 0.1))
+    block.tie_row(Box(source.right + 0.6, vss_y - 0.4, vss_x - 0.6, vss_y + 0.3))
+    block.wire("metal1", [(source.x, vss_y), (vss_x, vss_y), (vss_x, middle_tie.y), (middle_tie.left + 0.3,
+                                                                                   middle_tie.y)], 0.3)
+
+    # da and the tail, down beside the cap to their risers
+    da_pad, tail_pad = (strip_pad(block, pulls.nets(net)[0], pulls.activ) for net in ("da", "tail"))
+    steer_da_x, steer_tail_x, da_y, tail_y = left - 1.9, left - 1.0, upper - 2.0, 7.0
+    stack(block, da_pad.x, da_pad.y, "metal2")
+    block.wire("metal3", [(da_pad.x, da_pad.y), (da_pad.x, steer_y - 2.8), (steer_da_x, steer_y - 2.8),
+                          (steer_da_x, da_y)], TRACK)
+    link(block, [(steer_da_x, da_y, "metal3"), (da_x, da_y, "metal3")], da_y)
+    block.rect("metal2", Box(tail_pad.left, tail_pad.y - 0.15, steer_tail_x + 0.25, tail_pad.y + 0.15))
+    stack(block, steer_tail_x, tail_pad.y, "metal2")
+    block.wire("metal3", [(steer_tail_x, tail_pad.y), (steer_tail_x, tail_y)], TRACK)
+    link(block, [(steer_tail_x, tail_y, "metal3"), (pair_tail.x, tail_y, "metal3")], tail_y)
 
     block.port("metal3", "vss", Box(0.0, 0.0, right, 2.0))
     block.port("metal3", "vdd", Box(0.0, top - 2.0, right, top))
@@ -2205,8 +2260,11 @@ class Stack:
         self.y += above.height + STACK_ROW_GAP
         self.grow(region)
 
-    def finish(self, ports):
-        """tracks, stubs and risers, then each port on its own metal2 column down to the bottom edge"""
+    def finish(self, ports, right=()):
+        """tracks, stubs and risers, then each port on its own metal2 column down to the bottom edge
+
+        The columns of ports stand left of the rows, those of right beside their right edge.
+        """
         block = self.block
         shared = []
         for channel in self.channels:
@@ -2232,6 +2290,7 @@ class Stack:
             risers[net] = x
             taken.append((x, low, high))
         columns = {net: self.extent.left - 1.0 - index * RISER_PITCH for index, net in enumerate(ports)}
+        columns.update({net: self.extent.right + 1.0 + index * RISER_PITCH for index, net in enumerate(right)})
         bottom = min([self.extent.bottom] + [channel.bottom for channel in self.channels]) - 1.0
 
         lowest = {}
@@ -2248,7 +2307,7 @@ class Stack:
                     low, high = min(low, risers[net] - 0.3), max(high, risers[net] + 0.3)
                 column = columns.get(net) if lowest[net] is channel else None
                 if column is not None:
-                    low = column - 0.3
+                    low, high = min(low, column - 0.3), max(high, column + 0.3)
                 track = channel.track(net, low, high)
                 block.rect("metal3", track)
                 for x, layer, cut in ((risers.get(net), "metal4", "via3"), (column, "metal2", "via2")):
@@ -2270,6 +2329,7 @@ class Stack:
             ys = [channel.tracks[net] for channel in self.channels if net in channel.nets] or [bottom + 1.5]
             column = Box(x - TRACK_WIDTH / 2, bottom, x + TRACK_WIDTH / 2, min(ys) + TRACK_WIDTH / 2)
             block.rect("metal2", column)
+            block.columns[net] = column
             block.port("metal2", net, Box(column.left, bottom, column.right, bottom + 1.0))
         return block
 
@@ -2360,12 +2420,60 @@ def draw_enable(layout):
     return stack.finish(ENABLE_PORTS)
 
 
+# ldo_ovp, as in cells/ldo_ovp.spice
+# xma is drawn in two parts on either side of xmb, which the layout match merges
+OVP_NMOS = [
+    mos("nmos", "da", "vref", "tail", 8.0, 0.5, 4),           # xma, four of seven fingers
+    mos("nmos", "det", "vfb", "tail", 2.0, 0.5),              # xmb
+    mos("nmos", "da", "vref", "tail", 6.0, 0.5, 3),           # xma, the other three
+    mos("nmos", "tail", "nbias", "nt", 2.0, 2.0),             # xmt
+    mos("nmos", "nt", "nbias", "vss", 2.0, 2.0),              # xmt2
+    mos("nmos", "det2", "nbias", "vss", 2.0, 2.0),            # xms
+    mos("nmos", "plocal", "nbias", "nl", 2.0, 2.0),           # xmnl
+    mos("nmos", "nl", "nbias", "vss", 2.0, 2.0),              # xmnm
+    mos("nmos", "ovn", "det2", "ng", 0.5, 0.5),               # xgna
+    mos("nmos", "ng", "en_int", "vss", 0.5, 0.13),            # xgnb
+    mos("nmos", "ov", "ovn", "vss", 0.5, 0.13),               # xgin
+    mos("nmos", "ovb", "ov", "vss", 0.5, 0.13),               # xgjn
+    mos("nmos", "sg", "ovb", "vss", 0.5, 0.13),               # xmsd
+    mos("nmos", "ai", "sg", "vss", 32.0, 0.13, 4),            # xmim
+    mos("nmos", "sg", "ov", "lsh", 0.5, 0.13),                # xmsg
+    mos("nmos", "a1", "ov", "ai", 0.5, 0.13),                 # xmix
+]
+OVP_A1_PMOS = [mos("pmos", "a1", "ovb", "ai", 1.0, 0.13)]     # xmiy
+OVP_PMOS = [
+    mos("pmos", "da", "da", "vdd", 2.0, 2.0),                 # xmpd
+    mos("pmos", "det", "da", "vdd", 8.0, 2.0, 4),             # xmpc
+    mos("pmos", "det2", "det", "vdd", 4.0, 0.13, 4),          # xmo
+    mos("pmos", "ovn", "det2", "vdd", 0.5, 0.5),              # xgpa
+    mos("pmos", "ovn", "en_int", "vdd", 1.0, 0.13),           # xgpb
+    mos("pmos", "ov", "ovn", "vdd", 1.0, 0.13),               # xgip
+    mos("pmos", "ovb", "ov", "vdd", 1.0, 0.13),               # xgjp
+    mos("pmos", "plocal", "plocal", "vdd", 2.0, 2.0),         # xmpl
+    mos("pmos", "is", "plocal", "vdd", 16.0, 2.0, 8),         # xmis
+    mos("pmos", "ai", "ovb", "is", 1.0, 0.13),                # xmiw
+]
+# a1 and lsh leave on the right, next to the gain cell, and ov on the left, over the switches of ldo_aux
+OVP_LEFT_PORTS = ["ov"]
+OVP_RIGHT_PORTS = ["vss", "vdd", "en_int", "nbias", "vfb", "vref", "lsh", "a1"]
+
+
+def draw_ovp(layout):
+    stack = Stack(layout, "ldo_ovp")
+    # the transmission gate on a1 stands at the right end of the lower row, so that a1 stays in one channel
+    stack.row(("n", OVP_NMOS, None), ("p", OVP_A1_PMOS, "vdd"))
+    stack.row(("p", OVP_PMOS, "vdd"))
+    return stack.finish(OVP_LEFT_PORTS, right=OVP_RIGHT_PORTS)
+
+
 # ldo_loop, as in cells/ldo_loop.spice
 # blocks still to come are given their expected size, so that the others keep their places
-RESERVED = {"ldo_ota": (60.0, 60.0), "ldo_aux": (60.0, 50.0), "ldo_bias": (80.0, 60.0), "ldo_ovp": (60.0, 60.0)}
+RESERVED = {"ldo_ota": (60.0, 60.0), "ldo_aux": (60.0, 50.0), "ldo_bias": (80.0, 60.0)}
 LOWER_ROW = ["ldo_bias", "ldo_ota", "ldo_cbuf", "ldo_pass"]
-# the overvoltage sink stands left of ldo_aux, whose switches it drives through ov
-UPPER_ROW = ["ldo_ovp", "ldo_aux", "ldo_gain", "ldo_enable"]
+UPPER_ROW = ["ldo_aux", "ldo_gain", "ldo_enable"]
+# ldo_ovp stands on ldo_aux, so that ov drops straight onto the auxiliary amplifier's switches and the
+# columns of a1 and lsh come down beside the gain cell's
+OVP_LIFT = 3.0
 FLIPPED = ["ldo_cbuf"]          # its sink faces the A1 sink on ldo_ota's right edge
 BLOCK_GAP = 5.0
 BIAS_GAP = 16.0                 # the side ports of ldo_bias and ldo_ota turn up in this gap
@@ -2379,7 +2487,7 @@ VIN_WIDTH = 6.0
 BUS = [("vss", SUPPLY_WIDTH), ("vout", 1.0), ("d", SIGNAL_WIDTH), ("a1", SIGNAL_WIDTH), ("nbias", SIGNAL_WIDTH),
        ("pbias", SIGNAL_WIDTH), ("en_int", SIGNAL_WIDTH), ("run", SIGNAL_WIDTH), ("g", 1.0),
        ("vref", SIGNAL_WIDTH), ("vref_ss", SIGNAL_WIDTH), ("vfb", SIGNAL_WIDTH), ("en", SIGNAL_WIDTH),
-       ("vin_ok", SIGNAL_WIDTH), ("ov", SIGNAL_WIDTH), ("lsh", SIGNAL_WIDTH), ("mgg", SIGNAL_WIDTH),
+       ("vin_ok", SIGNAL_WIDTH), ("lsh", SIGNAL_WIDTH), ("mgg", SIGNAL_WIDTH),
        ("vdd", SUPPLY_WIDTH)]
 LOOP_PORTS = ["vin", "vdd", "vss", "en", "vin_ok", "vref", "vref_ss", "vfb", "vout", "en_int", "run", "lsh", "mgg"]
 # the amplifiers compare against the soft-started reference, the level shift follows the pin
@@ -2450,7 +2558,6 @@ def draw_loop(layout, blocks):
     lefts = {"ldo_gain": gain_left,
              "ldo_aux": gain_left - AUX_GAP - widths["ldo_aux"],
              "ldo_enable": gain_left + widths["ldo_gain"] + BLOCK_GAP}
-    lefts["ldo_ovp"] = lefts["ldo_aux"] - BLOCK_GAP - widths["ldo_ovp"]
     for name in UPPER_ROW:
         if name in drawn:
             placed[name] = Placed(top, drawn[name], lefts[name], upper_bottom)
@@ -2458,6 +2565,14 @@ def draw_loop(layout, blocks):
         else:
             width, height = RESERVED[name]
             boxes[name] = Box(lefts[name], upper_bottom, lefts[name] + width, upper_bottom + height)
+
+    # the overvoltage path over ldo_aux, its a1 column just left of the gain cell's port columns
+    ovp = drawn.get("ldo_ovp")
+    if ovp is not None and gain is not None:
+        _, a1 = ovp.ports["a1"]
+        ovp_left = boxes["ldo_gain"].left - 0.5 - (a1.x - ovp.outline().left)
+        placed["ldo_ovp"] = Placed(top, ovp, ovp_left, boxes["ldo_aux"].top + OVP_LIFT)
+        boxes["ldo_ovp"] = placed["ldo_ovp"].box
     left = min(box.left for box in boxes.values()) - 10.0
     right = max(box.right for box in boxes.values()) + 2.0
 
@@ -2541,7 +2656,7 @@ def draw_loop(layout, blocks):
     # the auxiliary amplifier: signal ports turn down beside its right edge, vdd leaves on the left
     if "ldo_aux" in placed:
         aux = placed["ldo_aux"]
-        sides = sorted((net for net in aux.drawing.ports if net not in ("vss", "vdd")),
+        sides = sorted((net for net in aux.drawing.ports if net not in ("vss", "vdd", "ov")),
                        key=lambda net: aux.port(net)[1].y)
         for index, net in enumerate(sides):
             layer, box = aux.port(net)
@@ -2561,6 +2676,30 @@ def draw_loop(layout, blocks):
         top.rect("metal4", Box(x - 1.0, track.bottom, x + 1.0, vdd.top))
         top.cuts("via3", Box(x - 1.0, track.bottom, x + 1.0, track.top), 0.05)
         reach["vdd"].append(x)
+
+    # the overvoltage path: a1 and lsh join the gain cell's tracks beside its columns, ov drops onto
+    # ldo_aux, the rest come down between ldo_aux and the gain cell
+    if "ldo_ovp" in placed and "ldo_gain" in placed:
+        ovp = placed["ldo_ovp"]
+        gain_cell = placed["ldo_gain"]
+        for net in ("a1", "lsh"):
+            _, port = ovp.port(net)
+            column = gain_cell.drawing.columns[net]
+            moved = pya.DBox(column.left, column.bottom, column.right, column.top).transformed(gain_cell.trans)
+            y = moved.top - TRACK_WIDTH / 2
+            top.rect("metal2", Box(port.left, y - TRACK_WIDTH / 2, port.right, port.top))
+            jog = Box(port.left, y - TRACK_WIDTH / 2, moved.right, y + TRACK_WIDTH / 2)
+            top.rect("metal3", jog)
+            top.cuts("via2", Box(port.left, jog.bottom, port.right, jog.top), 0.05)
+        for net in OVP_RIGHT_PORTS:
+            if net not in ("a1", "lsh"):
+                _, port = ovp.port(net)
+                drop(net, port.x, port.top)
+        if "ldo_aux" in placed:
+            _, start = ovp.port("ov")
+            _, end = placed["ldo_aux"].port("ov")
+            y = placed["ldo_aux"].box.top + OVP_LIFT / 2
+            top.wire("metal2", [(start.x, start.top), (start.x, y), (end.x, y), (end.x, end.y)], TRACK_WIDTH)
 
     # the current buffer, its ports inside the cell; vout's landing already reaches metal4
     if "ldo_cbuf" in placed:
@@ -2632,7 +2771,7 @@ def main():
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
     blocks = [draw_pass(layout), draw_cbuf(layout), draw_gain(layout), draw_enable(layout), draw_bias(layout),
-              draw_ota(layout), draw_aux(layout)]
+              draw_ota(layout), draw_aux(layout), draw_ovp(layout)]
     for block in blocks:
         box = block.outline()
         print(f"{block.name}: {box.width:.2f} x {box.height:.2f} um")

@@ -2211,14 +2211,15 @@ class Stack:
                 region = region.joined(well)
         return region
 
-    def row(self, *groups):
+    def row(self, *groups, lead=()):
         """groups of (kind, items, tie) side by side between one channel below and one above
 
         kind: n (substrate tie row), p (well at tie, tie row), nhv (p+ ring), phv (well at tie, n+ and p+
         rings), own (each device in its own well tied to its source, p+ ring), rwell (well at tie under
-        passives), passive (no tie)
+        passives), passive (no tie). The nets in lead take the lowest tracks of the channel above.
         """
         below, above = RowChannel(), RowChannel()
+        above.nets += list(lead)
         depth = {"nhv": RING_MARGIN + RING_WIDTH, "phv": 2 * RING_MARGIN + 2 * RING_WIDTH + WELL_MARGIN + 1.0,
                  "own": 2 * WELL_MARGIN + RING_WIDTH + 1.0}
         ring_depth = max(depth.get(kind, 0.0) for kind, _, _ in groups)
@@ -2461,7 +2462,7 @@ OVP_RIGHT_PORTS = ["vss", "vdd", "en_int", "nbias", "vfb", "vref", "lsh", "a1"]
 def draw_ovp(layout):
     stack = Stack(layout, "ldo_ovp")
     # the transmission gate on a1 stands at the right end of the lower row, so that a1 stays in one channel
-    stack.row(("n", OVP_NMOS, None), ("p", OVP_A1_PMOS, "vdd"))
+    stack.row(("n", OVP_NMOS, None), ("p", OVP_A1_PMOS, "vdd"), lead=["a1", "lsh"])
     stack.row(("p", OVP_PMOS, "vdd"))
     return stack.finish(OVP_LEFT_PORTS, right=OVP_RIGHT_PORTS)
 

@@ -172,6 +172,49 @@ the pull-up xr1 as four straight segments of 73 um and xrb1 and xrb2 as 26 segme
 The ports are on the bottom edge, at these distances from the left edge: vin 0.30 um, g 1.10 um,
 en_int 1.90 um, vss 2.70 um and vdd 3.50 um.
 
+ldo_ovp
+-------
+
+The cell is 66.00 x 52.43 um and has two rows. The lower row holds every thin nmos, then the
+pmos half xmiy of the transmission gate on a1 in a well of its own, so that a1 stays in the lower
+row's channel. From the left, the pair stands as four fingers of xma, xmb, and the other three
+fingers of xma, which the layout match merges into one device. With one finger of xmb against seven
+of xma no exact common centroid exists, and xmb's gate lies 0.69 um right of the centroid of
+xma's. The pair's tail, the second stage's sink and the local diode's feed follow (five units of
+2 by 2 um), then the gate's nmos, xmsd, the half replica xmim (four fingers of 8 um), xmsg and
+xmix. The upper row holds the pmos: the mirror xmpd and xmpc side by side, xmo, the gate's pmos,
+then the local diode xmpl beside its copy xmis (eight fingers of 2 um) and xmiw. a1 and lsh take
+the lowest tracks over the lower row, which keeps their stubs from xmix, xmiy and xmsg short.
+
+Unlike the other cells of the row-drawing class, the cell has port columns on both sides. ov
+leaves on the left, over the switches of ``ldo_aux``, and every other port on the right, with a1
+last. All ports are metal2 columns of 0.3 um that end at the bottom edge. pbias, which no device of
+the path uses, is not a port of ``ldo_ovp``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Distance of the column from the left edge (um)
+   * - ov
+     - 0.30
+   * - vss
+     - 60.10
+   * - vdd
+     - 60.90
+   * - en_int
+     - 61.70
+   * - nbias
+     - 62.50
+   * - vfb
+     - 63.30
+   * - vref
+     - 64.10
+   * - lsh
+     - 64.90
+   * - a1
+     - 65.70
+
 Rows and routing of ldo_ota and ldo_aux
 ---------------------------------------
 
@@ -290,6 +333,13 @@ fingers of 4 um above the mirror, with its local diode xmpl 1.7 um to its right.
 xmrn is two fingers of 4 um. xro and xrro are two straight segments of 5.5 um each and stand right
 of the preset diode, clear of the vpre riser beside it.
 
+The four devices that steer the integrator during an overvoltage stand over the integrating cap,
+left of the well, in a well of their own that joins it. The inverter xmsi and xmsn gives ovb, and
+xmsa and xmsv share one diffusion with their common vdd strip in the middle. ov enters as a metal2
+port on the top edge. da reaches its riser beside the mirror and the tail its riser under the pair
+in metal4 runs at 30.0 um and 7.0 um, from metal3 columns that come down left of the well. xmsn has
+a tie row beside it, and its source runs in metal1 to the left end of the middle tie row.
+
 pbias is a port of ``ldo_aux`` that no device uses. It is drawn as a lone metal3 port on the
 right edge, which the layout match accepts.
 
@@ -332,19 +382,23 @@ right edge, which the layout match accepts.
      - right
      - metal3
      - y 47.9
+   * - ov
+     - top
+     - metal2
+     - x 32.3
 
 ldo_loop
 --------
 
-The core is 383.54 x 243.95 um. The blocks stand in two rows on either side of a bus of metal3
+The core is 383.54 x 242.85 um. The blocks stand in two rows on either side of a bus of metal3
 tracks. The lower row holds, from the left, ``ldo_bias``, ``ldo_ota``, ``ldo_cbuf`` and
 ``ldo_pass``, with their bottom edges on one line. ``ldo_cbuf`` is mirrored, so that its sink xmb
 stands 5 um from the A1 sink on the right edge of ``ldo_ota``, and its Cm lies next to
 ``ldo_pass``, which it shares vout with. The upper row holds ``ldo_aux`` over ``ldo_ota``, then
 ``ldo_gain`` and ``ldo_enable``. ``ldo_gain`` is placed so that its a1 column comes down on the
 column that carries a1 up from ``ldo_ota``, 2.6 um right of that cell. MD stays among the fingers of
-MP inside ``ldo_pass``. A place of 60 x 60 um left of ``ldo_aux`` is kept for the overvoltage sink
-``ldo_ovp``, which is not drawn yet.
+MP inside ``ldo_pass``. ``ldo_ovp`` stands 3 um over ``ldo_aux``, placed so that its a1 column is
+0.5 um left of the port columns of ``ldo_gain``.
 
 .. list-table::
    :header-rows: 1
@@ -364,17 +418,17 @@ MP inside ``ldo_pass``. A place of 60 x 60 um left of ``ldo_aux`` is kept for th
    * - ldo_pass
      - 274.84, 0.00 um
      - 49.88 x 51.32 um
-   * - ldo_ovp (kept free)
-     - 36.22, 109.20 um
-     - 60.00 x 60.00 um
    * - ldo_aux
-     - 101.22, 109.20 um
+     - 101.22, 108.10 um
      - 83.68 x 53.70 um
+   * - ldo_ovp
+     - 127.70, 164.80 um
+     - 66.00 x 52.43 um
    * - ldo_gain
-     - 193.90, 109.20 um
+     - 193.90, 108.10 um
      - 82.70 x 128.75 um
    * - ldo_enable
-     - 281.60, 109.20 um
+     - 281.60, 108.10 um
      - 89.94 x 114.38 um
 
 The bus holds, from the bottom, vss and vdd as 4 um straps with every signal track of 0.5 um
@@ -390,8 +444,14 @@ edge, the droop of the extracted core at ff_hot was 156.2 mV, and 145.7 mV witho
 
 The amplifiers compare against the soft-started reference, so the vref ports of ``ldo_ota`` and
 ``ldo_aux`` go to the vref_ss track, and the level shift's follower in ``ldo_gain`` takes vref on
-a track of its own. A track for ov lies between vin_ok and lsh. It is left without metal until
-``ldo_ovp`` and the switches of ``ldo_aux`` reach it.
+a track of its own, which ``ldo_ovp`` shares.
+
+The overvoltage path needs no track of its own. ov runs in metal2 from the left column of
+``ldo_ovp`` down to the port on the top edge of ``ldo_aux``. a1 and lsh come down in their metal2
+columns and turn right in metal3 at the height of the gain cell's a1 and lsh tracks, which they
+join beside its port columns, so they never reach the bus. The other columns of ``ldo_ovp``
+continue down to the bus between ``ldo_aux`` and ``ldo_gain``, across the metal3 runs of
+``ldo_aux``'s side ports.
 
 vin reaches ``ldo_pass`` on TopMetal1, as a 6 um run from the band down to a via stack on the
 pass cell's vin bar, and the band takes the vin columns of ``ldo_gain`` and ``ldo_enable``. A vss
@@ -415,7 +475,7 @@ other ports at the left end of their tracks, and vin on the vin bar of ``ldo_pas
    * - run
      - 124.92, 90.35 um
    * - vref
-     - 204.20, 93.05 um
+     - 201.80, 93.05 um
    * - vref_ss
      - 131.72, 94.15 um
    * - vfb
@@ -425,20 +485,29 @@ other ports at the left end of their tracks, and vin on the vin bar of ``ldo_pas
    * - vin_ok
      - 122.52, 97.45 um
    * - lsh
-     - 205.80, 99.65 um
+     - 205.80, 98.55 um
    * - mgg
-     - 205.00, 100.75 um
+     - 205.00, 99.65 um
    * - vdd
-     - 0.50, 103.60 um, 4 um strap
+     - 0.50, 102.50 um, 4 um strap
    * - vin
      - 285.84, 41.47 um, under the TopMetal1 run
 
 A1 is the node that the wiring must spare. On the schematic at ff_hot, 50 fF more from a1 to
-ground raised the droop from 113.6 mV to 126.3 mV, while 50 fF more on g left it at 113.6 mV. The
-extracted core carries 52.7 fF on a1, of which about 15 fF lie in ``ldo_ota`` and 29 fF in
-``ldo_gain``.
+ground raised the droop from 113.6 mV to 126.3 mV, while 50 fF more on g left it at 113.6 mV. lsh
+follows a1 through the bypass cap during a load step, so it counts nearly as much. On commit
+860f7f3 the extracted core carries 74.2 fF on a1 and 74.6 fF on lsh (each the sum of every
+capacitance that ``signoff extract`` gives between the net and another), of which 16.2 fF lie
+between the two. The overvoltage path adds about 40 um of metal2 and metal3 to each, from
+xmix, xmiy and xmsg down to the gain cell's tracks.
 
-Substrate ties lie within 16.24 um of every N+ area outside a well across the core
+That wiring costs droop. On the extracted core, ``load_step`` gave 116.70 and 111.75 mV of droop
+and overshoot at tt and 157.33 and 155.44 mV at ff_hot_low without the path (commit 5bd1aad,
+which does not match its schematic), and 121.81 and 116.80 mV and 164.52 and 162.85 mV with it
+(commit 860f7f3). ``loop_step`` gave 105.18 and 100.44 mV at tt without the path and 110.28 and
+105.51 mV with it.
+
+Substrate ties lie within 17.52 um of every N+ area outside a well across the core
 (``layout/check_rules.py``, LU.b). ``make layout-png`` draws ``doc/plots/ldo_loop_layout.png``.
 
 Kit facts
@@ -570,11 +639,16 @@ configuration of kind analog under ``build/``, with ``layout = "build/gds/{cell}
      - no error, antennas not run since the redraw
      - matches in the core
      - not extracted alone since the redraw
+   * - ldo_ovp
+     - 66.00 x 52.43 um
+     - no error in the core (``signoff``), antennas not run
+     - matches in the core
+     - not extracted alone
    * - ldo_loop
-     - 383.54 x 243.95 um
+     - 383.54 x 242.85 um
      - no error (``signoff``), antennas not run
      - matches
-     - 2479 fF with the blocks (vin 678 fF, vdd 344 fF, g 164 fF, a1 53 fF)
+     - 2684 fF with the blocks on commit 860f7f3 (vin 678 fF, vdd 399 fF, g 165 fF, a1 74 fF)
 
 The layout match does not compare junction areas. The drawn areas and perimeters, as Magic
 extracts them, differ from ``cells/ldo_pass.spice`` for three devices and from

@@ -13,7 +13,7 @@ vclose close 0 pwl(0 0 8u 0 8.001u 1 9u 1 9.001u 0)
 
 .control
 save v(vout)
-tran 2n 14.5u 0 5n uic
+tran 2n 14.5u 0 2n uic
 meas tran before avg v(vout) from=7.5u to=8u
 
 * recovery, from the last sample outside the value before +-20 mV

@@ -1,22 +1,21 @@
 .subckt ldo_aux vdd vss vref vfb d nbias pbias run ov
 * tail, one twentieth of a bias unit
 xmt tail nbias vss vss sg13_lv_nmos w=2u l=40u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* tail steered to vdd while ov is high, so the integrator holds through an overvoltage
-* the mirror's gate is pulled up with it, because the idle diode alone lets it leak into vint for
-* hundreds of nanoseconds
+* the amplifier is opened from the integrator while ov is high, so the integrator holds through an
+* overvoltage. the amplifier runs on, so that it needs no time to recover at the release
 xmsi ovb ov vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmsn ovb ov vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmsv tail ovb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmsa da ovb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsv vamp ov vint vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsa vamp ovb vint vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * input pair, vfb on the diode side
 * narrow, for a gate-source drop that leaves vint room below the correction's working range, and
 * 2 um long so that the drains' different voltages move the offset little. its few millivolts lie
 * inside the trim range
 * two fingers of 0.25 um each, the narrowest split that still draws the pair in common centroid
 xm1 da vfb tail vss sg13_lv_nmos w=0.5u l=2u ng=2 as=0.17p ad=0.095p ps=2.36u pd=1.26u
-xm2 vint vref tail vss sg13_lv_nmos w=0.5u l=2u ng=2 as=0.17p ad=0.095p ps=2.36u pd=1.26u
+xm2 vamp vref tail vss sg13_lv_nmos w=0.5u l=2u ng=2 as=0.17p ad=0.095p ps=2.36u pd=1.26u
 xm3 da da vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm4 vint da vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm4 vamp da vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * integrating capacitor
 xci vint vss cap_cmim w=36u l=36u
 

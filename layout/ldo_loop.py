@@ -917,8 +917,8 @@ def draw_ota(layout):
 AUX_TAIL = (2.0, 40.0)          # xmt
 AUX_PAIR = (0.25, 2.0)          # xm1, xm2, two fingers each in common centroid
 AUX_MIRROR = (2.0, 8.0)         # xm3, xm4, two fingers each
-AUX_PAIR_ROW = ["vss x vss", "da A tail B vint B tail A da", "vss x vss"]
-AUX_MIRROR_ROWS = (["vdd x vdd A da", "vint B vdd x vdd"], ["vdd x vdd B vint", "da A vdd x vdd"])
+AUX_PAIR_ROW = ["vss x vss", "da A tail B vamp B tail A da", "vss x vss"]
+AUX_MIRROR_ROWS = (["vdd x vdd A da", "vamp B vdd x vdd"], ["vdd x vdd B vamp", "da A vdd x vdd"])
 AUX_OUTPUT_ROW = ["vdd x vdd", "pa A vdd B d B vdd A pa", "vdd x vdd"]
 AUX_CAP_SIDE = 36.0             # xci
 AUX_DRIVER = (2.0, 2.0)         # xmo
@@ -935,8 +935,8 @@ AUX_PRESET_DIODE = (4.0, 2.0)   # xmrn, two fingers
 AUX_XRRO = (2.0, 11.0, 2)
 AUX_TRANSFER_N = (2.0, 0.13)    # xmtn
 AUX_TRANSFER_P = (2.0, 0.13)    # xmtp
-AUX_STEER_P = (1.0, 0.13)       # xmsi, xmsv, xmsa
-AUX_STEER_N = (0.5, 0.13)       # xmsn
+AUX_STEER_P = (1.0, 0.13)       # xmsi, xmsv
+AUX_STEER_N = (0.5, 0.13)       # xmsn, xmsa
 
 
 def draw_aux(layout):
@@ -1011,8 +1011,8 @@ def draw_aux(layout):
     feed_vss = band(block, feed, "vss", 0.2, 0.6)
     feed_plocal = band(block, feed, "plocal", 1.2, 1.6)
     hold_n_runb, hold_n_vss = single_pins(block, hold_n)
-    # one via on each of the pair's short strips, da and the tail below it, vint above
-    pads = {net: [strip_pad(block, strip, pair.activ) for strip in pair.nets(net)] for net in ("da", "tail", "vint")}
+    # one via on each of the pair's short strips, da and the tail below it, vamp above
+    pads = {net: [strip_pad(block, strip, pair.activ) for strip in pair.nets(net)] for net in ("da", "tail", "vamp")}
     pair_dummies = [block.strip_vias(pair.nets("vss")[:2], pair_y - 0.08, pair_y + 0.38),
                     block.strip_vias(pair.nets("vss")[-2:], pair_y - 0.08, pair_y + 0.38)]
     transfer_n_vint, transfer_n_vpre = single_pins(block, transfer_n)
@@ -1020,19 +1020,19 @@ def draw_aux(layout):
     driver_pa = band(block, driver, "pa", 1.2, 1.6)
     preset_sr = band(block, preset, "sr", 0.2, 0.6)
     preset_vpre = band(block, preset, "vpre", 2.6, 3.0)
-    # the vdd bands stop short of the middle, where da and vint change rows
+    # the vdd bands stop short of the middle, where da and vamp change rows
     vdd_bands = []
     for row in (mirror_lower, mirror_upper):
         strips = row.nets("vdd")
         y = row.activ.bottom
         vdd_bands += [block.strip_vias(strips[:2], y + 0.2, y + 0.6), block.strip_vias(strips[2:], y + 0.2, y + 0.6)]
     lower_da = band(block, mirror_lower, "da", 1.2, 1.6)
-    lower_vint = band(block, mirror_lower, "vint", 1.2, 1.6)
+    lower_vamp = band(block, mirror_lower, "vamp", 1.2, 1.6)
     upper_da = band(block, mirror_upper, "da", 1.2, 1.6)
-    upper_vint = band(block, mirror_upper, "vint", 1.2, 1.6)
+    upper_vamp = band(block, mirror_upper, "vamp", 1.2, 1.6)
     pair_da = pad_bar(block, pads["da"], pair_y - 2.0, reach=lower_da.x)
     pair_tail = pad_bar(block, pads["tail"], pair_y - 1.3)
-    pair_vint = pad_bar(block, pads["vint"], pair_y + 1.6, reach=lower_vint.x)
+    pair_vamp = pad_bar(block, pads["vamp"], pair_y + 1.6, reach=lower_vamp.x)
     replica_vdd = band(block, replica, "vdd", 0.2, 0.6)
     replica_rs = band(block, replica, "rs", 2.6, 3.0)
     local_vdd, _ = single_pins(block, local)
@@ -1085,17 +1085,17 @@ def draw_aux(layout):
         stack(block, da_upper_x, y, layer)
     block.wire("metal3", [(da_x, pair_da.y), (da_x, turn), (da_upper_x, turn), (da_upper_x, upper_da.y)], TRACK)
 
-    # vint
-    vint_x, vint_upper_x = lower_vint.x, upper_vint.x
-    riser(block, vint_x, (pair_vint.y, "metal2"), (lower_vint.y, "metal2"))
+    # vamp
+    vamp_x, vamp_upper_x = lower_vamp.x, upper_vamp.x
+    riser(block, vamp_x, (pair_vamp.y, "metal2"), (lower_vamp.y, "metal2"))
     between = upper + 2.3
-    block.wire("metal2", [(vint_x, lower_vint.y), (vint_x, between), (vint_upper_x, between),
-                          (vint_upper_x, upper_vint.y)], TRACK)
-    riser(block, transfer_p_vint.x, (transfer_p_vint.y, "metal2"), (upper_vint.y, "metal2"))
-    block.rect("metal2", Box(transfer_p_vint.x - 0.25, upper_vint.y - 0.25, upper_vint.right, upper_vint.y + 0.25))
+    block.wire("metal2", [(vamp_x, lower_vamp.y), (vamp_x, between), (vamp_upper_x, between),
+                          (vamp_upper_x, upper_vamp.y)], TRACK)
+
+    # vint
     vint_y = vint_landing.y
     gate = driver.gate_straps["vint"]
-    link(block, [(vint_x, vint_y, "metal3"), (gate.x, gate.y, "metal1"), (vint_landing.x, vint_y, "metal4")], vint_y)
+    link(block, [(gate.x, gate.y, "metal1"), (vint_landing.x, vint_y, "metal4")], vint_y)
     jog = vint_landing.x
     block.rect("metal2", Box(jog - 0.25, transfer_n_vint.bottom, transfer_n_vint.right, transfer_n_vint.top))
     stack(block, jog, transfer_n_vint.y, "metal2")
@@ -1149,21 +1149,22 @@ def draw_aux(layout):
     side_port(block, "d", right - 1.0, d_y)
     side_port(block, "pbias", right - 1.0, 24.0)
 
-    # ov steering over the integrating cap: xmsi and xmsn invert ov, xmsa and xmsv pull da and the tail up
+    # ov switch over the integrating cap: xmsi and xmsn invert ov, xmsv and xmsa join vamp to vint
     steer_x, steer_y = 33.0, 48.4
     inverter_p = finger_row(block, "pmos", ["vdd I ovb"], *AUX_STEER_P, steer_x, steer_y, {"I": ("ov", below)})
-    pulls = finger_row(block, "pmos", ["da A vdd V tail"], *AUX_STEER_P, steer_x + 2.5, steer_y,
-                       {"A": ("ovb", below), "V": ("ovb", below)})
+    gate_p = finger_row(block, "pmos", ["vint S vamp"], *AUX_STEER_P, steer_x + 2.5, steer_y, {"S": ("ov", above)})
     inverter_n = finger_row(block, "nmos", ["vss N ovb"], *AUX_STEER_N, steer_x, steer_y - 4.4,
                             {"N": ("ov", above)})
+    gate_n = finger_row(block, "nmos", ["vint S vamp"], *AUX_STEER_N, steer_x + 2.5, steer_y - 4.4,
+                        {"S": ("ovb", above)})
     block.rect("nwell", Box(steer_x - 0.5, steer_y - 0.7, well_left + 0.1, top))
     steer_tap = Box(steer_x - 0.1, well_tie.bottom, well_tie.left, well_tie.top)
     block.tap("n", steer_tap)
     block.vias("metal1", "metal3", steer_tap)
-    for strip in (inverter_p.nets("vdd") + pulls.nets("vdd")):
+    for strip in inverter_p.nets("vdd"):
         block.rect("metal1", Box(strip.left, inverter_p.activ.top - 0.1, strip.right, steer_tap.bottom + 0.1))
 
-    # ov from the top edge to both gates
+    # ov from the top edge to all three gates
     upper_gate, lower_gate = inverter_p.gate_straps["ov"], inverter_n.gate_straps["ov"]
     block.rect("metal1", Box(upper_gate.left, lower_gate.bottom, upper_gate.right, upper_gate.top))
     ov_x, ov_y = steer_x - 0.7, (lower_gate.top + upper_gate.bottom) / 2
@@ -1171,15 +1172,16 @@ def draw_aux(layout):
     stack(block, ov_x, ov_y, "metal1", "metal2", size=0.4)
     block.rect("metal2", Box(ov_x - 0.15, ov_y, ov_x + 0.15, top))
     block.port("metal2", "ov", Box(ov_x - 0.15, top - 1.0, ov_x + 0.15, top))
+    gate = gate_p.gate_straps["ov"]
+    stack(block, gate.x, gate.y, "metal1", "metal2", size=0.3)
+    block.rect("metal2", Box(ov_x - 0.15, gate.y - 0.15, gate.x + 0.15, gate.y + 0.15))
 
-    # ovb from both drains to the pulls' gates
+    # ovb from both drains to xmsa's gate, between the rows
     drains = [strip_pad(block, row.nets("ovb")[0], row.activ) for row in (inverter_p, inverter_n)]
     block.rect("metal2", Box(drains[1].left, drains[1].bottom, drains[0].right, drains[0].top))
-    gate = pulls.gate_straps["ovb"]
-    ovb_y = gate.bottom - 0.5
-    block.rect("metal1", Box(gate.x - 0.15, ovb_y - 0.2, gate.x + 0.15, gate.bottom + 0.1))
-    stack(block, gate.x, ovb_y, "metal1", "metal2", size=0.3)
-    block.rect("metal2", Box(drains[0].left, ovb_y - 0.15, gate.x + 0.15, ovb_y + 0.15))
+    gate = gate_n.gate_straps["ovb"]
+    stack(block, gate.x, gate.y, "metal1", "metal2", size=0.3)
+    block.rect("metal2", Box(drains[0].left, gate.y - 0.15, gate.x + 0.15, gate.y + 0.15))
 
     # xmsn's source to the middle tie, with a tie of its own beside it
     source = inverter_n.nets("vss")[0]
@@ -1189,17 +1191,27 @@ def draw_aux(layout):
     block.wire("metal1", [(source.x, vss_y), (vss_x, vss_y), (vss_x, middle_tie.y), (middle_tie.left + 0.3,
                                                                                    middle_tie.y)], 0.3)
 
-    # da and the tail, down beside the cap to their risers
-    da_pad, tail_pad = (strip_pad(block, pulls.nets(net)[0], pulls.activ) for net in ("da", "tail"))
-    steer_da_x, steer_tail_x, da_y, tail_y = left - 1.9, left - 1.0, upper - 2.0, 7.0
-    stack(block, da_pad.x, da_pad.y, "metal2")
-    block.wire("metal3", [(da_pad.x, da_pad.y), (da_pad.x, steer_y - 2.8), (steer_da_x, steer_y - 2.8),
-                          (steer_da_x, da_y)], TRACK)
-    link(block, [(steer_da_x, da_y, "metal3"), (da_x, da_y, "metal3")], da_y)
-    block.rect("metal2", Box(tail_pad.left, tail_pad.y - 0.15, steer_tail_x + 0.25, tail_pad.y + 0.15))
-    stack(block, steer_tail_x, tail_pad.y, "metal2")
-    block.wire("metal3", [(steer_tail_x, tail_pad.y), (steer_tail_x, tail_y)], TRACK)
-    link(block, [(steer_tail_x, tail_y, "metal3"), (pair_tail.x, tail_y, "metal3")], tail_y)
+    # vint on the left strips, down into a tab of the cap's top plate just below
+    vint_x = gate_p.nets("vint")[0].x - 0.55
+    switch_vamp_x = gate_p.nets("vamp")[0].x + 0.55
+    for row in (gate_p, gate_n):
+        for net, x in (("vint", vint_x), ("vamp", switch_vamp_x)):
+            pad = strip_pad(block, row.nets(net)[0], row.activ)
+            block.rect("metal2", Box(min(pad.left, x - 0.25), row.activ.y - 0.25, max(pad.right, x + 0.25),
+                                     row.activ.y + 0.25))
+            stack(block, x, row.activ.y, "metal2")
+    vint_tab = topmetal_tab(block, cap, "up", to="metal3", x=vint_x)
+    block.wire("metal3", [(vint_x, gate_p.activ.y), (vint_x, vint_tab.y)], TRACK)
+
+    # xmtp's vint over the replica row
+    vint_top_y = steer_y - 3.4
+    link(block, [(transfer_p_vint.x, transfer_p_vint.y, "metal2"), (vint_x, vint_top_y, "metal3")], vint_top_y)
+
+    # vamp down left of the well to its riser under the mirror
+    vamp_y, vamp_drop_x = upper - 2.0, left - 1.9
+    block.wire("metal3", [(switch_vamp_x, gate_p.activ.y), (switch_vamp_x, gate_n.activ.y),
+                          (vamp_drop_x, gate_n.activ.y), (vamp_drop_x, vamp_y)], TRACK)
+    link(block, [(vamp_drop_x, vamp_y, "metal3"), (vamp_x, vamp_y, "metal3")], vamp_y)
 
     block.port("metal3", "vss", Box(0.0, 0.0, right, 2.0))
     block.port("metal3", "vdd", Box(0.0, top - 2.0, right, top))
@@ -1885,12 +1897,13 @@ REPLICA_LENGTH = 96.0
 REPLICA_SEGMENTS = 6
 
 
-def topmetal_tab(drawing, cap, direction, to="metal2"):
+def topmetal_tab(drawing, cap, direction, to="metal2", x=None):
     """a topmetal1 tab out of a cap's top plate, with vias down beyond its bottom plate"""
     plate, bottom = cap.outline("topmetal1"), cap.outline("metal5")
     half = TOPMETAL_WIDTH / 2
     if direction == "up":
-        landing = Box(plate.x - half, bottom.top + WIDE_SPACE, plate.x + half, bottom.top + WIDE_SPACE + 2.2)
+        x = plate.x if x is None else x
+        landing = Box(x - half, bottom.top + WIDE_SPACE, x + half, bottom.top + WIDE_SPACE + 2.2)
         tab = Box(landing.left, plate.top - 1.0, landing.right, landing.top)
     else:
         landing = Box(bottom.right + WIDE_SPACE, plate.y - half, bottom.right + WIDE_SPACE + 2.2, plate.y + half)

@@ -323,22 +323,26 @@ devices stand in rows beside it, nmos below and pmos above. The tail xmt, one fi
 takes the bottom row, with its drain at the left end under the pair and its source at the right
 edge. The pair xm1 and xm2 is one diffusion A B B A on shared tail strips, two fingers of
 0.25 um at l = 2 um each, between dummy diffusions, on the row above. da and the tail leave it
-below and vint above. The run inverter's nmos xmhn and the local diode's feed xmnl stand on the
+below and vamp above. The run inverter's nmos xmhn and the local diode's feed xmnl stand on the
 pair's row to the right. The mirror xm3 and xm4 is two rows of two fingers of 2 um, x A | B x
 over x B | A x, with each dummy sharing a vdd strip, so that both devices have their centroid at
-the middle of the pair of rows. da and vint change rows there, da in metal3 and vint in metal2.
+the middle of the pair of rows. da and vamp change rows there, da in metal3 and vamp in metal2.
 The output mirror xmpa and xmpb is one diffusion A B B A on shared vdd strips between dummy
 diffusions. All three centroids agree exactly. The preset replica xmrp is one diffusion of 15
 fingers of 4 um above the mirror, with its local diode xmpl 1.7 um to its right. The preset diode
 xmrn is two fingers of 4 um. xro and xrro are two straight segments of 5.5 um each and stand right
 of the preset diode, clear of the vpre riser beside it.
 
-The four devices that steer the integrator during an overvoltage stand over the integrating cap,
-left of the well, in a well of their own that joins it. The inverter xmsi and xmsn gives ovb, and
-xmsa and xmsv share one diffusion with their common vdd strip in the middle. ov enters as a metal2
-port on the top edge. da reaches its riser beside the mirror and the tail its riser under the pair
-in metal4 runs at 30.0 um and 7.0 um, from metal3 columns that come down left of the well. xmsn has
-a tie row beside it, and its source runs in metal1 to the left end of the middle tie row.
+The transmission gate that opens the amplifier from the integrator during an overvoltage stands
+over the integrating cap with the inverter that gives ovb, left of the well, in a well of their own
+that joins it. xmsv stands beside xmsi and xmsa beside xmsn, each one finger with vint on its left
+strip and vamp on its right. ov enters as a metal2 port on the top edge and reaches xmsv's gate over
+the row, and ovb reaches xmsa's gate between the rows. vint drops in metal3 straight into a second
+tab of the cap's top plate just below xmsa, and xmtp's vint joins that column in a metal4 run at
+45.0 um over the replica row. vamp comes down in metal3 left of the well and reaches the pair's riser
+beside the mirror in a metal4 run at 30.0 um, clear of d and of the output row. Only vamp is split
+from vint, so the driver's gate, xmtn and the right-hand tab keep their route. xmsn has a tie row
+beside it, and its source runs in metal1 to the left end of the middle tie row.
 
 pbias is a port of ``ldo_aux`` that no device uses. It is drawn as a lone metal3 port on the
 right edge, which the layout match accepts.

@@ -33,8 +33,13 @@ current flows through the thick-oxide cascode MC into MD. Cm senses VOUT into th
 common-gate NMOS MCG, whose drain current enters the diode side D of the amplifier's PMOS mirror, so
 a fall of VOUT raises A1 within a few nanoseconds. The slow auxiliary amplifier ``ldo_aux``
 integrates the error at VFB and trims a current source at D, which sets the DC gain and the offset.
-The drawn core ``ldo_loop`` holds every block from ``ldo_bias`` to ``ldo_enable``, and its picture is
-``plots/ldo_loop_layout.png``.
+The level shift from A1 to MG's gate carries a current that a follower on the VREF pin sets, less a
+fixed part, so it follows the thresholds and does not move with VDD. ``ldo_ovp`` compares VFB with
+VREF apart from the main pair: whenever VOUT is more than about 140 to 220 mV above its setting it
+holds MG's gate near its light-load point and opens the auxiliary amplifier from its integrating
+capacitor, so no state with VOUT high keeps MG on. ``ldo_vddmon`` holds en_int and run until VDD is
+above 22/17 of VREF (1.035 V). The drawn core ``ldo_loop`` holds every block from ``ldo_bias`` to
+``ldo_enable`` and ``ldo_ovp``, and its picture is ``plots/ldo_loop_layout.png``.
 
 .. image:: plots/ldo_loop_layout.png
 
@@ -54,7 +59,7 @@ clk        input     4 MHz, VDD logic        comparator and trim logic clock
 t0 to t4   input     VDD logic               trim code from ``ldo_trim``
 cmp_en     input     VDD logic               comparator enable from ``ldo_trim``
 cmp        output    VDD logic               high when VOUT is above 1.20 V
-en_int     output    VDD logic               en and vdd_ok and bias_ok
+en_int     output    VDD logic               en, bias_ok, vin_ok and VDD above 1.035 V
 run        output    VDD logic               hand-over of the soft start, the trim logic's reset
 ready      output    VDD logic               from ``ldo_trim``, high when the search has ended
 ========== ========= ======================= ============================================================
@@ -65,10 +70,10 @@ Operating conditions
 ======================= ========================== ===================================
 Condition               Range                      Corner names in the tables below
 ======================= ========================== ===================================
-VIN                     2.7 to 3.6 V               2.7 V at ss_cold, 3.6 V at ff_hot
-VDD                     1.08 to 1.32 V             1.08 V at ss_cold, 1.32 V at ff_hot
-temperature             -40 to 85 C                -40 C at ss_cold, 85 C at ff_hot
-process                 tt, ss, ff                 resistors and capacitors wcs at ss_cold, bcs at ff_hot
+VIN                     2.7 to 3.6 V               2.7 V at ss_cold and ff_hot_low, 3.6 V at ff_hot
+VDD                     1.08 to 1.32 V             1.08 V at ss_cold and ff_hot_low, 1.32 V at ff_hot
+temperature             -40 to 85 C                -40 C at ss_cold, 85 C at ff_hot and ff_hot_low
+process                 tt, ss, ff                 passives wcs at ss_cold, bcs at ff_hot and ff_hot_low
 load current            0.1 to 5 mA
 load capacitance        200 pF (the core's)
 clock                   4 MHz

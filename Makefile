@@ -67,7 +67,7 @@ flow:
 
 # datasheet plots, from waveforms that the benches write
 plots: build
-	$(SIGNOFF) sim signoff/ldo.toml load_step --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/plots/load
+	$(SIGNOFF) sim signoff/ldo.toml load_step --corner tt,ss_cold,ff_hot,ff_hot_low --samples 0 -j 4 --out build/plots/load
 	$(SIGNOFF) sim signoff/ldo.toml loop_gain --corner tt --samples 0 -j 5 --out build/plots/loop
 	$(SIGNOFF) sim signoff/ldo.toml startup --corner tt --samples 0 --out build/plots/startup
 	$(PYTHON) doc/plots/make_plots.py build/plots doc/plots

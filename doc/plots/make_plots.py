@@ -15,7 +15,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
 import loop_margin  # noqa: E402
 
-CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ff_hot", "ff_hot_low")
 LOADS = ("0.0001", "0.0003", "0.001", "0.002", "0.005")
 STEP_AT = 6e-6
 RETURN_AT = 9e-6

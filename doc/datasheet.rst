@@ -85,95 +85,461 @@ The typical corner tt is 27 C, VDD 1.2 V and VIN 3.3 V. While disabled, G sits a
 Performance
 -----------
 
-Every row below holds at the three corners unless it names one. The source says whether the figure
-comes from the extracted core (the drawn ``ldo_loop`` as Magic extracts it from the GDS, with its
-wiring capacitance, and the blocks outside it from their schematics), from the schematics, or from
-the Verilog-A model. Every figure is from the ``.ci/run`` on a fresh clone of commit ddef5f8, which runs ``signoff run``
-on ``signoff/ldo.toml`` and ``signoff/loop.toml`` (24 min 52 s of wall time on 8 cores, with an
-empty HOME). The column Run names it A.
+Every figure is from the ``.ci/run`` on a fresh clone of commit 34e2e32, which runs ``signoff
+run`` on ``signoff/ldo.toml`` and ``signoff/loop.toml`` (24 min 18 s of wall time on 8 cores, with an
+empty HOME). A row with a figure at tt only is specified there, or runs over 8 mismatch samples at
+tt, and then gives the worst sample (the range for a printed row or a two-sided limit). The source
+says whether the figure comes from the extracted core (the drawn ``ldo_loop`` as Magic extracts it
+from the GDS, with its wiring capacitance, and the blocks outside it from their schematics), from
+the core's block schematics, from the Verilog-A model, or from the logic's own tools. Every row that
+is missed is listed on ``signoff/pending`` with its cause.
 
 Normal operation
 ~~~~~~~~~~~~~~~~
 
-=============================================== ================= =============== =========== ========== ====
-Row                                             Limit             Worst figure    Where       Source     Run
-=============================================== ================= =============== =========== ========== ====
-droop, 0.5 to 5 mA in 1 ns into 200 pF          at most 150 mV    136.8 mV        ff_hot      extracted  A
-overshoot, 5 to 0.5 mA in 1 ns                  at most 150 mV    131.9 mV        ff_hot      extracted  A
-droop of the core alone (``signoff/loop.toml``) at most 150 mV    125.8 mV        ff_hot      extracted  A
-phase margin, 0.1 to 5 mA                       at least 45 deg   61.71 deg       ss_cold 5mA extracted  A
-load regulation, 0.1 to 5 mA                    at most 8 mV      1.2 mV          ff_hot      extracted  A
-VOUT at 1 mA, code 16, typical                  1.19 to 1.21 V    1.202 V         tt          extracted  A
-VOUT at 1 mA, code 16                           1.17 to 1.23 V    1.204 V         ss_cold     extracted  A
-VIN rejection at 100 kHz, 5 mA                  at least 30 dB    77.56 dB        ff_hot      extracted  A
-quiescent current at 0.1 mA, both rails         at most 0.8 mA    0.7401 mA       tt          extracted  A
-trim logic current at 4 MHz                     none              5.1 uA          fast        flow       A
-conductance at A1, 0.5 mA                       at most 1 uS      4.577 uS        ff_hot      schematic  A
-conductance at A1, 5 mA                         at most 1 uS      4.915 uS        ff_hot      schematic  A
-mirror current on the 5 to 0.5 mA edge          at least 30 uA    36.61 uA        ss_cold     schematic  A
-=============================================== ================= =============== =========== ========== ====
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 9 9 9 9 8 8
 
-The conductance at A1 is missed at every corner. Three attempts to lower it are recorded in the
-design notes, and droop, overshoot and load regulation are met with it. The trim logic's current is
-the fast corner's power from the flow's report at 4 MHz (6.13 uW) over 1.20 V, with the flow's
-default switching activity, and adds to the quiescent current above, which is taken without the
-logic.
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_hot_low
+     - Status
+     - Source
+   * - droop, 0.5 to 5 mA in 1 ns, 200 pF
+     - at most 150 mV
+     - 101.4
+     - 86.76
+     - 124.1
+     - 140.7
+     - met
+     - extracted core
+   * - overshoot, 5 to 0.5 mA in 1 ns, 200 pF
+     - at most 150 mV
+     - 99.13
+     - 84.06
+     - 121.1
+     - 141.8
+     - met
+     - extracted core
+   * - loop phase margin, 0.1 to 5 mA
+     - at least 45 deg
+     - 70.43
+     - 62.31
+     - 76.82
+     - 83.92
+     - met
+     - extracted core
+   * - VOUT change from 0.1 to 5 mA
+     - at most 8 mV
+     - 0.73
+     - 0.59
+     - 1.05
+     - 1.7
+     - met
+     - extracted core
+   * - VOUT at 1 mA, mid-scale code, typical
+     - 1.19 to 1.21 V
+     - 1.194
+     -  
+     -  
+     -  
+     - met
+     - extracted core
+   * - VOUT at 1 mA, mid-scale code, every corner (inside the trim range)
+     - 1.17 to 1.23 V
+     - 1.194
+     - 1.198
+     - 1.194
+     - 1.202
+     - met
+     - extracted core
+   * - VIN rejection at 100 kHz, 5 mA
+     - at least 30 dB
+     - 73.92
+     - 72.45
+     - 72.74
+     - 62.53
+     - met
+     - extracted core
+   * - VIN plus VDD current less the load, at 0.1 mA
+     - at most 0.8 mA
+     - 0.7549
+     -  
+     -  
+     -  
+     - met
+     - extracted core
+   * - time from each load edge until VOUT stays within 10 mV of its final level
+     - at most 2 us
+     - 0.6137
+     - 1.016
+     - 0.5832
+     - 0.6986
+     - met
+     - extracted core
+   * - conductance at A1 at 0.5 mA, loop open at MG's gate
+     - at most 1 uS
+     - 4.713
+     - 3.624
+     - 6.727
+     - 7.121
+     - missed
+     - blocks
+   * - conductance at A1 at 5 mA, loop open at MG's gate
+     - at most 1 uS
+     - 4.581
+     - 4.191
+     - 6.062
+     - 13.82
+     - missed
+     - blocks
+   * - least current in the error amplifier's mirror on the 5 to 0.5 mA edge
+     - at least 30 uA
+     - 73.71
+     - 37.77
+     - 124.5
+     - 113.9
+     - met
+     - blocks
+   * - least vds above saturation of the devices at A1, at the shift and of MG, at 0.1 and 5 mA with codes 0 and 31
+     - at least 30 mV
+     - 32.9
+     - -3.5
+     - 23.4
+     - -34.6
+     - missed
+     - extracted core
+   * - change of the level shift from VDD 1.08 to 1.32 V
+     - at most 20 mV
+     - 1.6
+     - 9.5
+     - 6.3
+     - 17
+     - met
+     - extracted core
+   * - auxiliary correction needed at D at 0.1 and 5 mA, against the most that its source gives
+     - at most 80 %
+     - 38.2
+     - 21.8
+     - 53.5
+     - 69
+     - met
+     - extracted core
+   * - phase margin of the auxiliary integrator's loop at 0.5 and 5 mA, broken at the integrator, main loop closed
+     - at least 45 deg
+     - 44.66
+     - 38.84
+     - 48.61
+     - 51.05
+     - missed
+     - blocks
+
+The core alone (``signoff/loop.toml``, 200 pF outside) droops by 91.68, 79.49, 111.1 and
+124.4 mV at the four corners against the same 150 mV. The conductance at A1 and the window at A1
+are missed with three recorded attempts each (design notes). The window's margins above and below
+A1 add to about 10 mV at 1.08 V, so M4's cascode leaves saturation at 5 mA at ff_hot_low. The auxiliary loop's margin is under its 45 degrees at tt and
+ss_cold, but every load edge settles within 10 mV in 1.02 us at most. The trim logic's current is
+the fast corner's power from the flow's report at 4 MHz (6.13 uW) over 1.20 V, 5.1 uA, and adds to
+the quiescent current above, which is taken without the logic.
 
 .. image:: plots/load_step.png
 
 .. image:: plots/loop_gain.png
 
+Overvoltage
+~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 9 9 9 9 8 8
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_hot_low
+     - Status
+     - Source
+   * - VOUT back within 20 mV of its value before, after 1 us pulled to 1.8 V through 100 Ohm at 1 mA
+     - at most 5 us
+     - 0.834
+     - 0.8892
+     - 0.7882
+     - 0.7762
+     - met
+     - extracted core
+   * - lowest VOUT after the same pull is released
+     - at least 1.05 V
+     - 1.034
+     - 1.061
+     - 1.012
+     - 1.057
+     - missed
+     - extracted core
+   * - VOUT above its setting where the overvoltage path lets go, at code 16
+     - at least 120 mV
+     - 181.6
+     - 141.7
+     - 219.5
+     - 215.4
+     - met
+     - blocks
+   * - VOUT above its setting where the overvoltage path trips, at code 16
+     - at most 250 mV
+     - 182.3
+     - 142.6
+     - 220.1
+     - 215.9
+     - met
+     - blocks
+   * - rising edges of ov on one slow pass through the trip
+     - at most 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - met
+     - blocks
+
+``recovery`` pulls VOUT to 1.8 V through 100 Ohm for 1 us at 1 mA. VOUT returns within 1 us, but
+after the release it dips to 1.012 V at ff_hot and 1.034 V at tt on the extracted core, against
+1.05 V. The schematic's dip is 40 to 60 mV smaller, and the wiring on A1 and MG's gate is the likely
+share. The path trips and lets go within 1 mV of each other (``ovp_trip``, one slow pass).
+
 Start-up and trim
 ~~~~~~~~~~~~~~~~~
 
-=============================================== ================= =============== =========== ========== ====
-Row                                             Limit             Worst figure    Where       Source     Run
-=============================================== ================= =============== =========== ========== ====
-enable to VOUT within 1.20 V +-20 mV            at most 10 us     5.384 us        ss_cold     extracted  A
-VOUT error after trim, 8 mismatch samples       at most 20 mV     3.873 mV        tt, 7       extracted  A
-VOUT error before trim, 8 samples (printed)     none              -3.1 to 6.0 mV  tt          extracted  A
-peak VOUT during start-up, 8 samples            at most 1.32 V    1.298 V         tt, 8       extracted  A
-trim error with VIN arriving last               at most 20 mV     1.583 mV        ff_hot      extracted  A
-peak VOUT with VIN arriving last                at most 1.32 V    1.239 V         ff_hot      extracted  A
-bias start-up to 90%                            at most 2 us      0.238 us        ff_hot      schematic  A
-comparator offset, 8 samples                    -4.5 to 4.5 mV    3.257 mV        tt, 2       schematic  A
-trim yield, 1000 model draws (stretch)          at least 99 %     100 %           tt          model      A
-=============================================== ================= =============== =========== ========== ====
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 9 9 9 9 8 8
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_hot_low
+     - Status
+     - Source
+   * - enable to VOUT within 1.20 V +-20 mV, after trim
+     - at most 10 us
+     - 4.628
+     - 5.562
+     - 1.308
+     - 4.156
+     - met
+     - extracted core
+   * - abs(VOUT - 1.20 V) at 1 mA after trim, with mismatch
+     - at most 20 mV
+     - 4.996
+     -  
+     -  
+     -  
+     - met
+     - extracted core
+   * - VOUT - 1.20 V at 1 mA before trim, with mismatch (printed)
+     - none
+     - -16.42 to 10.06
+     -  
+     -  
+     -  
+     - printed
+     - extracted core
+   * - highest VOUT during start-up and trim
+     - at most 1.32 V
+     - 1.284
+     -  
+     -  
+     -  
+     - met
+     - extracted core
+   * - abs(VOUT - 1.20 V) after trim when VIN arrives after VDD and enable
+     - at most 20 mV
+     - 3.067
+     - 2.393
+     - 1.272
+     - 2.94
+     - met
+     - extracted core
+   * - highest VOUT when VIN arrives after VDD and enable
+     - at most 1.32 V
+     - 1.221
+     - 1.225
+     - 1.278
+     - 1.274
+     - met
+     - extracted core
+   * - bias current at 90% of final after enable or a slow VDD ramp
+     - at most 2 us
+     - 0.1025
+     - 0.1395
+     - 0.238
+     - 0.2083
+     - met
+     - blocks
+   * - comparator offset through both RC inputs
+     - -4.5 to 4.5 mV
+     - -1.742 to 3.257
+     -  
+     -  
+     -  
+     - met
+     - schematic
 
 The search runs from code 16 and keeps a bit while the comparator reads VOUT below 1.20 V, so it
-ends on the highest code whose output is at or below 1.20 V, up to one step (2.5 mV) low. The trim
-yield takes the untrimmed error of the transistors at code 16 and adds offsets drawn from the
-spread that the model bench measures on the auxiliary pair (0.76 mV at VFB) and on the comparator
-(0.50 mV at its input), each over 8 fixed seeds of the kit's mismatch models. The worst of the 1000
-draws ends 4.3 mV from 1.20 V. Start-up over mismatch at ff_hot, which the locked row does not
-sample, peaks at up to 1.539 V on the schematic, and is an open item.
+ends on the highest code whose output is at or below 1.20 V, up to one step (2.5 mV) low. The
+auxiliary pair's offset spread is 4.67 mV at VFB (model bench, 8 fixed seeds of the kit's mismatch
+models), which puts the untrimmed error between -16.4 and 10.1 mV, well inside the trim range.
+Start-up over mismatch at ff_hot, which the locked row does not sample, peaked at up to 1.539 V on
+the schematic of an earlier core and is an open item.
 
 .. image:: plots/startup.png
 
 Enable and supplies
 ~~~~~~~~~~~~~~~~~~~
 
-=============================================== ================= =============== =========== ========== ====
-Row                                             Limit             Worst figure    Where       Source     Run
-=============================================== ================= =============== =========== ========== ====
-peak VOUT on re-enable, VOUT still charged      at most 1.32 V    1.238 V         ff_hot      extracted  A
-trim error after re-enable                      at most 20 mV     1.24 mV         ss_cold     extracted  A
-VIN - G on a 10 us VDD ramp                     at most 0.2 V     0.0012 V        ss_cold     extracted  A
-VOUT on a 10 us VDD ramp                        at most 0.3 V     0.00018 V       ss_cold     extracted  A
-=============================================== ================= =============== =========== ========== ====
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 9 9 9 9 8 8
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_hot_low
+     - Status
+     - Source
+   * - VDD at which the supply monitor releases, rising on a slow ramp
+     - 1.0 to 1.07 V
+     - 1.037 to 1.053
+     -  
+     -  
+     -  
+     - met
+     - schematic
+   * - rising less falling trip of the supply monitor
+     - 5 to 30 mV
+     - 17.68
+     - 18.2
+     - 16.91
+     - 16.91
+     - met
+     - schematic
+   * - largest VIN - G on a 20 us VDD ramp with VIN present and en tied to VDD, until en_int rises
+     - at most 0.2 V
+     - 0.0003788
+     - 0.0008085
+     - 0.0007771
+     - 0.000977
+     - met
+     - extracted core
+   * - highest VOUT on the same VDD ramp, until en_int rises
+     - at most 0.3 V
+     - 8.74e-05
+     - 0.0001542
+     - 7.298e-05
+     - 6.581e-05
+     - met
+     - extracted core
+   * - highest VOUT on the same VDD ramp, through the trim search
+     - at most 1.32 V
+     - 1.221
+     - 1.225
+     - 1.364
+     - 1.362
+     - missed
+     - extracted core
+   * - abs(VOUT - 1.20 V) after the search that follows the same VDD ramp
+     - at most 20 mV
+     - 3.086
+     - 2.633
+     - 8.781
+     - 2.964
+     - met
+     - extracted core
+   * - highest VOUT when en returns 0.3 us after falling, VOUT still charged
+     - at most 1.32 V
+     - 1.222
+     - 1.226
+     - 1.299
+     - 1.33
+     - missed
+     - extracted core
+   * - abs(VOUT - 1.20 V) after the search that follows a re-enable
+     - at most 20 mV
+     - 2.8
+     - 2.186
+     - 3.396
+     - 2.416
+     - met
+     - extracted core
+
+The VDD ramp rises from 0 to the corner's VDD in 20 us with en tied to VDD, and ``ldo_vddmon``
+holds en_int until VDD is above 1.035 V, so the search runs only once the loop regulates. At ff the
+first rise after en_int and after a re-enable still overshoots (1.364 V on the ramp at ff_hot, 1.330
+V on re-enable at ff_hot_low), because the start-up clamp does not limit the pass current there.
 
 Trim logic
 ~~~~~~~~~~
 
-=============================================== ================= =============== =========== ========== ====
-Row                                             Limit             Figure          Where       Source     Run
-=============================================== ================= =============== =========== ========== ====
-self-checking bench failures                    0                 0               Icarus      RTL        A
-unknown outputs after reset, 200 trials         0                 0               Icarus      RTL        A
-routing and DRC violations                      0                 0               routed      flow       A
-worst setup slack, slow and fast, 5% derate     at least 0 ns     9.63 ns         slow        flow       A
-worst hold slack, slow and fast, 5% derate      at least 0 ns     0.081 ns        fast        flow       A
-=============================================== ================= =============== =========== ========== ====
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 9 9 9 9 8 8
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_hot_low
+     - Status
+     - Source
+   * - trim logic bench failures
+     - at most 0
+     - 0
+     -  
+     -  
+     -  
+     - met
+     - RTL
+   * - unknown outputs after reset
+     - at most 0
+     - 0
+     -  
+     -  
+     -  
+     - met
+     - RTL
+   * - routing and DRC violations of the trim logic
+     - at most 0
+     - 0
+     -  
+     -  
+     -  
+     - met
+     - flow
+   * - worst setup slack, slow and fast
+     - at least 0 ns
+     - 9.631
+     -  
+     -  
+     -  
+     - met
+     - flow
+   * - worst hold slack, slow and fast
+     - at least 0 ns
+     - 0.0813
+     -  
+     -  
+     -  
+     - met
+     - flow
 
 The bench runs 1032 searches on the divider's own tap law, solved from the netlist at the 32 codes,
 about a fifth of them cut short by a second reset, and 200 reset trials released at random clock
@@ -185,34 +551,82 @@ the reset's release into the synchroniser.
 Model
 ~~~~~
 
-=============================================== ================= =============== =========== ========== ====
-Row                                             Limit             Figure          Where       Source     Run
-=============================================== ================= =============== =========== ========== ====
-model droop against the transistors             at most 15 %      14.89 %         tt          model      A
-=============================================== ================= =============== =========== ========== ====
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 9 9 9 9 8 8
 
-The model ``model/ldo.va`` droops by 90.33 mV where the extracted transistors droop by 106.13 mV.
-Its parameters are measured at the corner in hand: the currents and gm of the devices on the
-blocks' schematics at 0.5 and 5 mA, and the admittances at A1, G and the level shift on the core as
-the netlist holds it, with VOUT, A1 or G held. The model stays low because the transistors' G lags
-MG's gate by 20 mV during the first 7 ns, which no lumped capacitance at G reproduces.
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_hot_low
+     - Status
+     - Source
+   * - model droop against the transistors
+     - at most 15 %
+     - 12.18
+     -  
+     -  
+     -  
+     - met
+     - model
+   * - share of mismatch draws within 20 mV after trim (model)
+     - at least 99 %
+     - 100
+     -  
+     -  
+     -  
+     - met
+     - model
+
+The model ``model/ldo.va`` droops by 89.07 mV where the extracted transistors droop by 101.42 mV at
+tt. Its parameters are measured at the corner in hand: the currents and gm of the devices on the
+blocks' schematics at 0.5 and 5 mA, and the admittances at A1, G, the level shift and lsh on the
+core as the netlist holds it, with VOUT, A1 or G held. The model reads low. On an earlier core the
+transistors' G lagged MG's gate by 20 mV during the first 7 ns, which no lumped capacitance at G
+reproduces, and that lag has not been traced since. The
+trim yield adds offsets drawn from the spreads of the auxiliary pair (4.67 mV) and the comparator
+(0.50 mV) to the untrimmed error, and the worst of the 1000 draws ends 4.05 mV from 1.20 V.
 
 Stretch rows
 ~~~~~~~~~~~~
 
-=============================================== ================= =============== =========== ========== ====
-Row                                             Limit             Worst figure    Where       Source     Run
-=============================================== ================= =============== =========== ========== ====
-droop at typical                                at most 100 mV    106.1 mV        tt          extracted  A
-VOUT shift at VIN = 1.6 V, 5 mA                 at most 20 mV     0.2 mV          ff_hot      extracted  A
-trim yield                                      at least 99 %     100 %           tt          model      A
-=============================================== ================= =============== =========== ========== ====
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 9 9 9 9 8 8
 
-The droop at typical misses its stretch limit by 6 mV.
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_hot_low
+     - Status
+     - Source
+   * - droop at typical (stretch)
+     - at most 100 mV
+     - 101.4
+     -  
+     -  
+     -  
+     - missed, stretch
+     - extracted core
+   * - VOUT shift at 5 mA when VIN falls to 1.6 V (stretch)
+     - at most 20 mV
+     - 0.105
+     - 0.112
+     - 0.141
+     - 0.46
+     - met, stretch
+     - extracted core
+
+The droop at typical misses its stretch limit by 1.4 mV on the extracted core.
 
 Plots
 -----
 
-``make plots`` runs the load step at the three corners, the loop gain at 0.1, 0.3, 1, 2 and 5 mA at
+``make plots`` runs the load step at the four corners, the loop gain at 0.1, 0.3, 1, 2 and 5 mA at
 tt and the start-up at tt through ``signoff sim``, and ``plots/make_plots.py`` draws the pictures from
-the waveforms that those benches write. The plots above come from ``make plots`` on commit 4c19aad.
+the waveforms that those benches write. The plots above come from ``make plots`` on commit 9b765d9,
+whose circuit and benches are those of commit 34e2e32.

@@ -53,19 +53,7 @@ def broken(netlist):
 
 
 def deck(title, netlist, sources, control, nodesets=""):
-    return "\n".join([
-        title,
-        f'.include "{os.environ["SIGNOFF_HEADER"]}"',
-        f'.include "{netlist}"',
-        f'.include "{CIRCUIT}"',
-        sources,
-        nodesets,
-        ".control",
-        control,
-        ".endc",
-        ".end",
-        "",
-    ])
+    return loop_gain.deck(title, sources, control, nodesets, circuit=CIRCUIT, netlist=netlist)
 
 
 def level(folder, netlist, name, load):

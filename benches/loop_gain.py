@@ -23,11 +23,11 @@ def settle_control(raw, stop_us=5):
     return f"set filetype=ascii\ntran 5n {stop_us}u {stop_us - 0.1:g}u 5n uic\nwrite {raw}"
 
 
-def deck(title, sources, control, nodesets="", circuit=CIRCUIT):
+def deck(title, sources, control, nodesets="", circuit=CIRCUIT, netlist=None):
     return "\n".join([
         title,
         f'.include "{os.environ["SIGNOFF_HEADER"]}"',
-        f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
+        f'.include "{netlist or os.environ["SIGNOFF_NETLIST"]}"',
         f'.include "{circuit}"',
         sources,
         nodesets,

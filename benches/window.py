@@ -128,6 +128,7 @@ def main():
     print(f"aux_share_pct = {100 * need / most:.1f}")
     print(f"aux_least_ua = {1e6 * least:.2f}")
     print(f"aux_floor_room_ua = {1e6 * (need_least - least):.2f}")
+    print(f"aux_floor_room_pct = {100 * (need_least - least) / need_least:.1f}")
 
 
 if __name__ == "__main__":

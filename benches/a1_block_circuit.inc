@@ -13,7 +13,7 @@ xmon vdd 0 en vref vin_ok supply_ok ldo_vddmon
 xsoft vdd 0 vref run vref_ss ldo_soft
 xbias vdd 0 en supply_ok en_int run nbias pbias ldo_bias
 xota vdd 0 vref_ss vfb a1 d nbias pbias en_int ldo_ota
-xaux vdd 0 vref_ss vfb d nbias pbias run ov ldo_aux
+xaux vdd 0 vref_ss vfb d nbias pbias run ov vref ldo_aux
 xcbuf vdd vout d 0 nbias pbias ldo_cbuf
 xgain a1 lsh mgg g vin 0 vdd vref nbias pbias en_int run ldo_gain
 xovp vdd 0 vref vfb a1 lsh nbias en_int ov ldo_ovp

@@ -436,9 +436,10 @@ def aux_deck(title, header, level, vfb, control):
         f"vpb pbias 0 {level['pbias']:.9g}",
         f"vd d 0 {level['d']:.9g}",
         f"vref vref 0 {level['vref_ss']:.9g}",
+        f"vset vset 0 {level['vref']:.9g}",
         f"vfb vfb 0 {vfb:.9g}",
         "vrun run 0 {vdd}",
-        "xaux vdd 0 vref vfb d nbias pbias run 0 ldo_aux",
+        "xaux vdd 0 vref vfb d nbias pbias run 0 vset ldo_aux",
         ".control", *control, ".endc", ".end", "",
     ])
 

@@ -3,7 +3,9 @@
 One transient on the blocks of the core steps through 0.1 and 5 mA at codes 0 and 31, then holds 0.1 mA
 with VDD at 1.08 and at 1.32 V. At the end of each state it reads, for every device at A1, at the shift and
 at MG, vds less PSP's saturation voltage. A second auxiliary amplifier with its input driven high sits on a
-copy of D's voltage, so that its correction gives the most that the source can supply at that state."""
+copy of D's voltage, so that its correction gives the most that the source can supply at that state, and a third
+with its input driven low gives the least. The two copies have no integrating capacitor, so that their outputs
+reach the amplifier's ends at once rather than slewing there on its small tail current."""
 
 import os
 import re
@@ -46,7 +48,19 @@ def circuit():
         raise SystemExit(f"{CIRCUIT}: expected five code-pin resistors, found {count}")
     text = text.replace("../cells/", f"{ROOT}/cells/")
     pins = "\n".join(f"bt{bit} t{bit} 0 v = v(vdd) * v(code{bit})" for bit in range(5))
-    return text + pins + "\n"
+    return text + pins + "\n" + copy_cell() + "\n"
+
+
+def copy_cell():
+    """ldo_aux without its integrating capacitor, as ldo_aux_copy."""
+    text = (ROOT / "cells" / "ldo_aux.spice").read_text()
+    cell = re.search(r"(?ims)^\.subckt\s+ldo_aux\s.*?^\.ends\b[^\n]*", text)
+    if not cell:
+        raise SystemExit("no subcircuit ldo_aux in cells/ldo_aux.spice")
+    body, count = re.subn(r"(?m)^xci .*\n", "", cell[0])
+    if count != 1:
+        raise SystemExit(f"cells/ldo_aux.spice: expected one integrating capacitor xci, found {count}")
+    return re.sub(r"\bldo_aux\b", "ldo_aux_copy", body)
 
 
 def pwl(points):
@@ -71,11 +85,11 @@ def sources():
         # most the correction can give, from a copy of the auxiliary amplifier held high
         "vfbhigh fbhigh 0 0.85",
         "ecopy dcopy 0 d 0 1",
-        "xauxmax vdd 0 vref_ss fbhigh dcopy nbias pbias run 0 ldo_aux",
+        "xauxmax vdd 0 vref_ss fbhigh dcopy nbias pbias run 0 vref ldo_aux_copy",
         # and the least, from one held low
         "vfblow fblow 0 0.75",
         "ecopylow dlow 0 d 0 1",
-        "xauxmin vdd 0 vref_ss fblow dlow nbias pbias run 0 ldo_aux",
+        "xauxmin vdd 0 vref_ss fblow dlow nbias pbias run 0 vref ldo_aux_copy",
     ]
     lines += [f"vcode{bit} code{bit} 0 {pwl(code[bit])}" for bit in range(5)]
     return "\n".join(lines)

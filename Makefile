@@ -55,7 +55,7 @@ signoff: build
 
 # outside CI, where the specification's ranges cross
 CROSSING_BENCHES = window dc load_step startup recovery
-CROSSING_CORNERS = ss_hot_low,sf_hot_low,fs_hot_low,ff_cold_high
+CROSSING_CORNERS = ss_hot_low,sf_hot_low,fs_hot_low,ff_cold_high,ff_cold_low
 
 crossings: build
 	$(SIGNOFF) sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \

@@ -10,11 +10,12 @@ NETLIST = """* blocks
 .subckt ldo_ota vdd vss a1 d
 xmo a1 vint s vss sg13_lv_nmos w=1u l=1u
 .ends ldo_ota
-.subckt ldo_aux vdd vss vref vfb d nbias pbias run
-xm2 vint vref tail vss sg13_lv_nmos w=0.5u l=2u ng=1
+.subckt ldo_aux vdd vss vref vfb d nbias pbias run ov vset
+xm2 vint vfb tail vss sg13_lv_nmos w=0.5u l=2u ng=2
 xci vint vss cap_cmim w=36u l=36u
-xmo pa vint so vss sg13_lv_nmos w=2u l=2u ng=1
-xmtn vint runb vpre vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmo vdd vint sa vss sg13_lv_nmos w=8u l=1u ng=2
+xmr pa vset sb vss sg13_lv_nmos w=8u l=1u ng=2
+xmtn vint runb vset vss sg13_lv_nmos w=2u l=0.13u ng=1
 .ends ldo_aux
 """
 
@@ -26,7 +27,7 @@ def aux_lines(text):
 
 def test_driver_moves_to_the_probe_node():
     lines = aux_lines(aux_gain.broken(NETLIST))
-    assert "xmo pa vintb so vss sg13_lv_nmos w=2u l=2u ng=1" in lines
+    assert "xmo vdd vintb sa vss sg13_lv_nmos w=8u l=1u ng=2" in lines
     assert "vprobe vintb vint dc 0 ac 1" in lines
     assert "iprobe 0 vintb dc 0 ac 0" in lines
 
@@ -35,7 +36,8 @@ def test_other_devices_on_vint_stay():
     text = aux_gain.broken(NETLIST)
     lines = aux_lines(text)
     assert "xci vint vss cap_cmim w=36u l=36u" in lines
-    assert "xmtn vint runb vpre vss sg13_lv_nmos w=2u l=0.13u ng=1" in lines
+    assert "xmtn vint runb vset vss sg13_lv_nmos w=2u l=0.13u ng=1" in lines
+    assert "xmr pa vset sb vss sg13_lv_nmos w=8u l=1u ng=2" in lines
     # a device of the same name in another block is left alone
     assert "xmo a1 vint s vss sg13_lv_nmos w=1u l=1u" in text
 
@@ -47,4 +49,4 @@ def test_missing_block_fails():
 
 def test_missing_driver_fails():
     with pytest.raises(ValueError):
-        aux_gain.broken(NETLIST.replace("xmo pa vint", "xmo pa vx"))
+        aux_gain.broken(NETLIST.replace("xmo vdd vint", "xmo vdd vx"))

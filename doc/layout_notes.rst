@@ -319,19 +319,35 @@ ldo_aux
 -------
 
 The integrating cap xci takes the left side, with its plates landed on its right, and the
-devices stand in rows beside it, nmos below and pmos above. The tail xmt, one finger of 40 um,
-takes the bottom row, with its drain at the left end under the pair and its source at the right
-edge. The pair xm1 and xm2 is one diffusion A B B A on shared tail strips, two fingers of
-0.25 um at l = 2 um each, between dummy diffusions, on the row above. da and the tail leave it
-below and vamp above. The run inverter's nmos xmhn and the local diode's feed xmnl stand on the
-pair's row to the right. The mirror xm3 and xm4 is two rows of two fingers of 2 um, x A | B x
-over x B | A x, with each dummy sharing a vdd strip, so that both devices have their centroid at
-the middle of the pair of rows. da and vamp change rows there, da in metal3 and vamp in metal2.
-The output mirror xmpa and xmpb is one diffusion A B B A on shared vdd strips between dummy
-diffusions. All three centroids agree exactly. The preset replica xmrp is one diffusion of 15
-fingers of 4 um above the mirror, with its local diode xmpl 1.7 um to its right. The preset diode
-xmrn is two fingers of 4 um. xro and xrro are two straight segments of 5.5 um each and stand right
-of the preset diode, clear of the vpre riser beside it.
+devices stand in rows beside it, nmos below and pmos above. The tail xmt, one finger 0.35 um wide
+and 40 um long, takes the bottom row, with its drain at the left end under the pair and its
+source at the right edge. Its strips are too short for a band, so each gets one via of its own,
+as in the input pairs. The pair is one diffusion A B B A on shared tail strips, two fingers of
+0.25 um at l = 2 um each, between dummy diffusions, on the row above. xm1 (A) takes vref and
+xm2 (B) vfb. da and the tail leave the pair below and vamp above. The run inverter's nmos xmhn
+stands on the pair's row to the right.
+
+The third row holds the correction source. xmtn is at its left end, then the steering pair xmo
+and xmr (two fingers of 4 um at l = 1 um each) as ``"sa A vdd", "sb B pa B sb", "vdd A sa"``
+between dummy diffusions, so that xmr's fingers share their drain and each finger of xmo has a
+diffusion of its own. The source resistors xra and xrb follow as two straight segments of 4 um
+that stand upright, sa and sb at their tops and st joined at their bottoms, and then the steering
+tail xmst (4 fingers of 2 um at l = 2 um). The steering pair's dummies reach the middle tie row
+in metal1. xmo's drain rises in metal3 straight to the vdd strap, and pa rises beside it to the
+output mirror.
+
+The mirror xm3 and xm4 is two rows of two fingers of 2 um, x A | B x over x B | A x, with each
+dummy sharing a vdd strip, so that both devices have their centroid at the middle of the pair of
+rows. da and vamp change rows there, da in metal3 and vamp in metal2. The output mirror xmpa and
+xmpb (two and four fingers of 4 um at l = 0.5 um) is one diffusion x B B A A B B x on shared vdd
+strips, centred above the pa riser. The script prints the centroids, and those of the pair, the
+mirror, the steering pair and the output mirror agree exactly. xmtp and the run inverter's pmos
+xmhi stand on the top row, with their gates joined on run, which drops between them to its port.
+
+vset runs from its port in metal4 at 23.1 um to xmtn, to the gate strap of xmr and to a metal3
+riser that reaches xmtp. xmo's gate takes vint in metal4 at the height of the cap's right-hand
+landing, and xmtn joins that landing in metal3. The column that drops the tail's source to the
+vss strap also ties the middle tie row to vss.
 
 The transmission gate that opens the amplifier from the integrator during an overvoltage stands
 over the integrating cap with the inverter that gives ovb, left of the well, in a well of their own
@@ -339,10 +355,9 @@ that joins it. xmsv stands beside xmsi and xmsa beside xmsn, each one finger wit
 strip and vamp on its right. ov enters as a metal2 port on the top edge and reaches xmsv's gate over
 the row, and ovb reaches xmsa's gate between the rows. vint drops in metal3 straight into a second
 tab of the cap's top plate just below xmsa, and xmtp's vint joins that column in a metal4 run at
-45.0 um over the replica row. vamp comes down in metal3 left of the well and reaches the pair's riser
-beside the mirror in a metal4 run at 30.0 um, clear of d and of the output row. Only vamp is split
-from vint, so the driver's gate, xmtn and the right-hand tab keep their route. xmsn has a tie row
-beside it, and its source runs in metal1 to the left end of the middle tie row.
+45.0 um over the output mirror. vamp comes down in metal3 left of the well and reaches the pair's
+riser beside the mirror in a metal4 run at 30.0 um, clear of d and of the output row. xmsn has a
+tie row beside it, and its source runs in metal1 to the left end of the middle tie row.
 
 pbias is a port of ``ldo_aux`` that no device uses. It is drawn as a lone metal3 port on the
 right edge, which the layout match accepts.
@@ -370,14 +385,18 @@ right edge, which the layout match accepts.
      - right
      - metal3
      - y 7.0
-   * - vfb
-     - right
-     - metal3
-     - y 9.86
    * - vref
      - right
      - metal3
+     - y 9.86
+   * - vfb
+     - right
+     - metal3
      - y 11.44
+   * - vset
+     - right
+     - metal3
+     - y 23.1
    * - pbias
      - right
      - metal3
@@ -385,7 +404,7 @@ right edge, which the layout match accepts.
    * - d
      - right
      - metal3
-     - y 47.9
+     - y 41.4
    * - ov
      - top
      - metal2
@@ -448,7 +467,8 @@ edge, the droop of the extracted core at ff_hot was 156.2 mV, and 145.7 mV witho
 
 The amplifiers compare against the soft-started reference, so the vref ports of ``ldo_ota`` and
 ``ldo_aux`` go to the vref_ss track, and the level shift's follower in ``ldo_gain`` takes vref on
-a track of its own, which ``ldo_ovp`` shares.
+a track of its own, which ``ldo_ovp`` shares. The vset port of ``ldo_aux``, which sets the steering
+pair against the reference pin, goes to the vref track as well.
 
 The overvoltage path needs no track of its own. ov runs in metal2 from the left column of
 ``ldo_ovp`` down to the port on the top edge of ``ldo_aux``. a1 and lsh come down in their metal2
@@ -479,7 +499,7 @@ other ports at the left end of their tracks, and vin on the vin bar of ``ldo_pas
    * - run
      - 124.92, 90.35 um
    * - vref
-     - 201.80, 93.05 um
+     - 200.70, 93.05 um
    * - vref_ss
      - 131.72, 94.15 um
    * - vfb
@@ -640,9 +660,9 @@ configuration of kind analog under ``build/``, with ``layout = "build/gds/{cell}
      - not extracted alone since the redraw
    * - ldo_aux
      - 83.68 x 53.70 um
-     - no error, antennas not run since the redraw
-     - matches in the core
-     - not extracted alone since the redraw
+     - no error, no antenna error
+     - matches
+     - 117 fF (da 21 fF, vint 20 fF, nbias 18 fF, vamp 11 fF)
    * - ldo_ovp
      - 66.00 x 52.43 um
      - no error in the core (``signoff``), antennas not run
@@ -677,8 +697,8 @@ extracts them, differ from ``cells/ldo_pass.spice`` for three devices and from
 
 The common-centroid rows of ``ldo_ota`` and ``ldo_aux`` split or share diffusions differently
 from their netlists, which give the outer strips to the sources. The two rows of xms add one outer
-vss strip. The table holds the devices that kept their rows when the pairs, the tails and the
-cascodes were redrawn; the redrawn ones have not been compared yet.
+vss strip. The pair, the tails and the cascodes of ``ldo_ota`` have not been compared. Every device
+of ``ldo_aux`` that is not in the table agrees with its netlist.
 
 .. list-table::
    :header-rows: 1
@@ -698,15 +718,24 @@ cascodes were redrawn; the redrawn ones have not been compared yet.
    * - ldo_ota xms
      - as=6.76p ps=42.76u
      - as=7.36p ps=47.36u (ad and pd agree)
+   * - ldo_aux xm1
+     - as=0.17p ps=2.36u ad=0.095p pd=1.26u
+     - as=0.125p ps=1.48u ad=0.215p pd=2.68u
+   * - ldo_aux xm2
+     - as=0.17p ps=2.36u ad=0.095p pd=1.26u
+     - as=0.125p ps=1.48u ad=0.125p pd=1.48u
    * - ldo_aux xm3, xm4 (two fingers of 2 um)
      - as=ad=1.36p ps=pd=8.68u
      - as=0.76p ps=4.76u ad=1.36p pd=9.36u
+   * - ldo_aux xmo
+     - ad=1.52p pd=8.76u
+     - ad=2.72p pd=17.36u (as and ps agree)
    * - ldo_aux xmpa
-     - as=2.72p ps=17.36u ad=1.52p pd=8.76u
-     - as=1.52p ps=8.76u ad=2.72p pd=17.36u
-   * - ldo_aux xmpb
      - as=2.72p ps=17.36u
      - as=1.52p ps=8.76u (ad and pd agree)
+   * - ldo_aux xmpb
+     - as=4.24p ps=26.12u
+     - as=3.04p ps=17.52u (ad and pd agree)
 
 ``signoff run signoff/loop.toml`` simulates ``benches/loop_step.sp`` on the extracted core. On the
 core as redrawn for the level shift on vref (``signoff sim signoff/loop.toml loop_step``, commit
@@ -716,5 +745,5 @@ planted fault ``tests/faults/loop_a1_via.patch`` fails the layout match.
 
 Not checked yet: metal current density against the process specification, density rules, any
 simulation of the extracted blocks one at a time, the antenna rules and the wiring capacitance of
-the redrawn ``ldo_ota``, ``ldo_aux`` and ``ldo_gain`` on their own, and the drawn junctions of
-their redrawn rows against their netlists.
+the redrawn ``ldo_ota`` and ``ldo_gain`` on their own, and the drawn junctions of their redrawn rows
+against their netlists.

@@ -914,29 +914,25 @@ def draw_ota(layout):
 
 
 # ldo_aux, as in cells/ldo_aux.spice (finger width and length)
-AUX_TAIL = (2.0, 40.0)          # xmt
+AUX_TAIL = (0.35, 40.0)         # xmt
 AUX_PAIR = (0.25, 2.0)          # xm1, xm2, two fingers each in common centroid
 AUX_MIRROR = (2.0, 8.0)         # xm3, xm4, two fingers each
 AUX_PAIR_ROW = ["vss x vss", "da A tail B vamp B tail A da", "vss x vss"]
 AUX_MIRROR_ROWS = (["vdd x vdd A da", "vamp B vdd x vdd"], ["vdd x vdd B vamp", "da A vdd x vdd"])
-AUX_OUTPUT_ROW = ["vdd x vdd", "pa A vdd B d B vdd A pa", "vdd x vdd"]
 AUX_CAP_SIDE = 36.0             # xci
-AUX_DRIVER = (2.0, 2.0)         # xmo
-AUX_OUTPUT = (4.0, 1.0)         # xmpa, xmpb, two fingers each
-AUX_XRO = (0.5, 11.0, 2)        # width, length and segments
+AUX_STEERING = (4.0, 1.0)       # xmo, xmr, two fingers each in common centroid
+AUX_STEERING_ROW = ["vss x vss", "sa A vdd", "sb B pa B sb", "vdd A sa", "vss x vss"]
+AUX_STEERING_TAIL = (2.0, 2.0)  # xmst
+AUX_STEERING_TAIL_FINGERS = 4
+AUX_SOURCE_RESISTOR = (0.5, 4.0)  # xra, xrb
+AUX_OUTPUT = (4.0, 0.5)         # xmpa, two fingers, and xmpb, four
+AUX_OUTPUT_ROW = ["vdd x vdd B d B vdd A pa A vdd B d B vdd x vdd"]
 AUX_HOLD_P = (1.0, 0.13)        # xmhi
 AUX_HOLD_N = (0.5, 0.13)        # xmhn
-AUX_LOCAL_DIODE = (4.0, 2.0)    # xmpl
-AUX_LOCAL_FEED = (2.0, 2.0)     # xmnl
-AUX_REPLICA = (4.0, 2.0)        # xmrp
-AUX_REPLICA_FINGERS = 15
-AUX_PRESET_SWITCH = (4.0, 0.13)  # xmrs
-AUX_PRESET_DIODE = (4.0, 2.0)   # xmrn, two fingers
-AUX_XRRO = (2.0, 11.0, 2)
 AUX_TRANSFER_N = (2.0, 0.13)    # xmtn
 AUX_TRANSFER_P = (2.0, 0.13)    # xmtp
-AUX_STEER_P = (1.0, 0.13)       # xmsi, xmsv
-AUX_STEER_N = (0.5, 0.13)       # xmsn, xmsa
+AUX_SWITCH_P = (1.0, 0.13)      # xmsi, xmsv
+AUX_SWITCH_N = (0.5, 0.13)      # xmsn, xmsa
 
 
 def draw_aux(layout):
@@ -949,53 +945,53 @@ def draw_aux(layout):
     vint_landing = topmetal_tab(block, cap, "right", to="metal3")
     vss_landing = bottom_tab(block, cap, cap.outline("metal5").bottom + 1.0, to="metal3")
 
-    # lower rows, the long tail under the pair, the run inverter and the local diode's feed
+    # lower rows: the long tail under the pair and the run inverter, then the steering pair, its source
+    # resistors and its tail
     tier1, tier2, tier3 = 4.2, 9.0, 16.5
     tail = finger_row(block, "nmos", ["tail T vss"], *AUX_TAIL, left, tier1, {"T": ("nbias", below)})
     pair_y = tier2 + 1.5
     pair = finger_row(block, "nmos", AUX_PAIR_ROW, *AUX_PAIR, left, pair_y,
-                      {"A": ("vfb", below), "B": ("vref", above)})
+                      {"A": ("vref", below), "B": ("vfb", above)})
     right = tail.activ.right + 1.0
     runb_x = left + 24.41
     hold_n = finger_row(block, "nmos", ["runb H vss"], *AUX_HOLD_N, runb_x - 0.15, tier2, {"H": ("run", below)})
-    feed = finger_row(block, "nmos", ["vss N plocal"], *AUX_LOCAL_FEED, left + 35.0, tier2, {"N": ("nbias", below)})
-    transfer_n = finger_row(block, "nmos", ["vint T vpre"], *AUX_TRANSFER_N, left, tier3, {"T": ("runb", below)})
-    driver = finger_row(block, "nmos", ["so O pa"], *AUX_DRIVER, transfer_n.activ.right + 1.8, tier3,
-                        {"O": ("vint", below)})
-    preset = finger_row(block, "nmos", ["sr R vpre R sr"], *AUX_PRESET_DIODE, driver.activ.right + 1.8,
-                        tier3, {"R": ("vpre", below)})
+    transfer_n = finger_row(block, "nmos", ["vint T vset"], *AUX_TRANSFER_N, left, tier3, {"T": ("runb", below)})
+    steering = finger_row(block, "nmos", AUX_STEERING_ROW, *AUX_STEERING, left + 3.0, tier3,
+                          {"A": ("vint", below), "B": ("vset", above)})
+
+    # xra and xrb stand upright with their sa and sb ends level with the sa band, st below
+    resistors = []
+    x = steering.activ.right + 3.6
+    for _ in range(2):
+        resistor = block.device("rppd", x, 0.0, w=AUX_SOURCE_RESISTOR[0], l=AUX_SOURCE_RESISTOR[1])
+        ends = sorted(resistor.shapes("metal1"), key=lambda box: box.y)
+        resistor.move(0.0, tier3 + 0.4 - ends[1].y)
+        resistors.append(sorted(resistor.shapes("metal1"), key=lambda box: box.y))
+        x += resistor.bounds.width + 0.6
+    (ra_st, ra_sa), (rb_st, rb_sb) = resistors
+    tail_nets = " S ".join("vss" if index % 2 == 0 else "st" for index in range(AUX_STEERING_TAIL_FINGERS + 1))
+    steering_tail = finger_row(block, "nmos", [tail_nets], *AUX_STEERING_TAIL, rb_st.right + 1.6, tier3,
+                               {"S": ("nbias", below)})
 
     # upper rows
     upper = 32.0
     mirror_lower, mirror_upper = [finger_row(block, "pmos", segments, *AUX_MIRROR, left, upper + 4.0 * index,
                                              {"A": ("da", below), "B": ("da", below)})
                                   for index, segments in enumerate(AUX_MIRROR_ROWS)]
-    replica_nets = ["vdd" if index % 2 == 0 else "rs" for index in range(AUX_REPLICA_FINGERS + 1)]
-    replica = finger_row(block, "pmos", [" R ".join(replica_nets)], *AUX_REPLICA, left, upper + 8.0,
-                         {"R": ("plocal", below)})
-    local = finger_row(block, "pmos", ["vdd L plocal"], *AUX_LOCAL_DIODE, replica.activ.right + 1.7, upper + 8.0,
-                       {"L": ("plocal", below)})
-    output = finger_row(block, "pmos", AUX_OUTPUT_ROW, *AUX_OUTPUT, left, upper + 14.5,
-                        {"A": ("pa", below), "B": ("pa", below)})
-    switch = finger_row(block, "pmos", ["vpre S rs"], *AUX_PRESET_SWITCH, output.activ.right + 2.2, upper + 14.5,
-                        {"S": ("run", below)})
-    transfer_p = finger_row(block, "pmos", ["vpre T vint"], *AUX_TRANSFER_P, switch.activ.right + 2.2, upper + 14.5,
+    # centred on the pa riser, which rises between xmr's drain and xmo's right-hand drain
+    pa_x = (steering.nets("pa")[0].x + steering.nets("vdd")[-1].x) / 2
+    output = finger_row(block, "pmos", AUX_OUTPUT_ROW, *AUX_OUTPUT, pa_x - row_width(AUX_OUTPUT_ROW, AUX_OUTPUT[1]) / 2,
+                        upper + 8.0, {"A": ("pa", below), "B": ("pa", below)})
+    transfer_p = finger_row(block, "pmos", ["vset T vint"], *AUX_TRANSFER_P, runb_x - 4.91, upper + 14.5,
                             {"T": ("run", below)})
     hold_p = finger_row(block, "pmos", ["vdd H runb"], *AUX_HOLD_P, runb_x - 0.66, upper + 14.5, {"H": ("run", below)})
     block.rect("psd", Box(left - 0.18, upper - 0.3, mirror_lower.activ.right + 0.18, upper + 6.3))
     report_centroids("ldo_aux", [pair], {"A": "xm1", "B": "xm2"})
     report_centroids("ldo_aux", [mirror_lower, mirror_upper], {"A": "xm3", "B": "xm4"})
+    report_centroids("ldo_aux", [steering], {"A": "xmo", "B": "xmr"})
     report_centroids("ldo_aux", [output], {"A": "xmpa", "B": "xmpb"})
 
-    diode_tie(block, preset, "vpre", preset.nets("vpre"))
-    diode_tie(block, local, "plocal", local.nets("plocal"))
     diode_tie(block, output, "pa", output.nets("pa"))
-
-    # resistors beside the preset diode
-    # xro keeps clear of the vpre riser beside the preset diode
-    xro_box, xro = place_chain(block, AUX_XRO, "ldo_aux_xro", preset.activ.right + 6.16, tier3 - 1.0)
-    xrro_box, xrro = place_chain(block, AUX_XRRO, "ldo_aux_xrro", runb_x + 0.8, tier3 - 1.0)
-    right = max(right, xrro_box.right + 1.0, local.activ.right + 1.0)
 
     # supply straps and ties
     top = upper + 21.7
@@ -1006,20 +1002,19 @@ def draw_aux(layout):
     block.wire("metal3", [(vss_landing.x, vss_landing.y), (vss_landing.x, vss_rail)], 1.0)
 
     # bands over the rows
-    tail_vss = band(block, tail, "vss", 0.2, 0.6)
-    tail_drain = band(block, tail, "tail", 0.8, 1.2)
-    feed_vss = band(block, feed, "vss", 0.2, 0.6)
-    feed_plocal = band(block, feed, "plocal", 1.2, 1.6)
+    tail_drain, tail_source = [strip_pad(block, strip, tail.activ) for strip, _ in tail.strips]
     hold_n_runb, hold_n_vss = single_pins(block, hold_n)
     # one via on each of the pair's short strips, da and the tail below it, vamp above
     pads = {net: [strip_pad(block, strip, pair.activ) for strip in pair.nets(net)] for net in ("da", "tail", "vamp")}
     pair_dummies = [block.strip_vias(pair.nets("vss")[:2], pair_y - 0.08, pair_y + 0.38),
                     block.strip_vias(pair.nets("vss")[-2:], pair_y - 0.08, pair_y + 0.38)]
-    transfer_n_vint, transfer_n_vpre = single_pins(block, transfer_n)
-    driver_so = band(block, driver, "so", 0.2, 0.6)
-    driver_pa = band(block, driver, "pa", 1.2, 1.6)
-    preset_sr = band(block, preset, "sr", 0.2, 0.6)
-    preset_vpre = band(block, preset, "vpre", 2.6, 3.0)
+    transfer_n_vint, transfer_n_vset = single_pins(block, transfer_n)
+    steering_sa = band(block, steering, "sa", 0.2, 0.6)
+    steering_sb = band(block, steering, "sb", 1.2, 1.6)
+    steering_pa = band(block, steering, "pa", 2.2, 2.6)
+    steering_vdd = band(block, steering, "vdd", 3.2, 3.6)
+    steering_st = band(block, steering_tail, "st", 0.2, 0.6)
+    steering_tail_vss = band(block, steering_tail, "vss", 1.2, 1.6)
     # the vdd bands stop short of the middle, where da and vamp change rows
     vdd_bands = []
     for row in (mirror_lower, mirror_upper):
@@ -1033,45 +1028,40 @@ def draw_aux(layout):
     pair_da = pad_bar(block, pads["da"], pair_y - 2.0, reach=lower_da.x)
     pair_tail = pad_bar(block, pads["tail"], pair_y - 1.3)
     pair_vamp = pad_bar(block, pads["vamp"], pair_y + 1.6, reach=lower_vamp.x)
-    replica_vdd = band(block, replica, "vdd", 0.2, 0.6)
-    replica_rs = band(block, replica, "rs", 2.6, 3.0)
-    local_vdd, _ = single_pins(block, local)
+    output_vdd = band(block, output, "vdd", 0.2, 0.6)
     output_d = band(block, output, "d", 1.2, 1.6)
-    output_vdd = [block.strip_vias(output.nets("vdd")[:2], upper + 17.1, upper + 17.5),
-                  block.strip_vias(output.nets("vdd")[2:4], upper + 17.1, upper + 17.5),
-                  block.strip_vias(output.nets("vdd")[-2:], upper + 17.1, upper + 17.5)]
-    switch_vpre, switch_rs = single_pins(block, switch)
-    transfer_p_vpre, transfer_p_vint = single_pins(block, transfer_p)
+    transfer_p_vset, transfer_p_vint = single_pins(block, transfer_p)
     hold_p_vdd, hold_p_runb = single_pins(block, hold_p)
 
     # supplies
-    # the tail's source is at the right edge, where the side ports are, so it drops 2 um further in
-    tail_vss = Box(tail_vss.left - 2.0, tail_vss.bottom, tail_vss.right, tail_vss.top)
-    block.rect("metal2", tail_vss)
-    for pin in [tail_vss, feed_vss, hold_n_vss] + pair_dummies:
+    # the tail's source is at the right edge, where the side ports are, so it drops 2 um further in, on the
+    # column that also ties the middle row to vss
+    drop_x = tail_source.x - 2.0
+    block.rect("metal2", Box(drop_x - 0.25, tail_source.y - 0.25, tail_source.right, tail_source.y + 0.25))
+    to_rail(block, drop_x, tail_source.y, vss_rail)
+    to_rail(block, drop_x, middle_tie.y, vss_rail, "metal1")
+    for pin in [hold_n_vss] + pair_dummies:
         to_rail(block, pin.left + 0.3, pin.y, vss_rail)
-    for pin in [replica_vdd] + vdd_bands[1::2]:
+    to_rail(block, steering_tail_vss.right - 0.3, steering_tail_vss.y, vss_rail)
+    for strip in (steering.nets("vss")[0], steering.nets("vss")[-1]):
+        block.rect("metal1", Box(strip.left, steering.activ.top + 0.28, strip.right, middle_tie.bottom + 0.1))
+    for pin in vdd_bands[1::2]:
         to_rail(block, pin.right - 0.3, pin.y, vdd_rail)
-    for pin in vdd_bands[0::2]:
+    for pin in vdd_bands[0::2] + [output_vdd, hold_p_vdd]:
         to_rail(block, pin.left + 0.3, pin.y, vdd_rail)
-    for pin in output_vdd + [local_vdd, hold_p_vdd]:
-        to_rail(block, pin.left + 0.3, pin.y, vdd_rail)
-    for end in (xro[0], xrro[1]):
-        stack(block, end.x, end.y, "metal1")
-        block.wire("metal3", [(end.x, end.y), (end.x, vss_rail)], TRACK)
-        block.rect("metal1", Box(end.left, end.bottom, end.right, middle_tie.bottom + 0.1))
+    to_rail(block, steering_vdd.right - 0.3, steering_vdd.y, vdd_rail)
     to_rail(block, right - 1.8, lower_well_tie.y, vdd_rail, "metal1")
 
     # tail and nbias
-    block.rect("metal2", Box(tail_drain.left, tail_drain.bottom, pair_tail.x + 0.25, tail_drain.top))
+    block.rect("metal2", Box(tail_drain.left, tail_drain.y - 0.25, pair_tail.x + 0.25, tail_drain.y + 0.25))
     riser(block, pair_tail.x, (tail_drain.y, "metal2"), (pair_tail.y, "metal2"))
     nbias_y = 2.6
-    link(block, [(row.gate_straps["nbias"].x, row.gate_straps["nbias"].y, "metal1") for row in (tail, feed)] +
+    link(block, [(row.gate_straps["nbias"].x, row.gate_straps["nbias"].y, "metal1") for row in (tail, steering_tail)] +
          [(right - 0.5, nbias_y, "metal3")], nbias_y)
     side_port(block, "nbias", right - 1.0, nbias_y)
 
-    # vfb and vref
-    for net in ("vfb", "vref"):
+    # vref and vfb
+    for net in ("vref", "vfb"):
         gate = pair.gate_straps[net]
         link(block, [(gate.right - 0.3, gate.y, "metal1"), (right - 0.5, gate.y, "metal3")], gate.y)
         side_port(block, net, right - 1.0, gate.y)
@@ -1094,37 +1084,39 @@ def draw_aux(layout):
 
     # vint
     vint_y = vint_landing.y
-    gate = driver.gate_straps["vint"]
-    link(block, [(gate.x, gate.y, "metal1"), (vint_landing.x, vint_y, "metal4")], vint_y)
+    gate = steering.gate_straps["vint"]
+    link(block, [(gate.left + 0.3, gate.y, "metal1"), (vint_landing.x, vint_y, "metal4")], vint_y)
     jog = vint_landing.x
     block.rect("metal2", Box(jog - 0.25, transfer_n_vint.bottom, transfer_n_vint.right, transfer_n_vint.top))
     stack(block, jog, transfer_n_vint.y, "metal2")
     block.wire("metal3", [(jog, transfer_n_vint.y), (jog, vint_landing.bottom + 0.3)], TRACK)
 
-    # so and sr to the resistors
-    link(block, [(driver_so.x, driver_so.y, "metal2"), (xro[1].x, xro[1].y, "metal1")], 22.3)
-    link(block, [(preset_sr.left + 0.3, preset_sr.y, "metal2"), (xrro[0].x, xrro[0].y, "metal1")], 24.5)
+    # vset, from the side port to xmr's gate and both transfer devices
+    vset_y = 23.1
+    vset_x = transfer_p.activ.left - 0.6
+    gate = steering.gate_straps["vset"]
+    link(block, [(transfer_n_vset.x, transfer_n_vset.y, "metal2"), (gate.left + 0.3, gate.y, "metal1"),
+                 (vset_x, vset_y, "metal3"), (right - 0.5, vset_y, "metal3")], vset_y)
+    side_port(block, "vset", right - 1.0, vset_y)
+    riser(block, vset_x, (vset_y, "metal3"), (transfer_p_vset.y, "metal2"))
+    block.rect("metal2", Box(vset_x - 0.25, transfer_p_vset.bottom, transfer_p_vset.right, transfer_p_vset.top))
 
-    # vpre
-    vpre_x = (switch.activ.right + transfer_p.activ.left) / 2
-    block.wire("metal2", [(switch_vpre.x, switch_vpre.y), (switch_vpre.x, transfer_p_vpre.y),
-                          (transfer_p_vpre.x, transfer_p_vpre.y)], TRACK)
-    block.rect("metal2", Box(preset_vpre.left, preset_vpre.bottom, vpre_x + 0.25, preset_vpre.top))
-    riser(block, vpre_x, (preset_vpre.y, "metal2"), (transfer_p_vpre.y, "metal2"))
-    link(block, [(transfer_n_vpre.x, transfer_n_vpre.y, "metal2"), (vpre_x, 23.1, "metal3")], 23.1)
-
-    # rs
-    riser(block, switch_rs.x, (switch_rs.y, "metal2"), (replica_rs.y, "metal2"))
+    # sa and sb to the tops of their resistors, st from the bottoms to the tail
+    block.rect("metal2", Box(steering_sa.left, steering_sa.bottom, ra_sa.x + 0.25, steering_sa.top))
+    stack(block, ra_sa.x, ra_sa.y, "metal1", "metal2")
+    block.rect("metal2", Box(steering_sb.left, steering_sb.bottom, rb_sb.x + 0.25, steering_sb.top))
+    stack(block, rb_sb.x, rb_sb.y, "metal1", "metal2")
+    block.rect("metal2", Box(rb_sb.x - 0.25, rb_sb.y, rb_sb.x + 0.25, steering_sb.top))
+    block.rect("metal1", ra_st.joined(rb_st))
+    stack(block, rb_st.x, rb_st.y, "metal1", "metal2")
+    st_x = rb_st.x + 1.0
+    block.wire("metal2", [(rb_st.x, rb_st.y), (st_x, rb_st.y), (st_x, steering_st.y)], TRACK)
+    block.rect("metal2", Box(st_x - 0.25, steering_st.bottom, steering_st.right, steering_st.top))
 
     # pa
     gate = output.gate_straps["pa"]
-    riser(block, driver_pa.x, (driver_pa.y, "metal2"), (gate.y, "metal1"))
-
-    # plocal
-    gate, diode = replica.gate_straps["plocal"], local.gate_straps["plocal"]
-    block.rect("metal1", Box(gate.right - 0.1, diode.bottom, diode.left + 0.1, diode.top))
-    plocal_x = feed_plocal.x
-    riser(block, plocal_x, (feed_plocal.y, "metal2"), (diode.y, "metal1"))
+    block.rect("metal2", Box(steering_pa.left, steering_pa.y - 0.25, pa_x + 0.25, steering_pa.y + 0.25))
+    riser(block, pa_x, (steering_pa.y, "metal2"), (gate.y, "metal1"))
 
     # runb
     riser(block, runb_x, (hold_n_runb.y, "metal2"), (hold_p_runb.y, "metal2"))
@@ -1132,9 +1124,9 @@ def draw_aux(layout):
     link(block, [(gate.x, gate.y, "metal1"), (runb_x, 14.8, "metal3")], 14.8)
 
     # run
-    gates = [row.gate_straps["run"] for row in (switch, transfer_p, hold_p)]
-    run_x = xrro_box.x
-    bar = Box(gates[0].left, gates[0].bottom, run_x + 0.25, gates[0].top)
+    gates = [row.gate_straps["run"] for row in (transfer_p, hold_p)]
+    run_x = (transfer_p.activ.right + hold_p.activ.left) / 2
+    bar = Box(gates[0].left, gates[0].bottom, gates[1].right, gates[0].top)
     block.rect("metal1", bar)
     stack(block, run_x, bar.y, "metal1")
     gate = hold_n.gate_straps["run"]
@@ -1150,24 +1142,24 @@ def draw_aux(layout):
     side_port(block, "pbias", right - 1.0, 24.0)
 
     # ov switch over the integrating cap: xmsi and xmsn invert ov, xmsv and xmsa join vamp to vint
-    steer_x, steer_y = 33.0, 48.4
-    inverter_p = finger_row(block, "pmos", ["vdd I ovb"], *AUX_STEER_P, steer_x, steer_y, {"I": ("ov", below)})
-    gate_p = finger_row(block, "pmos", ["vint S vamp"], *AUX_STEER_P, steer_x + 2.5, steer_y, {"S": ("ov", above)})
-    inverter_n = finger_row(block, "nmos", ["vss N ovb"], *AUX_STEER_N, steer_x, steer_y - 4.4,
+    switch_x, switch_y = 33.0, 48.4
+    inverter_p = finger_row(block, "pmos", ["vdd I ovb"], *AUX_SWITCH_P, switch_x, switch_y, {"I": ("ov", below)})
+    gate_p = finger_row(block, "pmos", ["vint S vamp"], *AUX_SWITCH_P, switch_x + 2.5, switch_y, {"S": ("ov", above)})
+    inverter_n = finger_row(block, "nmos", ["vss N ovb"], *AUX_SWITCH_N, switch_x, switch_y - 4.4,
                             {"N": ("ov", above)})
-    gate_n = finger_row(block, "nmos", ["vint S vamp"], *AUX_STEER_N, steer_x + 2.5, steer_y - 4.4,
+    gate_n = finger_row(block, "nmos", ["vint S vamp"], *AUX_SWITCH_N, switch_x + 2.5, switch_y - 4.4,
                         {"S": ("ovb", above)})
-    block.rect("nwell", Box(steer_x - 0.5, steer_y - 0.7, well_left + 0.1, top))
-    steer_tap = Box(steer_x - 0.1, well_tie.bottom, well_tie.left, well_tie.top)
-    block.tap("n", steer_tap)
-    block.vias("metal1", "metal3", steer_tap)
+    block.rect("nwell", Box(switch_x - 0.5, switch_y - 0.7, well_left + 0.1, top))
+    switch_tap = Box(switch_x - 0.1, well_tie.bottom, well_tie.left, well_tie.top)
+    block.tap("n", switch_tap)
+    block.vias("metal1", "metal3", switch_tap)
     for strip in inverter_p.nets("vdd"):
-        block.rect("metal1", Box(strip.left, inverter_p.activ.top - 0.1, strip.right, steer_tap.bottom + 0.1))
+        block.rect("metal1", Box(strip.left, inverter_p.activ.top - 0.1, strip.right, switch_tap.bottom + 0.1))
 
     # ov from the top edge to all three gates
     upper_gate, lower_gate = inverter_p.gate_straps["ov"], inverter_n.gate_straps["ov"]
     block.rect("metal1", Box(upper_gate.left, lower_gate.bottom, upper_gate.right, upper_gate.top))
-    ov_x, ov_y = steer_x - 0.7, (lower_gate.top + upper_gate.bottom) / 2
+    ov_x, ov_y = switch_x - 0.7, (lower_gate.top + upper_gate.bottom) / 2
     block.rect("metal1", Box(ov_x - 0.2, ov_y - 0.15, upper_gate.right, ov_y + 0.15))
     stack(block, ov_x, ov_y, "metal1", "metal2", size=0.4)
     block.rect("metal2", Box(ov_x - 0.15, ov_y, ov_x + 0.15, top))
@@ -1185,7 +1177,7 @@ def draw_aux(layout):
 
     # xmsn's source to the middle tie, with a tie of its own beside it
     source = inverter_n.nets("vss")[0]
-    vss_y, vss_x = inverter_n.activ.bottom - 1.0, steer_x + 6.3
+    vss_y, vss_x = inverter_n.activ.bottom - 1.0, switch_x + 6.3
     block.rect("metal1", Box(source.left, vss_y - 0.15, source.right, inverter_n.activ.bottom + 0.1))
     block.tie_row(Box(source.right + 0.6, vss_y - 0.4, vss_x - 0.6, vss_y + 0.3))
     block.wire("metal1", [(source.x, vss_y), (vss_x, vss_y), (vss_x, middle_tie.y), (middle_tie.left + 0.3,
@@ -1203,8 +1195,8 @@ def draw_aux(layout):
     vint_tab = topmetal_tab(block, cap, "up", to="metal3", x=vint_x)
     block.wire("metal3", [(vint_x, gate_p.activ.y), (vint_x, vint_tab.y)], TRACK)
 
-    # xmtp's vint over the replica row
-    vint_top_y = steer_y - 3.4
+    # xmtp's vint over the output row
+    vint_top_y = switch_y - 3.4
     link(block, [(transfer_p_vint.x, transfer_p_vint.y, "metal2"), (vint_x, vint_top_y, "metal3")], vint_top_y)
 
     # vamp down left of the well to its riser under the mirror
@@ -2506,6 +2498,8 @@ BUS = [("vss", SUPPLY_WIDTH), ("vout", 1.0), ("d", SIGNAL_WIDTH), ("a1", SIGNAL_
 LOOP_PORTS = ["vin", "vdd", "vss", "en", "vin_ok", "vref", "vref_ss", "vfb", "vout", "en_int", "run", "lsh", "mgg"]
 # the amplifiers compare against the soft-started reference, the level shift follows the pin
 SOFT_STARTED = {"vref": "vref_ss"}
+# the auxiliary amplifier's steering pair sets the correction against the pin
+AUX_TRACKS = dict(SOFT_STARTED, vset="vref")
 
 
 class Placed:
@@ -2677,7 +2671,7 @@ def draw_loop(layout, blocks):
             x = aux.box.right + 1.0 + index * 1.2
             top.rect(layer, Box(box.left, box.bottom, x + 0.2, box.top))
             stack_pad(top, layer, x, box.y, size=0.4)
-            riser(SOFT_STARTED.get(net, net), x, box.y)
+            riser(AUX_TRACKS.get(net, net), x, box.y)
         _, vss = aux.port("vss")
         for x in (vss.left + 5.0, vss.x, vss.right - 5.0):
             stack_pad(top, "metal3", x, vss.y)

@@ -8,17 +8,31 @@ spec = importlib.util.spec_from_file_location("ldo_loop_centroids", SCRIPT)
 layout = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(layout)
 
+CELLS = Path(__file__).resolve().parents[1] / "cells"
 BULK = {"nmos": "vss", "pmos": "vdd"}
 
+# kind, rows, finger length, and the cell and devices drawn as A and B
 ROWS = {
-    "ota pair": ("nmos", [layout.OTA_PAIR_ROW], layout.OTA_PAIR[1]),
-    "ota tails": ("nmos", [layout.OTA_TAIL_ROW], layout.OTA_TAIL[1]),
-    "ota mirror": ("pmos", [layout.OTA_MIRROR_ROW], layout.OTA_MIRROR[1]),
-    "ota cascodes": ("pmos", [layout.OTA_CASCODE_ROW], layout.OTA_CASCODE[1]),
-    "aux pair": ("nmos", [layout.AUX_PAIR_ROW], layout.AUX_PAIR[1]),
-    "aux mirror": ("pmos", list(layout.AUX_MIRROR_ROWS), layout.AUX_MIRROR[1]),
-    "aux output": ("pmos", [layout.AUX_OUTPUT_ROW], layout.AUX_OUTPUT[1]),
+    "ota pair": ("nmos", [layout.OTA_PAIR_ROW], layout.OTA_PAIR[1], ("ldo_ota", "xm1", "xm2")),
+    "ota tails": ("nmos", [layout.OTA_TAIL_ROW], layout.OTA_TAIL[1], ("ldo_ota", "xmt1", "xmt2")),
+    "ota mirror": ("pmos", [layout.OTA_MIRROR_ROW], layout.OTA_MIRROR[1], ("ldo_ota", "xm3", "xm4")),
+    "ota cascodes": ("pmos", [layout.OTA_CASCODE_ROW], layout.OTA_CASCODE[1], ("ldo_ota", "xm3c", "xm4c")),
+    "aux pair": ("nmos", [layout.AUX_PAIR_ROW], layout.AUX_PAIR[1], ("ldo_aux", "xm1", "xm2")),
+    "aux mirror": ("pmos", list(layout.AUX_MIRROR_ROWS), layout.AUX_MIRROR[1], ("ldo_aux", "xm3", "xm4")),
+    "aux steering pair": ("nmos", [layout.AUX_STEERING_ROW], layout.AUX_STEERING[1], ("ldo_aux", "xmo", "xmr")),
+    "aux output": ("pmos", [layout.AUX_OUTPUT_ROW], layout.AUX_OUTPUT[1], ("ldo_aux", "xmpa", "xmpb")),
 }
+
+
+def finger_counts(cell):
+    """ng of every device in a cell's netlist"""
+    counts = {}
+    for line in (CELLS / f"{cell}.spice").read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("x"):
+            params = dict(field.split("=") for field in fields if "=" in field)
+            counts[fields[0]] = int(params.get("ng", 1))
+    return counts
 
 
 def gate_centres(segments, length):
@@ -35,7 +49,7 @@ def gate_centres(segments, length):
 
 @pytest.mark.parametrize("name", ROWS)
 def test_rows_are_common_centroid(name):
-    _, rows, length = ROWS[name]
+    _, rows, length, (cell, device_a, device_b) = ROWS[name]
     sums = {}
     for height, segments in enumerate(rows):
         for letter, x in gate_centres(segments, length):
@@ -44,13 +58,15 @@ def test_rows_are_common_centroid(name):
             count, total = sums.get(letter, (0, 0j))
             sums[letter] = (count + 1, total + complex(x, height))
     (count_a, total_a), (count_b, total_b) = sums["A"], sums["B"]
-    assert count_a == count_b
+    # the drawn fingers may split the netlist's, but keep its ratio
+    counts = finger_counts(cell)
+    assert count_a * counts[device_b] == count_b * counts[device_a]
     assert abs(total_a / count_a - total_b / count_b) < 1e-9
 
 
 @pytest.mark.parametrize("name", ROWS)
 def test_dummies_sit_between_bulk_strips(name):
-    kind, rows, _ = ROWS[name]
+    kind, rows, _, _ = ROWS[name]
     for segments in rows:
         for segment in segments:
             tokens = segment.split()

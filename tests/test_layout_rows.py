@@ -140,7 +140,7 @@ FINGERED = [
     ("ldo_ota", "xms", layout.OTA_SINK, sum(layout.OTA_SINK_ROWS)),
     ("ldo_ota", "xmsd", layout.OTA_SOURCE, layout.OTA_SOURCE_FINGERS[0]),
     ("ldo_ota", "xmsr", layout.OTA_SOURCE, layout.OTA_SOURCE_FINGERS[1]),
-    ("ldo_aux", "xmrp", layout.AUX_REPLICA, layout.AUX_REPLICA_FINGERS),
+    ("ldo_aux", "xmst", layout.AUX_STEERING_TAIL, layout.AUX_STEERING_TAIL_FINGERS),
 ]
 
 

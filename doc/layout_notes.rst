@@ -336,9 +336,10 @@ tail xmst (4 fingers of 2 um at l = 2 um). The steering pair's dummies reach the
 in metal1. xmo's drain rises in metal3 straight to the vdd strap, and pa rises beside it to the
 output mirror.
 
-The mirror xm3 and xm4 is two rows of two fingers of 2 um, x A | B x over x B | A x, with each
-dummy sharing a vdd strip, so that both devices have their centroid at the middle of the pair of
-rows. da and vamp change rows there, da in metal3 and vamp in metal2. The output mirror xmpa and
+The mirror xm3 and xm4 is two rows of two fingers of 2 um at l = 4 um, x A | B x over x B | A x,
+with each dummy sharing a vdd strip, so that both devices have their centroid at the middle of the
+pair of rows. The rows start 8 um in from the pair's left end, so that their middle strips lie over
+the pair's pads. da and vamp change rows there, da in metal3 and vamp in metal2. The output mirror xmpa and
 xmpb (two and four fingers of 4 um at l = 0.5 um) is one diffusion x B B A A B B x on shared vdd
 strips, centred above the pa riser. The script prints the centroids, and those of the pair, the
 mirror, the steering pair and the output mirror agree exactly. xmtp and the run inverter's pmos

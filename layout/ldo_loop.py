@@ -916,7 +916,7 @@ def draw_ota(layout):
 # ldo_aux, as in cells/ldo_aux.spice (finger width and length)
 AUX_TAIL = (0.35, 40.0)         # xmt
 AUX_PAIR = (0.25, 2.0)          # xm1, xm2, two fingers each in common centroid
-AUX_MIRROR = (2.0, 8.0)         # xm3, xm4, two fingers each
+AUX_MIRROR = (2.0, 4.0)         # xm3, xm4, two fingers each
 AUX_PAIR_ROW = ["vss x vss", "da A tail B vamp B tail A da", "vss x vss"]
 AUX_MIRROR_ROWS = (["vdd x vdd A da", "vamp B vdd x vdd"], ["vdd x vdd B vamp", "da A vdd x vdd"])
 AUX_CAP_SIDE = 36.0             # xci
@@ -975,7 +975,9 @@ def draw_aux(layout):
 
     # upper rows
     upper = 32.0
-    mirror_lower, mirror_upper = [finger_row(block, "pmos", segments, *AUX_MIRROR, left, upper + 4.0 * index,
+    # the mirror's middle strips, where da and vamp change rows, stay over the pair's pads
+    mirror_left = left + 4.0 * (8.0 - AUX_MIRROR[1]) / 2
+    mirror_lower, mirror_upper = [finger_row(block, "pmos", segments, *AUX_MIRROR, mirror_left, upper + 4.0 * index,
                                              {"A": ("da", below), "B": ("da", below)})
                                   for index, segments in enumerate(AUX_MIRROR_ROWS)]
     # centred on the pa riser, which rises between xmr's drain and xmo's right-hand drain
@@ -985,7 +987,7 @@ def draw_aux(layout):
     transfer_p = finger_row(block, "pmos", ["vset T vint"], *AUX_TRANSFER_P, runb_x - 4.91, upper + 14.5,
                             {"T": ("run", below)})
     hold_p = finger_row(block, "pmos", ["vdd H runb"], *AUX_HOLD_P, runb_x - 0.66, upper + 14.5, {"H": ("run", below)})
-    block.rect("psd", Box(left - 0.18, upper - 0.3, mirror_lower.activ.right + 0.18, upper + 6.3))
+    block.rect("psd", Box(mirror_left - 0.18, upper - 0.3, mirror_lower.activ.right + 0.18, upper + 6.3))
     report_centroids("ldo_aux", [pair], {"A": "xm1", "B": "xm2"})
     report_centroids("ldo_aux", [mirror_lower, mirror_upper], {"A": "xm3", "B": "xm4"})
     report_centroids("ldo_aux", [steering], {"A": "xmo", "B": "xmr"})

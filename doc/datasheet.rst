@@ -33,6 +33,8 @@ current flows through the thick-oxide cascode MC into MD. Cm senses VOUT into th
 common-gate NMOS MCG, whose drain current enters the diode side D of the amplifier's PMOS mirror, so
 a fall of VOUT raises A1 within a few nanoseconds. The slow auxiliary amplifier ``ldo_aux``
 integrates the error at VFB and trims a current source at D, which sets the DC gain and the offset.
+The source is a pair that steers four bias units between the integrator and the VREF pin, doubled
+into D, so its range is a share of the bias unit, as the need at D is, at every corner.
 The level shift from A1 to MG's gate carries a current that a follower on the VREF pin sets, less a
 fixed part, so it follows the thresholds and does not move with VDD. ``ldo_ovp`` compares VFB with
 VREF apart from the main pair: whenever VOUT is more than about 140 to 220 mV above its setting it

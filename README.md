@@ -20,7 +20,7 @@ divider at start-up. Thin-oxide circuits run from a separate 1.2 V bias rail (VD
  VREF ─► ldo_soft ─► ldo_ota (degenerated pair)┤    │
           (7/8 VREF   ▲ VFB  D ◄── ldo_cbuf: MCG ◄─ X ─ Cm
            until run) │      ▲ PMOS source at D     │
-                      │      └─ ldo_aux (integrator, PMOS mirror into D, preset until run)
+                      │      └─ ldo_aux (integrator, pair steered on VREF into D, preset until run)
      ldo_trimdiv (rppd, 32 taps, TG tree) ◄─────────┤
           ▲ t0..t4                                  │
      ldo_sensediv (2/3) ◄───────────────────────────┘

@@ -924,6 +924,7 @@ AUX_STEERING = (4.0, 1.0)       # xmo, xmr, two fingers each in common centroid
 AUX_STEERING_ROW = ["vss x vss", "sa A vdd", "sb B pa B sb", "vdd A sa", "vss x vss"]
 AUX_STEERING_TAIL = (2.0, 2.0)  # xmst
 AUX_STEERING_TAIL_FINGERS = 4
+AUX_GATE_CAP = (6.0, 9.0)       # xmcb
 AUX_SOURCE_RESISTOR = (0.5, 4.0)  # xra, xrb
 AUX_OUTPUT = (4.0, 0.5)         # xmpa, two fingers, and xmpb, four
 AUX_OUTPUT_ROW = ["vdd x vdd B d B vdd A pa A vdd B d B vdd x vdd"]
@@ -972,6 +973,10 @@ def draw_aux(layout):
     tail_nets = " S ".join("vss" if index % 2 == 0 else "st" for index in range(AUX_STEERING_TAIL_FINGERS + 1))
     steering_tail = finger_row(block, "nmos", [tail_nets], *AUX_STEERING_TAIL, rb_st.right + 1.6, tier3,
                                {"S": ("nbias", below)})
+    # xmcb stands under the steering tail, with its gate strap joined to the tail's
+    gate_cap = finger_row(block, "nmos", ["vss C vss"], *AUX_GATE_CAP, hold_n.activ.right + 1.0,
+                          tier3 - 1.9 - AUX_GATE_CAP[0], {"C": ("nbias", above)})
+    block.rect("metal1", gate_cap.gate_straps["nbias"].joined(steering_tail.gate_straps["nbias"]))
 
     # upper rows
     upper = 32.0
@@ -1017,6 +1022,7 @@ def draw_aux(layout):
     steering_vdd = band(block, steering, "vdd", 3.2, 3.6)
     steering_st = band(block, steering_tail, "st", 0.2, 0.6)
     steering_tail_vss = band(block, steering_tail, "vss", 1.2, 1.6)
+    gate_cap_vss = band(block, gate_cap, "vss", 2.8, 3.2)
     # the vdd bands stop short of the middle, where da and vamp change rows
     vdd_bands = []
     for row in (mirror_lower, mirror_upper):
@@ -1045,6 +1051,8 @@ def draw_aux(layout):
     for pin in [hold_n_vss] + pair_dummies:
         to_rail(block, pin.left + 0.3, pin.y, vss_rail)
     to_rail(block, steering_tail_vss.right - 0.3, steering_tail_vss.y, vss_rail)
+    block.rect("metal2", Box(gate_cap_vss.left, gate_cap_vss.bottom, drop_x + 0.25, gate_cap_vss.top))
+    to_rail(block, drop_x, gate_cap_vss.y, vss_rail)
     for strip in (steering.nets("vss")[0], steering.nets("vss")[-1]):
         block.rect("metal1", Box(strip.left, steering.activ.top + 0.28, strip.right, middle_tie.bottom + 0.1))
     for pin in vdd_bands[1::2]:

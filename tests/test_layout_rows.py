@@ -141,6 +141,7 @@ FINGERED = [
     ("ldo_ota", "xmsd", layout.OTA_SOURCE, layout.OTA_SOURCE_FINGERS[0]),
     ("ldo_ota", "xmsr", layout.OTA_SOURCE, layout.OTA_SOURCE_FINGERS[1]),
     ("ldo_aux", "xmst", layout.AUX_STEERING_TAIL, layout.AUX_STEERING_TAIL_FINGERS),
+    ("ldo_aux", "xmcb", layout.AUX_GATE_CAP, 1),
 ]
 
 

@@ -28,7 +28,7 @@ xci vint vss cap_cmim w=36u l=36u
 * 0.1 v of vset, well clear of the amplifier's floor and of vdd
 * gate area on nbias, in place of what the tail gave up, so that the kick on nbias when en_int rises
 * stays small enough for the bias block's vdd check at ss, 85 c and 1.08 v
-xmcb vss nbias vss vss sg13_lv_nmos w=6u l=9u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmcb vss nbias vss vss sg13_lv_nmos w=9u l=6u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
 * tail at the bias diode's density
 xmst st nbias vss vss sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 * wide enough for weak inversion at two units, so that 0.2 v of vint steers nearly all the tail

@@ -336,7 +336,7 @@ tail xmst (4 fingers of 2 um at l = 2 um). The steering pair's dummies reach the
 in metal1. xmo's drain rises in metal3 straight to the vdd strap, and pa rises beside it to the
 output mirror.
 
-The gate cap xmcb, one finger 6 um wide and 9 um long, stands under the steering tail and right of
+The gate cap xmcb, one finger 9 um wide and 6 um long, stands under the steering tail and right of
 xmhn, and its gate strap joins the tail's nbias strap in metal1. A metal2 band joins its two vss
 strips to the column that drops the tail's source to the vss strap.
 
@@ -704,7 +704,7 @@ The common-centroid rows of ``ldo_ota`` and ``ldo_aux`` split or share diffusion
 from their netlists, which give the outer strips to the sources. The two rows of xms add one outer
 vss strip. The pair, the tails and the cascodes of ``ldo_ota`` have not been compared. Every device
 of ``ldo_aux`` that is not in the table agrees with its netlist. Both strips of xmcb are on vss,
-and Magic gives them as one junction of ad=2.04p and pd=12.68u with as and ps at zero, although
+and Magic gives them as one junction of ad=3.06p and pd=18.68u with as and ps at zero, although
 each drawn strip has the area and perimeter of the netlist.
 
 .. list-table::

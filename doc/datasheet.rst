@@ -87,8 +87,8 @@ The typical corner tt is 27 C, VDD 1.2 V and VIN 3.3 V. While disabled, G sits a
 Performance
 -----------
 
-Every figure is from the ``.ci/run`` on a fresh clone of commit 34e2e32, which runs ``signoff
-run`` on ``signoff/ldo.toml`` and ``signoff/loop.toml`` (24 min 18 s of wall time on 8 cores, with an
+Every figure is from the ``.ci/run`` on a fresh clone of commit 635e22b, which runs ``signoff
+run`` on ``signoff/ldo.toml`` and ``signoff/loop.toml`` (21 min 46 s of wall time on 8 cores, with an
 empty HOME). A row with a figure at tt only is specified there, or runs over 8 mismatch samples at
 tt, and then gives the worst sample (the range for a printed row or a two-sided limit). The source
 says whether the figure comes from the extracted core (the drawn ``ldo_loop`` as Magic extracts it
@@ -113,39 +113,39 @@ Normal operation
      - Source
    * - droop, 0.5 to 5 mA in 1 ns, 200 pF
      - at most 150 mV
-     - 101.4
-     - 86.76
-     - 124.1
-     - 140.7
+     - 101.6
+     - 86.65
+     - 124.4
+     - 140.4
      - met
      - extracted core
    * - overshoot, 5 to 0.5 mA in 1 ns, 200 pF
      - at most 150 mV
-     - 99.13
-     - 84.06
-     - 121.1
-     - 141.8
+     - 99.14
+     - 83.83
+     - 121
+     - 141.2
      - met
      - extracted core
    * - loop phase margin, 0.1 to 5 mA
      - at least 45 deg
      - 70.43
-     - 62.31
-     - 76.82
-     - 83.92
+     - 62.19
+     - 76.93
+     - 84.03
      - met
      - extracted core
    * - VOUT change from 0.1 to 5 mA
      - at most 8 mV
-     - 0.73
-     - 0.59
-     - 1.05
-     - 1.7
+     - 0.32
+     - 0.21
+     - 0.61
+     - 0.78
      - met
      - extracted core
    * - VOUT at 1 mA, mid-scale code, typical
      - 1.19 to 1.21 V
-     - 1.194
+     - 1.203
      -  
      -  
      -  
@@ -153,23 +153,23 @@ Normal operation
      - extracted core
    * - VOUT at 1 mA, mid-scale code, every corner (inside the trim range)
      - 1.17 to 1.23 V
-     - 1.194
-     - 1.198
-     - 1.194
-     - 1.202
+     - 1.203
+     - 1.196
+     - 1.213
+     - 1.203
      - met
      - extracted core
    * - VIN rejection at 100 kHz, 5 mA
      - at least 30 dB
-     - 73.92
-     - 72.45
-     - 72.74
-     - 62.53
+     - 67.94
+     - 65.42
+     - 67.86
+     - 58.09
      - met
      - extracted core
    * - VIN plus VDD current less the load, at 0.1 mA
      - at most 0.8 mA
-     - 0.7549
+     - 0.7544
      -  
      -  
      -  
@@ -177,74 +177,123 @@ Normal operation
      - extracted core
    * - time from each load edge until VOUT stays within 10 mV of its final level
      - at most 2 us
-     - 0.6137
-     - 1.016
-     - 0.5832
-     - 0.6986
+     - 0.4885
+     - 0.5665
+     - 0.4482
+     - 0.5587
      - met
      - extracted core
    * - conductance at A1 at 0.5 mA, loop open at MG's gate
      - at most 1 uS
-     - 4.713
-     - 3.624
-     - 6.727
-     - 7.121
+     - 4.719
+     - 3.623
+     - 6.755
+     - 7.123
      - missed
      - blocks
    * - conductance at A1 at 5 mA, loop open at MG's gate
      - at most 1 uS
-     - 4.581
-     - 4.191
-     - 6.062
-     - 13.82
+     - 4.588
+     - 4.19
+     - 6.079
+     - 13.83
      - missed
      - blocks
    * - least current in the error amplifier's mirror on the 5 to 0.5 mA edge
      - at least 30 uA
-     - 73.71
-     - 37.77
-     - 124.5
+     - 73.82
+     - 37.8
+     - 124.7
      - 113.9
      - met
      - blocks
    * - least vds above saturation of the devices at A1, at the shift and of MG, at 0.1 and 5 mA with codes 0 and 31
      - at least 30 mV
-     - 32.9
+     - 33
      - -3.5
-     - 23.4
+     - 24.3
      - -34.6
      - missed
-     - extracted core
+     - blocks
    * - change of the level shift from VDD 1.08 to 1.32 V
      - at most 20 mV
      - 1.6
-     - 9.5
-     - 6.3
-     - 17
+     - 9.4
+     - 6.4
+     - 17.1
      - met
-     - extracted core
+     - blocks
    * - auxiliary correction needed at D at 0.1 and 5 mA, against the most that its source gives
      - at most 80 %
-     - 38.2
-     - 21.8
-     - 53.5
-     - 69
+     - 45.9
+     - 33.5
+     - 65.7
+     - 62.4
      - met
-     - extracted core
+     - blocks
+   * - least auxiliary correction needed at D at 0.1 and 5 mA, above the least that its source gives, against that need
+     - at least 20 %
+     - 100
+     - 100
+     - 100
+     - 93.8
+     - met
+     - blocks
    * - phase margin of the auxiliary integrator's loop at 0.5 and 5 mA, broken at the integrator, main loop closed
      - at least 45 deg
-     - 44.66
-     - 38.84
-     - 48.61
-     - 51.05
-     - missed
+     - 64.4
+     - 62.92
+     - 64.25
+     - 64.62
+     - met
      - blocks
 
-The core alone (``signoff/loop.toml``, 200 pF outside) droops by 91.68, 79.49, 111.1 and
-124.4 mV at the four corners against the same 150 mV. The conductance at A1 and the window at A1
+At ff with the fast corner's passives and -40 C, where no locked corner lies, three project rows
+hold the load regulation, VOUT at code 16 and the auxiliary correction's floor at both ends of VDD
+and VIN:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 9 9 9 9 8 8
+
+   * - Row
+     - Limit
+     - VDD 1.08 V, VIN 2.7 V
+     - 1.08 V, 3.6 V
+     - 1.32 V, 2.7 V
+     - 1.32 V, 3.6 V
+     - Status
+     - Source
+   * - VOUT change from 0.1 to 5 mA, ff at -40 C, VDD 1.08 and 1.32 V, VIN 2.7 and 3.6 V
+     - at most 8 mV
+     - 0.31
+     - 0.3
+     - 0.24
+     - 0.24
+     - met
+     - extracted core
+   * - VOUT at 1 mA, mid-scale code, ff at -40 C, both ends of VDD and VIN (inside the trim range)
+     - 1.17 to 1.23 V
+     - 1.199
+     - 1.199
+     - 1.206
+     - 1.206
+     - met
+     - extracted core
+   * - room above the least auxiliary correction, against the least need, ff at -40 C, VDD 1.08 and 1.32 V, VIN 2.7 and 3.6 V
+     - at least 20 %
+     - 99.9
+     - 99.9
+     - 100
+     - 100
+     - met
+     - blocks
+
+The core alone (``signoff/loop.toml``, 200 pF outside) droops by 91.7, 79.62, 111 and
+123.8 mV at the four corners against the same 150 mV. The conductance at A1 and the window at A1
 are missed with three recorded attempts each (design notes). The window's margins above and below
-A1 add to about 10 mV at 1.08 V, so M4's cascode leaves saturation at 5 mA at ff_hot_low. The auxiliary loop's margin is under its 45 degrees at tt and
-ss_cold, but every load edge settles within 10 mV in 1.02 us at most. The trim logic's current is
+A1 add to about 10 mV at 1.08 V, so M4's cascode leaves saturation at 5 mA at ff_hot_low. Every
+load edge settles within 10 mV in 0.57 us at most. The trim logic's current is
 the fast corner's power from the flow's report at 4 MHz (6.13 uW) over 1.20 V, 5.1 uA, and adds to
 the quiescent current above, which is taken without the logic.
 
@@ -269,19 +318,19 @@ Overvoltage
      - Source
    * - VOUT back within 20 mV of its value before, after 1 us pulled to 1.8 V through 100 Ohm at 1 mA
      - at most 5 us
-     - 0.834
-     - 0.8892
-     - 0.7882
-     - 0.7762
+     - 0.3992
+     - 0.4869
+     - 0.3284
+     - 0.3541
      - met
      - extracted core
    * - lowest VOUT after the same pull is released
      - at least 1.05 V
-     - 1.034
-     - 1.061
-     - 1.012
-     - 1.057
-     - missed
+     - 1.141
+     - 1.126
+     - 1.162
+     - 1.155
+     - met
      - extracted core
    * - VOUT above its setting where the overvoltage path lets go, at code 16
      - at least 120 mV
@@ -308,10 +357,8 @@ Overvoltage
      - met
      - blocks
 
-``recovery`` pulls VOUT to 1.8 V through 100 Ohm for 1 us at 1 mA. VOUT returns within 1 us, but
-after the release it dips to 1.012 V at ff_hot and 1.034 V at tt on the extracted core, against
-1.05 V. The schematic's dip is 40 to 60 mV smaller, and the wiring on A1 and MG's gate is the likely
-share. The path trips and lets go within 1 mV of each other (``ovp_trip``, one slow pass).
+``recovery`` pulls VOUT to 1.8 V through 100 Ohm for 1 us at 1 mA. VOUT returns within 0.49 us,
+and after the release it dips to 1.126 V at the lowest (ss_cold). The path trips and lets go within 1 mV of each other (``ovp_trip``, one slow pass).
 
 Start-up and trim
 ~~~~~~~~~~~~~~~~~
@@ -330,15 +377,15 @@ Start-up and trim
      - Source
    * - enable to VOUT within 1.20 V +-20 mV, after trim
      - at most 10 us
-     - 4.628
-     - 5.562
-     - 1.308
-     - 4.156
+     - 4.65
+     - 5.787
+     - 5.256
+     - 4.63
      - met
      - extracted core
    * - abs(VOUT - 1.20 V) at 1 mA after trim, with mismatch
      - at most 20 mV
-     - 4.996
+     - 6.351
      -  
      -  
      -  
@@ -346,7 +393,7 @@ Start-up and trim
      - extracted core
    * - VOUT - 1.20 V at 1 mA before trim, with mismatch (printed)
      - none
-     - -16.42 to 10.06
+     - -7.655 to 19.27
      -  
      -  
      -  
@@ -354,26 +401,26 @@ Start-up and trim
      - extracted core
    * - highest VOUT during start-up and trim
      - at most 1.32 V
-     - 1.284
+     - 1.359
      -  
      -  
      -  
-     - met
+     - missed
      - extracted core
    * - abs(VOUT - 1.20 V) after trim when VIN arrives after VDD and enable
      - at most 20 mV
-     - 3.067
-     - 2.393
-     - 1.272
-     - 2.94
+     - 1.782
+     - 1.686
+     - 2.385
+     - 4.21
      - met
      - extracted core
    * - highest VOUT when VIN arrives after VDD and enable
      - at most 1.32 V
-     - 1.221
-     - 1.225
-     - 1.278
+     - 1.218
+     - 1.229
      - 1.274
+     - 1.221
      - met
      - extracted core
    * - bias current at 90% of final after enable or a slow VDD ramp
@@ -395,10 +442,12 @@ Start-up and trim
 
 The search runs from code 16 and keeps a bit while the comparator reads VOUT below 1.20 V, so it
 ends on the highest code whose output is at or below 1.20 V, up to one step (2.5 mV) low. The
-auxiliary pair's offset spread is 4.67 mV at VFB (model bench, 8 fixed seeds of the kit's mismatch
-models), which puts the untrimmed error between -16.4 and 10.1 mV, well inside the trim range.
-Start-up over mismatch at ff_hot, which the locked row does not sample, peaked at up to 1.539 V on
-the schematic of an earlier core and is an open item.
+auxiliary pair's offset spread is 4.70 mV at VFB (model bench, 8 fixed seeds of the kit's mismatch
+models), which puts the untrimmed error between -7.7 and 19.3 mV, well inside the trim range.
+One of the 8 samples at tt peaks at 1.359 V in the first rise after en_int, before the hand-over,
+and the row is missed. Over 8 samples at ff_hot, which the locked row does not sample, one peaked at
+1.451 V on the schematic. The start-up clamp does not limit the pass current in that rise, and both
+are open items.
 
 .. image:: plots/startup.png
 
@@ -418,7 +467,7 @@ Enable and supplies
      - Status
      - Source
    * - VDD at which the supply monitor releases, rising on a slow ramp
-     - 1.0 to 1.07 V
+     - 1 to 1.07 V
      - 1.037 to 1.053
      -  
      -  
@@ -435,57 +484,55 @@ Enable and supplies
      - schematic
    * - largest VIN - G on a 20 us VDD ramp with VIN present and en tied to VDD, until en_int rises
      - at most 0.2 V
-     - 0.0003788
-     - 0.0008085
-     - 0.0007771
-     - 0.000977
+     - 0.0003887
+     - 0.0007879
+     - 0.0007778
+     - 0.0009782
      - met
      - extracted core
    * - highest VOUT on the same VDD ramp, until en_int rises
      - at most 0.3 V
-     - 8.74e-05
-     - 0.0001542
-     - 7.298e-05
-     - 6.581e-05
+     - 8.835e-05
+     - 0.0001496
+     - 7.29e-05
+     - 6.577e-05
      - met
      - extracted core
    * - highest VOUT on the same VDD ramp, through the trim search
      - at most 1.32 V
+     - 1.218
+     - 1.229
+     - 1.235
      - 1.221
-     - 1.225
-     - 1.364
-     - 1.362
-     - missed
+     - met
      - extracted core
    * - abs(VOUT - 1.20 V) after the search that follows the same VDD ramp
      - at most 20 mV
-     - 3.086
-     - 2.633
-     - 8.781
-     - 2.964
+     - 1.741
+     - 1.48
+     - 2.434
+     - 4.243
      - met
      - extracted core
    * - highest VOUT when en returns 0.3 us after falling, VOUT still charged
      - at most 1.32 V
-     - 1.222
-     - 1.226
-     - 1.299
-     - 1.33
-     - missed
+     - 1.218
+     - 1.23
+     - 1.265
+     - 1.221
+     - met
      - extracted core
    * - abs(VOUT - 1.20 V) after the search that follows a re-enable
      - at most 20 mV
-     - 2.8
-     - 2.186
-     - 3.396
-     - 2.416
+     - 4.163
+     - 1.634
+     - 2.15
+     - 3.961
      - met
      - extracted core
 
 The VDD ramp rises from 0 to the corner's VDD in 20 us with en tied to VDD, and ``ldo_vddmon``
-holds en_int until VDD is above 1.035 V, so the search runs only once the loop regulates. At ff the
-first rise after en_int and after a re-enable still overshoots (1.364 V on the ramp at ff_hot, 1.330
-V on re-enable at ff_hot_low), because the start-up clamp does not limit the pass current there.
+holds en_int until VDD is above 1.035 V, so the search runs only once the loop regulates.
 
 Trim logic
 ~~~~~~~~~~
@@ -567,7 +614,7 @@ Model
      - Source
    * - model droop against the transistors
      - at most 15 %
-     - 12.18
+     - 12.71
      -  
      -  
      -  
@@ -582,14 +629,14 @@ Model
      - met
      - model
 
-The model ``model/ldo.va`` droops by 89.07 mV where the extracted transistors droop by 101.42 mV at
+The model ``model/ldo.va`` droops by 88.71 mV where the extracted transistors droop by 101.63 mV at
 tt. Its parameters are measured at the corner in hand: the currents and gm of the devices on the
 blocks' schematics at 0.5 and 5 mA, and the admittances at A1, G, the level shift and lsh on the
 core as the netlist holds it, with VOUT, A1 or G held. The model reads low. On an earlier core the
 transistors' G lagged MG's gate by 20 mV during the first 7 ns, which no lumped capacitance at G
 reproduces, and that lag has not been traced since. The
-trim yield adds offsets drawn from the spreads of the auxiliary pair (4.67 mV) and the comparator
-(0.50 mV) to the untrimmed error, and the worst of the 1000 draws ends 4.05 mV from 1.20 V.
+trim yield adds offsets drawn from the spreads of the auxiliary pair (4.70 mV) and the comparator
+(0.50 mV) to the untrimmed error, and the worst of the 1000 draws ends 4.36 mV from 1.20 V.
 
 Stretch rows
 ~~~~~~~~~~~~
@@ -608,7 +655,7 @@ Stretch rows
      - Source
    * - droop at typical (stretch)
      - at most 100 mV
-     - 101.4
+     - 101.6
      -  
      -  
      -  
@@ -616,14 +663,14 @@ Stretch rows
      - extracted core
    * - VOUT shift at 5 mA when VIN falls to 1.6 V (stretch)
      - at most 20 mV
-     - 0.105
-     - 0.112
-     - 0.141
-     - 0.46
+     - 0.046
+     - 0.039
+     - 0.082
+     - 0.192
      - met, stretch
      - extracted core
 
-The droop at typical misses its stretch limit by 1.4 mV on the extracted core.
+The droop at typical misses its stretch limit by 1.6 mV on the extracted core.
 
 Plots
 -----
@@ -631,4 +678,5 @@ Plots
 ``make plots`` runs the load step at the four corners, the loop gain at 0.1, 0.3, 1, 2 and 5 mA at
 tt and the start-up at tt through ``signoff sim``, and ``plots/make_plots.py`` draws the pictures from
 the waveforms that those benches write. The plots above come from ``make plots`` on commit 9b765d9,
-whose circuit and benches are those of commit 34e2e32.
+whose circuit and benches are those of commit 34e2e32, before the auxiliary correction's steering
+source, and have not been drawn again since.

@@ -636,7 +636,10 @@ core as the netlist holds it, with VOUT, A1 or G held. The model reads low. On a
 transistors' G lagged MG's gate by 20 mV during the first 7 ns, which no lumped capacitance at G
 reproduces, and that lag has not been traced since. The
 trim yield adds offsets drawn from the spreads of the auxiliary pair (4.70 mV) and the comparator
-(0.50 mV) to the untrimmed error, and the worst of the 1000 draws ends 4.36 mV from 1.20 V.
+(0.50 mV) to the untrimmed error, and the worst of the 1000 draws ends 4.36 mV from 1.20 V. The
+comparator's spread in these draws is narrower than its own row's samples (-1.742 to 3.257 mV), so
+that worst draw understates the trimmed error. The transistors' own worst of 8 samples after trim
+is 6.351 mV.
 
 Stretch rows
 ~~~~~~~~~~~~

@@ -110,8 +110,10 @@ The misses stand on `signoff/pending` with their causes. The conductance at A1 a
 (the margins of A1's devices at 1.08 V) are missed after three recorded attempts each. One of the 8
 mismatch samples at tt peaks at 1.359 V during start-up, in the first rise before the hand-over,
 which the start-up clamp does not limit; no attempt has been made on it yet. At the crossing points
-of the specification's ranges (`make crossings`, doc/design_notes.rst) every crossing regulates and
-starts within its limits. Each run leaves its own table in `build/signoff/NAME/spec/table.md`.
+of the specification's ranges (`make crossings` on commit 635e22b, doc/design_notes.rst) every
+crossing regulates and starts within its limits, including ff at -40 C at both supply ends; one
+`dc` run there (fs, 85 C, 1.08 V) stopped with a time step too small in its power-up and gave no
+figure. Each run leaves its own table in `build/signoff/NAME/spec/table.md`.
 
 `doc/datasheet.rst` gives the same rows by section, the ports and the operating conditions, and the
 trim logic's current (5.1 uA at 4 MHz, from the flow's power report).
